@@ -1,0 +1,37 @@
+Gumtank quadrature testbench: whole circuit settled from EN
+* =============================================================================
+* quadrature.sp  Whole-circuit quadrature, frequency, swing and power
+* =============================================================================
+
+.include circuits/gumtank.sp
+.param band=8 bias=4 kick=0 vtune=0.6 en_static=0
+
+.include benches/rig.inc
+
+* opposing start-up drive, used when kick is +1 or -1
+* Both polarities force the Q-leading sense from EN until the bias has settled,
+* then release at 400 ns; the lagging sense must come back by itself.
+.param force_amp=200u force_freq={1e6*(1000-11*band)}
+vfg fg 0 pwl(0 0 20n 0 30n 1 380n 1 400n 0)
+bfip 0 xdut.ip i={kick*force_amp}*v(fg)*sin(6.2831853*force_freq*time)
+bfin 0 xdut.in i={-kick*force_amp}*v(fg)*sin(6.2831853*force_freq*time)
+bfqp 0 xdut.qp i={kick*force_amp}*v(fg)*cos(6.2831853*force_freq*time)
+bfqn 0 xdut.qn i={-kick*force_amp}*v(fg)*cos(6.2831853*force_freq*time)
+rfg fg 0 1meg
+
+.tran 10p {800n+500n*abs(kick)} 0 20p
+
+.control
+set num_threads=1
+save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) i(vdd)
+run
+let ip = v(xdut.ip)
+let in = v(xdut.in)
+let qp = v(xdut.qp)
+let qn = v(xdut.qn)
+let supply = -i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt ip in qp qn lo_ip lo_in lo_qp lo_qn en supply
+.endc
+.end

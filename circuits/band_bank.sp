@@ -1,0 +1,109 @@
+* =============================================================================
+* band_bank.sp  4-bit binary switched-capacitor band bank
+* =============================================================================
+
+.subckt band_bank p n b0 b1 b2 b3 vdd vss
+
+* -----------------------------------------------------------------------------
+* Bit capacitors
+* -----------------------------------------------------------------------------
+* Bit k is 2^k unit caps a side, top plate on the tank. The unit is sized for
+* a 67 fF step at tt, which allows for the 15% that an off bit keeps.
+xcp0a p mid_p0 cap_cmim w=10.17u l=10.17u
+xcn0a n mid_n0 cap_cmim w=10.17u l=10.17u
+
+xcp1a p mid_p1 cap_cmim w=10.17u l=10.17u
+xcp1b p mid_p1 cap_cmim w=10.17u l=10.17u
+xcn1a n mid_n1 cap_cmim w=10.17u l=10.17u
+xcn1b n mid_n1 cap_cmim w=10.17u l=10.17u
+
+xcp2a p mid_p2 cap_cmim w=10.17u l=10.17u
+xcp2b p mid_p2 cap_cmim w=10.17u l=10.17u
+xcp2c p mid_p2 cap_cmim w=10.17u l=10.17u
+xcp2d p mid_p2 cap_cmim w=10.17u l=10.17u
+xcn2a n mid_n2 cap_cmim w=10.17u l=10.17u
+xcn2b n mid_n2 cap_cmim w=10.17u l=10.17u
+xcn2c n mid_n2 cap_cmim w=10.17u l=10.17u
+xcn2d n mid_n2 cap_cmim w=10.17u l=10.17u
+
+xcp3a p mid_p3 cap_cmim w=10.17u l=10.17u
+xcp3b p mid_p3 cap_cmim w=10.17u l=10.17u
+xcp3c p mid_p3 cap_cmim w=10.17u l=10.17u
+xcp3d p mid_p3 cap_cmim w=10.17u l=10.17u
+xcp3e p mid_p3 cap_cmim w=10.17u l=10.17u
+xcp3f p mid_p3 cap_cmim w=10.17u l=10.17u
+xcp3g p mid_p3 cap_cmim w=10.17u l=10.17u
+xcp3h p mid_p3 cap_cmim w=10.17u l=10.17u
+xcn3a n mid_n3 cap_cmim w=10.17u l=10.17u
+xcn3b n mid_n3 cap_cmim w=10.17u l=10.17u
+xcn3c n mid_n3 cap_cmim w=10.17u l=10.17u
+xcn3d n mid_n3 cap_cmim w=10.17u l=10.17u
+xcn3e n mid_n3 cap_cmim w=10.17u l=10.17u
+xcn3f n mid_n3 cap_cmim w=10.17u l=10.17u
+xcn3g n mid_n3 cap_cmim w=10.17u l=10.17u
+xcn3h n mid_n3 cap_cmim w=10.17u l=10.17u
+
+* -----------------------------------------------------------------------------
+* Switches
+* -----------------------------------------------------------------------------
+* junctions: 0.38u strips shared between fingers, so ad = as = 0.19u*W
+* and pd = ps = W + 0.38u*ng
+xsw0 mid_p0 b0 mid_n0 vss sg13_lv_nmos w=33u  l=0.13u ng=8  ad=6.27p  as=6.27p  pd=36.04u  ps=36.04u   $ Q 75 at ss, 1.08 V, 105 C against 60
+xsw1 mid_p1 b1 mid_n1 vss sg13_lv_nmos w=66u  l=0.13u ng=16 ad=12.54p as=12.54p pd=72.08u  ps=72.08u
+xsw2 mid_p2 b2 mid_n2 vss sg13_lv_nmos w=132u l=0.13u ng=32 ad=25.08p as=25.08p pd=144.16u ps=144.16u
+xsw3 mid_p3 b3 mid_n3 vss sg13_lv_nmos w=264u l=0.13u ng=64 ad=50.16p as=50.16p pd=288.32u ps=288.32u
+
+* -----------------------------------------------------------------------------
+* Switch bias
+* -----------------------------------------------------------------------------
+* An off switch has its drain and source pulled to VDD, so the junctions stay
+* reverse-biased and the gate stays 1 V below them through the tank swing.
+
+* complement drivers
+xinvp0 band_bar0 b0 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
+xinvn0 band_bar0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.1p  as=0.1p  pd=0.88u ps=0.88u
+xinvp1 band_bar1 b1 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
+xinvn1 band_bar1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.1p  as=0.1p  pd=0.88u ps=0.88u
+xinvp2 band_bar2 b2 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
+xinvn2 band_bar2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.1p  as=0.1p  pd=0.88u ps=0.88u
+xinvp3 band_bar3 b3 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
+xinvn3 band_bar3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.1p  as=0.1p  pd=0.88u ps=0.88u
+
+* drain and source pull-ups
+xrp0 mid_p0 band_bar0 vss rhigh w=0.5u l=68u  $ about 200 kohm, so the off bank loads the tank lightly
+xrn0 mid_n0 band_bar0 vss rhigh w=0.5u l=68u
+xrp1 mid_p1 band_bar1 vss rhigh w=0.5u l=68u
+xrn1 mid_n1 band_bar1 vss rhigh w=0.5u l=68u
+xrp2 mid_p2 band_bar2 vss rhigh w=0.5u l=68u
+xrn2 mid_n2 band_bar2 vss rhigh w=0.5u l=68u
+xrp3 mid_p3 band_bar3 vss rhigh w=0.5u l=68u
+xrn3 mid_n3 band_bar3 vss rhigh w=0.5u l=68u
+
+* -----------------------------------------------------------------------------
+* Estimated parasitics until drawn
+* -----------------------------------------------------------------------------
+* bottom plates, 5% of the MIM
+xbp0 mid_p0 vss cparasitic c=7.8f
+xbn0 mid_n0 vss cparasitic c=7.8f
+xbp1 mid_p1 vss cparasitic c=15.7f
+xbn1 mid_n1 vss cparasitic c=15.7f
+xbp2 mid_p2 vss cparasitic c=31.4f
+xbn2 mid_n2 vss cparasitic c=31.4f
+xbp3 mid_p3 vss cparasitic c=62.7f
+xbn3 mid_n3 vss cparasitic c=62.7f
+
+* middle-node wires
+xwp0 mid_p0 vss cparasitic c=3f
+xwn0 mid_n0 vss cparasitic c=3f
+xwp1 mid_p1 vss cparasitic c=3f
+xwn1 mid_n1 vss cparasitic c=3f
+xwp2 mid_p2 vss cparasitic c=4f
+xwn2 mid_n2 vss cparasitic c=4f
+xwp3 mid_p3 vss cparasitic c=6f
+xwn3 mid_n3 vss cparasitic c=6f
+
+* tank spine
+xwp p vss cparasitic c=10f
+xwn n vss cparasitic c=10f
+
+.ends band_bank

@@ -1,0 +1,42 @@
+* =============================================================================
+* gumtank.sp  Gumtank quadrature VCO, top level
+* =============================================================================
+
+.include qvco_core.sp
+.include bias.sp
+.include band_bank.sp
+.include varactor.sp
+.include amp_detect.sp
+.include buffer.sp
+.include tank_inductor.sp
+
+.subckt gumtank vdd vss en iref vtune band3 band2 band1 band0 bias2 bias1 bias0 amp lo_ip lo_in lo_qp lo_qn
+
+* bias and core pair
+xbias iref en bias0 bias1 bias2 band2 band3 itp itn qtp qtn vbc vbn vbv vdd vss tail_bias
+xcore ip in qp qn itp itn qtp qtn vbc vbn vdd vss qvco_core
+
+* tanks
+xli ip in tank_inductor
+xlq qp qn tank_inductor
+xki ip in band0 band1 band2 band3 vdd vss band_bank
+xkq qp qn band0 band1 band2 band3 vdd vss band_bank
+xvi ip in vtune vbv vss varactor
+xvq qp qn vtune vbv vss varactor
+xfi ip in cap_cmim w=20u l=20u  $ fixed tank cap, closes the band-0 budget
+xfq qp qn cap_cmim w=20u l=20u
+
+* amplitude detector
+xamp ip in qp qn amp en vdd vss amp_detect
+
+* LO buffers
+xbip ip lo_ip en vdd vss buffer
+xbin in lo_in en vdd vss buffer
+xbqp qp lo_qp en vdd vss buffer
+xbqn qn lo_qn en vdd vss buffer
+
+* wire loads until drawn
+xwvt vtune vss cparasitic c=50f
+xwvb vbv vss cparasitic c=20f
+
+.ends gumtank

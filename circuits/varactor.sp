@@ -1,0 +1,47 @@
+* =============================================================================
+* varactor.sp  AC-coupled PMOS varactor pair for fine tuning
+* =============================================================================
+
+.subckt varactor p n vtune vbv vss
+
+* -----------------------------------------------------------------------------
+* Coupling capacitors
+* -----------------------------------------------------------------------------
+* Top plate on the tank, so the bottom plate loads the gate side.
+xcp p gate_p cap_cmim w=55.7u l=55.7u  $ 4.66 pF, 4x the varactor maximum
+xcn n gate_n cap_cmim w=55.7u l=55.7u
+
+* -----------------------------------------------------------------------------
+* Varactors
+* -----------------------------------------------------------------------------
+* Drain, source and n-well are tied to VTUNE, so a rising VTUNE drives the gate
+* further into inversion and raises the capacitance.
+* RF mode is used because the plain model has no channel loss and reads a Q in
+* the thousands at 900 MHz. Its gate-resistance offset is added once per
+* instance and divided only by m, so the device is split with m rather than ng.
+* The kit's mismatch scales with m*w*l, so the draw is that of the whole area.
+* junctions: 0.38u strips shared between fingers, so ad = as = 0.19u*W
+* and pd = ps = W + 0.38u*ng
+xvp vtune gate_p vtune vtune sg13_lv_pmos w=20u l=0.2u ng=10 ad=3.8p as=3.8p pd=23.8u ps=23.8u rfmode=1 m=21  $ L 0.2u for Q above 75 (0.26u gives Q near 30)
+xvn vtune gate_n vtune vtune sg13_lv_pmos w=20u l=0.2u ng=10 ad=3.8p as=3.8p pd=23.8u ps=23.8u rfmode=1 m=21
+
+* -----------------------------------------------------------------------------
+* Gate bias
+* -----------------------------------------------------------------------------
+xrp gate_p vbv vss rhigh w=0.5u l=68u  $ about 200 kohm, far above the gate reactance
+xrn gate_n vbv vss rhigh w=0.5u l=68u
+
+* -----------------------------------------------------------------------------
+* Estimated parasitics until drawn
+* -----------------------------------------------------------------------------
+* bottom plates, 5% of the MIM
+xbp gate_p vss cparasitic c=233.1f
+xbn gate_n vss cparasitic c=233.1f
+
+* gate and tank wires
+xwgp gate_p vss cparasitic c=3f
+xwgn gate_n vss cparasitic c=3f
+xwp  p      vss cparasitic c=5f
+xwn  n      vss cparasitic c=5f
+
+.ends varactor

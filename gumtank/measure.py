@@ -1,0 +1,318 @@
+# =============================================================================
+# measure.py  Figures from whole-QVCO bench waveforms
+# =============================================================================
+
+import math
+
+import numpy as np
+
+# -----------------------------------------------------------------------------
+# Validity limits
+# -----------------------------------------------------------------------------
+WINDOW            = 200e-9   # s, settled window at the end of a record
+MIN_AMPLITUDE     = 0.100    # V, differential peak
+MAX_DRIFT         = 0.02     # of the amplitude, over the window
+DRIFT_CYCLES      = 3        # cycle peaks averaged at each end of the window
+MIN_CYCLES        = 8
+MIN_SAMPLES_CYCLE = 10
+MAX_EDGE_GAP      = 1.5      # periods without a rising edge
+MAX_PERIOD_SPREAD = 1e-3     # between LO outputs
+MAX_SPACING_DRIFT = 1.0      # deg, first third of the window against the last
+START_FRACTION    = 0.9
+COVER_LOW         = 840.0    # MHz
+COVER_HIGH        = 940.0    # MHz
+
+
+class MeasureError(Exception):
+    """A figure that can't be given."""
+
+
+class NoFigure(MeasureError):
+    """The waveform does not support the measurement."""
+
+
+class UnsettledAmplitude(NoFigure):
+    """No settled oscillation at the end of the record."""
+
+
+class MissingEdges(NoFigure):
+    """Too few, or irregular, rising edges."""
+
+
+class SupplySignError(MeasureError):
+    """Supply current drawn with the wrong sign."""
+
+
+# -----------------------------------------------------------------------------
+# Helpers
+# -----------------------------------------------------------------------------
+def _arrays(time, *signals):
+    time = np.asarray(time, dtype=float)
+    signals = [np.asarray(signal, dtype=float) for signal in signals]
+    for signal in signals:
+        if signal.shape != time.shape:
+            raise MeasureError(f"signal of {signal.shape} points against {time.shape} time points")
+    return time, signals
+
+
+def _tail(time, window):
+    """Index slice and start time of the last window of a record."""
+    start = time[-1] - window
+    if start < time[0]:
+        span = time[-1] - time[0]
+        raise NoFigure(f"record of {span * 1e9:.1f} ns is shorter than the {window * 1e9:.0f} ns window")
+    return slice(int(np.searchsorted(time, start)), None), start
+
+
+def _vertex(time, signal, index, sign):
+    """Peak of the parabola through a sample extreme and its neighbours."""
+    if index == 0 or index == len(signal) - 1:
+        return signal[index]
+    left = time[index - 1] - time[index]
+    right = time[index + 1] - time[index]
+    rise_left = signal[index - 1] - signal[index]
+    rise_right = signal[index + 1] - signal[index]
+    curvature = (rise_left * right - rise_right * left) / (left * right * (left - right))
+    slope = (rise_left - curvature * left * left) / left
+    if sign * curvature >= 0:
+        return signal[index]
+    offset = -slope / (2 * curvature)
+    if not left <= offset <= right:
+        return signal[index]
+    return signal[index] - slope * slope / (4 * curvature)
+
+
+def _cycle_peaks(time, signal):
+    """Half peak-to-peak of each whole cycle between rising zero crossings.
+
+    Each cycle is stamped with the time of its later extreme.
+    """
+    crossings = np.flatnonzero((signal[:-1] < 0) & (signal[1:] >= 0)) + 1
+    stamps, peaks = [], []
+    for first, last in zip(crossings[:-1], crossings[1:]):
+        cycle = signal[first:last]
+        top = first + int(np.argmax(cycle))
+        bottom = first + int(np.argmin(cycle))
+        high = _vertex(time, signal, top, +1)
+        low = _vertex(time, signal, bottom, -1)
+        stamps.append(time[max(top, bottom)])
+        peaks.append((high - low) / 2)
+    return np.array(stamps), np.array(peaks)
+
+
+def _check_toggling(name, edges, start, end, period):
+    gaps = np.diff(np.concatenate(([start], edges, [end])))
+    if gaps.max() > MAX_EDGE_GAP * period:
+        where = start + np.cumsum(gaps)[int(np.argmax(gaps))] - gaps.max()
+        raise MissingEdges(f"{name} has no rising edge for {gaps.max() * 1e9:.2f} ns after {where * 1e9:.1f} ns")
+
+
+# -----------------------------------------------------------------------------
+# Edges and frequency
+# -----------------------------------------------------------------------------
+def rising_edges(time, signal, level):
+    """Times at which a signal rises through a level, linearly interpolated."""
+    time, (signal,) = _arrays(time, signal)
+    index = np.flatnonzero((signal[:-1] < level) & (signal[1:] >= level))
+    before, after = signal[index], signal[index + 1]
+    return time[index] + (level - before) * (time[index + 1] - time[index]) / (after - before)
+
+
+def frequency(time, positive, negative, window=WINDOW):
+    """Frequency in MHz from the differential rising edges in the last window."""
+    time, (positive, negative) = _arrays(time, positive, negative)
+    part, start = _tail(time, window)
+    edges = rising_edges(time[part], (positive - negative)[part], 0.0)
+    if len(edges) < MIN_CYCLES + 1:
+        raise MissingEdges(f"{len(edges)} differential rising edges in the last {window * 1e9:.0f} ns")
+
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    _check_toggling("differential", edges, start, time[-1], period)
+    return 1e-6 / period
+
+
+# -----------------------------------------------------------------------------
+# Amplitude and start-up
+# -----------------------------------------------------------------------------
+def settled_amplitude(time, positive, negative, window=WINDOW):
+    """Differential peak amplitude in volts over the last window."""
+    time, (positive, negative) = _arrays(time, positive, negative)
+    part, _ = _tail(time, window)
+    stamps, peaks = _cycle_peaks(time[part], (positive - negative)[part])
+    if len(peaks) < MIN_CYCLES:
+        raise UnsettledAmplitude(f"{len(peaks)} whole cycles in the last {window * 1e9:.0f} ns")
+    samples = len(time[part]) / (len(peaks) + 1)
+    if samples < MIN_SAMPLES_CYCLE:
+        raise UnsettledAmplitude(f"{samples:.1f} samples a cycle, at least {MIN_SAMPLES_CYCLE} needed")
+
+    amplitude = float(peaks.mean())
+    if amplitude < MIN_AMPLITUDE:
+        raise UnsettledAmplitude(f"amplitude {amplitude * 1e3:.1f} mV is below {MIN_AMPLITUDE * 1e3:.0f} mV")
+
+    drift = (peaks[-DRIFT_CYCLES:].mean() - peaks[:DRIFT_CYCLES].mean()) / amplitude
+    if abs(drift) > MAX_DRIFT:
+        raise UnsettledAmplitude(f"amplitude still moving by {drift * 100:+.1f}% over the last {window * 1e9:.0f} ns")
+    return amplitude
+
+
+def startup_time(time, positive, negative, enable_time, window=WINDOW):
+    """Time in ns from the enable edge to 90% of the settled amplitude."""
+    time, (positive, negative) = _arrays(time, positive, negative)
+    settled = settled_amplitude(time, positive, negative, window)
+    _, start = _tail(time, window)
+    if not time[0] <= enable_time < start:
+        raise NoFigure(f"enable edge at {enable_time * 1e9:.1f} ns is not before the settled window")
+
+    after = time >= enable_time
+    stamps, peaks = _cycle_peaks(time[after], (positive - negative)[after])
+    reached = np.flatnonzero(peaks >= START_FRACTION * settled)
+    if len(reached) == 0:
+        raise NoFigure(f"envelope never reaches {START_FRACTION:.0%} of {settled * 1e3:.1f} mV")
+    return float(stamps[reached[0]] - enable_time) * 1e9
+
+
+# -----------------------------------------------------------------------------
+# Quadrature
+# -----------------------------------------------------------------------------
+def edge_spacing_errors(time, i_plus, q_plus, i_minus, q_minus, level, window=WINDOW):
+    """Signed errors in degrees of the Q+, I- and Q- edges after each I+ edge.
+
+    Each delay from an I+ rising edge to the next Q+, I- and Q- rising edge
+    is taken against 90, 180 and 270 degrees of the mean I+ period and
+    averaged over the window. Q leading I reads +180, 0 and -180.
+    """
+    time, signals = _arrays(time, i_plus, q_plus, i_minus, q_minus)
+    part, start = _tail(time, window)
+    names = ("I+", "Q+", "I-", "Q-")
+    edges = {name: rising_edges(time[part], signal[part], level) for name, signal in zip(names, signals)}
+
+    # every output toggles at one rate
+    for name in names:
+        if len(edges[name]) < MIN_CYCLES + 1:
+            raise MissingEdges(f"{name} has {len(edges[name])} rising edges in the last {window * 1e9:.0f} ns")
+    reference = edges["I+"]
+    period = (reference[-1] - reference[0]) / (len(reference) - 1)
+    for name in names:
+        own = (edges[name][-1] - edges[name][0]) / (len(edges[name]) - 1)
+        if abs(own / period - 1) > MAX_PERIOD_SPREAD:
+            raise MissingEdges(f"{name} period {own * 1e12:.1f} ps against {period * 1e12:.1f} ps on I+")
+        _check_toggling(name, edges[name], start, time[-1], period)
+
+    # next edge after each I+ edge
+    following = {name: np.searchsorted(edges[name], reference, side="right") for name in names[1:]}
+    usable = np.all([following[name] < len(edges[name]) for name in names[1:]], axis=0)
+    if np.count_nonzero(usable) < MIN_CYCLES:
+        raise MissingEdges(f"{np.count_nonzero(usable)} I+ edges with a following edge on every output")
+
+    # Outputs can share a mean period and still slip against each other, so
+    # the spacing must hold still across the window as well.
+    errors = []
+    for step, name in enumerate(names[1:], start=1):
+        delay = edges[name][following[name][usable]] - reference[usable]
+        spacing = delay / period * 360.0 - 90.0 * step
+        third = len(spacing) // 3
+        drift = spacing[-third:].mean() - spacing[:third].mean()
+        if abs(drift) > MAX_SPACING_DRIFT:
+            raise MissingEdges(f"{name} spacing moves by {drift:+.2f} deg across the window")
+        errors.append(float(spacing.mean()))
+    return np.array(errors)
+
+
+def phase_error(time, i_plus, q_plus, i_minus, q_minus, level, window=WINDOW):
+    """Largest magnitude in degrees of the three averaged edge spacing errors."""
+    errors = edge_spacing_errors(time, i_plus, q_plus, i_minus, q_minus, level, window)
+    return float(np.max(np.abs(errors)))
+
+
+# -----------------------------------------------------------------------------
+# LO swing and supply power
+# -----------------------------------------------------------------------------
+def swing(time, signal, vdd, window=WINDOW):
+    """Peak-to-peak swing of one output in percent of the supply."""
+    time, (signal,) = _arrays(time, signal)
+    if vdd <= 0:
+        raise MeasureError(f"supply of {vdd} V")
+    part, _ = _tail(time, window)
+    return float(np.ptp(signal[part])) / vdd * 100.0
+
+
+def lo_swing(time, outputs, vdd, window=WINDOW):
+    """Smallest swing in percent of the supply over the LO outputs."""
+    if isinstance(outputs, dict):
+        outputs = list(outputs.values())
+    if len(outputs) == 0:
+        raise MeasureError("no LO outputs given")
+    return min(swing(time, signal, vdd, window) for signal in outputs)
+
+
+def supply_power(time, current, vdd, period, window=WINDOW):
+    """Mean supply power in mW over the whole periods that end the record.
+
+    The current is the one drawn from the supply, so it must be positive.
+    """
+    time, (current,) = _arrays(time, current)
+    if vdd <= 0:
+        raise MeasureError(f"supply of {vdd} V")
+    if not period > 0:
+        raise MeasureError(f"period of {period} s")
+
+    # span a whole number of periods
+    cycles = math.floor(window / period * (1 + 1e-9))
+    if cycles < 1:
+        raise NoFigure(f"window of {window * 1e9:.0f} ns holds no whole period")
+    end = time[-1]
+    start = end - cycles * period
+    if start < time[0]:
+        raise NoFigure(f"record is shorter than {cycles} periods")
+
+    # trapezoidal mean
+    inside = time > start
+    span_time = np.concatenate(([start], time[inside]))
+    span_current = np.concatenate(([np.interp(start, time, current)], current[inside]))
+    charge = np.sum(0.5 * (span_current[1:] + span_current[:-1]) * np.diff(span_time))
+    mean = charge / (end - start)
+    if mean <= 0:
+        raise SupplySignError(f"mean supply current {mean * 1e6:.2f} uA is not positive (swapped sign?)")
+    return float(vdd * mean) * 1e3
+
+
+# -----------------------------------------------------------------------------
+# Tuning cover
+# -----------------------------------------------------------------------------
+def cover_margin(bands, low=COVER_LOW, high=COVER_HIGH):
+    """Margin in MHz by which every frequency from low to high is inside a band.
+
+    Each band is a pair of fine-range end frequencies in MHz, in either order.
+    Where every frequency is covered, the margin is the smallest over the
+    span of the depth inside the best band. Otherwise it is minus the widest
+    uncovered stretch, a shortfall at either end included.
+    """
+    ranges = []
+    for band in bands:
+        first, second = (float(value) for value in band)
+        if not (math.isfinite(first) and math.isfinite(second)):
+            raise MeasureError(f"band range {band} is not finite")
+        ranges.append((min(first, second), max(first, second)))
+    if not ranges:
+        raise MeasureError("no band ranges given")
+
+    # uncovered stretches
+    gaps = []
+    reach = low
+    for bottom, top in sorted(ranges):
+        if reach >= high:
+            break
+        if bottom > reach:
+            gaps.append(min(bottom, high) - reach)
+        reach = max(reach, top)
+    if reach < high:
+        gaps.append(high - reach)
+    if gaps:
+        return -max(gaps)
+
+    # depth is piecewise linear, with its corners at midpoints of band ends
+    points = [low, high]
+    points += [(bottom + top) / 2 for bottom, _ in ranges for _, top in ranges]
+    points = [point for point in points if low <= point <= high]
+    depth = [max(min(point - bottom, top - point) for bottom, top in ranges) for point in points]
+    return float(min(depth))
