@@ -86,3 +86,63 @@ runs are schematic runs at typical unless a corner is named.
      - 100 kohm pull-ups on the middle nodes loaded the tank.
      - 200 kohm pull-ups (off-bank resistance 96 kohm, 0.8% of the tank's
        loss).
+   * - 13
+     - The whole circuit did not start within 1.2 us at ss, 1.08 V, 105 C,
+       band 15, bias 0 (startup bench, amplitude 3.2 mV at the end).
+     - The Q-lagging mode's small-signal loop gain there is only 1.09
+       (loopgain deck at that corner, VTUNE 1.0 V), so growth from the EN
+       kick takes about 45 ns an e-fold.
+     - Open. Six changes were tried in the loopgain deck at that corner:
+       CB doubled (0.99), CA 0.8 and CB 1.6 pF (1.02), CA 1.6 and CB 0.8 pF
+       (1.14), MP doubled (1.13), MC and MN at 120 um (1.06), and 16 uA a
+       trim unit in place of 13 (1.27). The last is the planned fix; it
+       raises the supply power at typical to about 1.7 mW.
+   * - 14
+     - At fast (ff, 1.32 V, 105 C), band 0, bias 7, the Q-leading sense
+       forced until 400 ns stayed after release (phase error 180.0 degrees
+       for kick +1 and -1). Slow and typical returned to Q lagging.
+     - The RC lag in the MC paths leaves the leading mode with a loop gain
+       well above one where the current is highest (1.49 at typical, band 8,
+       bias 4, against 1.77 for the lagging mode).
+     - Open. A larger lag (more resistance or shunt capacitance at the MC
+       gates) must lower the leading mode's gain at fast, band 0, bias 7.
+   * - 15
+     - Over 20 mismatch samples at typical the worst phase error was 7.08
+       degrees (sample 11) against 4, with a spread about twice the 0.9
+       degree budget.
+     - Not yet separated between the cores, the coupling network and the
+       buffers. The buffers' first two stages have only the minimum 1 um2
+       of gate area each.
+     - Open. The next step is a mismatch run of the buffers alone on the
+       same seeds, to split the core and buffer shares.
+   * - 16
+     - The tuning bench gave no figure at slow: points just after a band
+       change read wrong frequencies (band 4 at 992 MHz) and an amplitude
+       still moving by up to 42% at the end of the 150 ns step.
+     - A bit that turns off must charge its switch's middle nodes to VDD
+       through the 200 kohm pull-ups, which takes several hundred ns for the
+       upper bits.
+     - Open. Each band's first point needs a longer step, or the pull-ups a
+       faster path while a bit changes.
+
+2 Simulation cost
+-----------------
+
+One microsecond of the whole circuit at typical (quadrature bench, 20 ps
+maximum step) costs 8.5 to 8.7 CPU minutes when eight runs share the eight
+cores, as in ``signoff run``, and 4.9 CPU minutes when three run together
+(10 ps maximum step). These are the file times of the runs of
+``signoff run signoff/gumtank.toml`` on 2026-12-22. The plan assumed one CPU
+minute. The device models dominate, about 150 PSP transistors evaluated at
+every step, so the cost does not fall with looser tolerances (reltol 1e-3 and
+the trapezoidal method gave the same time on the core pair).
+
+The tuning bench is the longest single run: one transient of 3.4 us for the
+bias trim and one of 5.35 us for the 32 band points, run one after the other
+at each corner. In the ``signoff run`` of 2026-12-22 the trim took 23 to 33 minutes and the band sweep 47
+minutes at slow, so one corner of the tuning bench alone is about 75 minutes
+of the wall time of CI, which is well past the 30 minutes aimed at. The
+twenty mismatch samples and the twelve sense runs come next. The tuning bench
+will be cut by splitting the band sweep into four transients that run side by
+side (at the cost of three more start-ups), and by a detector that settles
+faster, so that the trim steps can shrink from 300 ns.

@@ -28,31 +28,47 @@ from the I core and that coupling inverted.
                 T+ ──── CS ──── T-  ◄────────── split-tail sinks
 ```
 
-## 2 Results
+## 2 Ports
+
+The top level, gumtank, has the ports below. Note the sign of the fine tune.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | one supply for all blocks |
+| EN | input | CMOS | high runs the oscillator; low parks every block (leakage only) |
+| IREF | input | 10 uA into the pin | reference current |
+| VTUNE | input | 0.2 to 1.0 V | fine tune; the frequency falls as VTUNE rises |
+| BAND[3:0] | input | CMOS, static | band code, 0 is the highest frequency |
+| BIAS[2:0] | input | CMOS, static | tail-current trim, steps of 10% or less, 4 is nominal |
+| AMP | output | DC, 0 to 0.6 V | differential tank amplitude, read during trim |
+| LO_IP, LO_IN, LO_QP, LO_QN | output | rail to rail | LO edges, each into one mixer gate load |
+
+## 3 Results
 
 The table lists the first-cut figures. Every figure is from the schematic
-(estimated junction areas and wire loads, no layout yet) and names the run
-that made it. The limits are the specification's.
+(estimated junction areas and wire loads, no layout yet) and comes from one
+run of `signoff run signoff/gumtank.toml` on 2026-12-22 (run A), except the
+loop gain, which is from `signoff sim signoff/gumtank.toml headroom loopgain`
+on the same design the same day (run B). The limits are the specification's.
+Rows marked unmet are listed in signoff/pending.
 
-| Figure | Condition | Limit | Value | Source | Run |
-|---|---|---|---|---|---|
-| Frequency | tt, band 8, bias 4, VTUNE 0.6 V | 840 to 940 MHz | 864.2 MHz | schematic | quadrature bench, tt, band 8 (1) |
-| Phase error | tt, band 8, bias 4 | 2 deg | 0.029 deg | schematic | quadrature bench, tt, band 8 (1) |
-| Tank amplitude | tt, band 8, bias 4, untrimmed | 300 to 600 mV after trim | 354 mV | schematic | quadrature bench, tt, band 8 (1) |
-| LO swing | tt, band 8 | 90% or more | 103% | schematic | quadrature bench, tt, band 8 (1) |
-| Supply power | tt, 1.2 V, 27 C, bias 4, band 8 | 2.0 mW | 1.49 mW | schematic | quadrature bench, tt, band 8 (1) |
-| Frequency, band 0 and 15 | tt, bias 4, VTUNE 0.6 V | | 977.7 and 792.5 MHz | schematic | quadrature bench, tt, bands 0 and 15 (1) |
-| Sense after forced Q lead | tt, band 8, kick +1 and -1 | 2 deg | 0.018 deg | schematic | quadrature bench, tt, band 8, kick (2) |
-| Loop gain, Q lagging and leading | tt, band 8, bias 4 | lagging above 1 | 1.63 and 1.37 | schematic | loopgain bench, tt (3) |
+| Figure | Condition | Limit | Value | Source, run |
+|---|---|---|---|---|
+| Frequency | tt, band 8, bias 4, VTUNE 0.6 V | 840 to 940 MHz | 863.6 MHz | schematic, A |
+| Frequency, band 0 and 15 | tt, bias 4, VTUNE 0.6 V | | 977.2 and 791.9 MHz | schematic, A |
+| Phase error | bands 0, 8, 15, bias 4, tt, slow, fast | 2 deg | 0.414 deg worst (slow, band 0) | schematic, A |
+| Phase error, mismatch | 20 samples, tt, band 8, bias 4 | 4 deg | 7.08 deg worst, unmet | schematic, A |
+| Sense after a forced Q lead | band 15, bias 0, kick +1 and -1, three corners | 2 deg | 0.105 deg worst | schematic, A |
+| Sense after a forced Q lead | band 0, bias 7, kick +1 and -1 | 2 deg | 0.038 (tt), 0.228 (slow), 180.0 deg (fast), unmet | schematic, A |
+| LO swing | bands 0, 8, 15, three corners | 90% or more | 101.6% worst | schematic, A |
+| Supply power | tt, 1.2 V, 27 C, bias 4, band 8 | 2.0 mW | 1.488 mW | schematic, A |
+| Tank amplitude, untrimmed | tt, band 8, bias 4 | | 353.5 mV | schematic, A |
+| Start-up t90 | band 15, bias 0, -40 and 105 C | 1000 ns | 510 and 788 ns (tt), 607 ns and no start (slow), 408 and 545 ns (fast), unmet | schematic, A |
+| Current with EN low | band 15, bias 0 | | 1.52 uA worst (fast, 105 C) | schematic, A |
+| Trimmed bias code | band 15, VTUNE 1.0 V, AMP at 310 mV | code 7 at most | 6 (tt), 7 (slow), 4 (fast) | schematic, A |
+| Loop gain, Q lagging and leading | tt, band 8, bias 4 | lagging above 1 | 1.77 and 1.49 | schematic, B |
 
-Runs: (1) `signoff sim` of the quadrature deck at tt with band 0, 8 and 15,
-bias 4, 2026-12-22. (2) `signoff sim signoff/gumtank.toml quadrature --corner tt
---at band=8 --at bias=4`, 2026-12-22, before the tail current was raised to
-13 uA a unit. (3) the loopgain deck at tt, 2026-12-22, before the same change.
-The corner, mismatch, start-up and tuning figures are printed by `signoff run`
-and are listed in signoff/pending where they are not met yet.
-
-## 3 Use
+## 4 Use
 
 The project needs ngspice 45 with the OSDI models of the IHP SG13G2 PDK in
 `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with the packages of requirements.txt, GNU
@@ -67,7 +83,7 @@ off; `SIGNOFF OPEN` means that what failed is listed in signoff/pending.
 | `make size` | the gm/ID tables of sg13_lv devices at each corner, the first-cut sizes and the slow-corner stack |
 | `make blocks` | the block benches (band bank, varactor, buffer, detector) at tt, slow and fast |
 
-## 4 Files
+## 5 Files
 
 | Folder | Contents |
 |---|---|
