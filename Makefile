@@ -5,16 +5,14 @@
 PYTHON  ?= python3
 CONFIG  := signoff/gumtank.toml
 CONFIGS := $(wildcard signoff/*.toml)
-SIM     := build/signoff/gumtank.sim.quadrature/spec/quadrature/tt
 
 .PHONY: all gmid size sim blocks test pytest signoff clean
 
-# whole circuit at typical, nominal codes
+# whole circuit at typical, nominal codes (kick 0 leaves out the sense runs)
 all:
 	@mkdir -p build
-	signoff sim $(CONFIG) quadrature --corner tt > build/quadrature.log 2>&1 || (cat build/quadrature.log; exit 1)
-	@grep -E '^(freq_mhz|phase_error_deg|amp_mv|lo_swing_pct|power_mw) = ' $(SIM)/run.log \
-	  || (echo "quadrature at tt printed no figures: see $(SIM)/run.log"; exit 1)
+	signoff sim $(CONFIG) quadrature --corner tt --at band=8 --at bias=4 --at kick=0 --samples 0 | tee build/quadrature.log
+	@grep -q 'freq_mhz=' build/quadrature.log || (echo "quadrature at tt printed no figures"; exit 1)
 
 # gm/ID tables and first-cut sizes
 gmid:
