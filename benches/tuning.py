@@ -23,7 +23,7 @@ TRIM_VTUNE    = 1.0       # band 15 at the top of VTUNE is the lowest frequency,
 TRIM_TARGET   = 0.310     # V at AMP, differential peak
 FINE_ENDS     = (0.2, 1.0)
 ENABLE_AT     = 20e-9
-START_TIME    = {"trim": 1.3e-6, "bands": 700e-9}   # first step, after start-up (AMP settles slower)
+START_TIME    = {"trim": 1.3e-6, "bands": 800e-9}   # first step, after start-up (AMP settles slower)
 STEP_TIME     = {"trim": 300e-9, "bands": 150e-9}
 READ_TIME     = 40e-9     # read at the end of every step
 EDGE          = 200e-12
@@ -76,18 +76,28 @@ def deck(run, bias_codes, band_codes, vtunes, vdd):
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, text):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    failed = [line for line in (result.stdout + result.stderr).splitlines()
+def start(name, text):
+    """One ngspice run in a folder of its own under the bench's folder."""
+    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    folder.mkdir(exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    log = open(folder / f"{name}.log", "w")
+    return name, folder, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                          stderr=subprocess.STDOUT, text=True)
+
+
+def finish(run):
+    name, folder, process = run
+    process.wait()
+    failed = [line for line in (folder / f"{name}.log").read_text().splitlines()
               if re.match(r"\s*(error|fatal)", line, re.I) or "aborted" in line]
-    if result.returncode != 0 or failed:
-        raise SystemExit(f"tuning: ngspice failed in {name}: {failed[:1] or result.returncode}")
-    os.replace(folder / "waves.txt", folder / f"{name}.txt")
-    return read_waves(folder / f"{name}.txt", ["time", "ip", "in", "amp"])
+    if process.returncode != 0 or failed:
+        raise SystemExit(f"tuning: ngspice failed in {name}: {failed[:1] or process.returncode}")
+    return read_waves(folder / "waves.txt", ["time", "ip", "in", "amp"])
+
+
+def simulate(name, text):
+    return finish(start(name, text))
 
 
 def step_end(run, index):
@@ -119,18 +129,32 @@ def trim(vdd):
 
 
 def bands(code, vdd):
-    points = []
-    for band in range(16):
-        ends = FINE_ENDS if band % 2 == 0 else FINE_ENDS[::-1]
-        points += [(band, vtune) for vtune in ends]
-    waves = simulate("bands", deck("bands", [code] * len(points), [band for band, _ in points],
-                                   [vtune for _, vtune in points], vdd))
+    """Every band at each end of VTUNE, one transient an end, run side by side.
+
+    VTUNE is held for the whole of a transient. A step in VTUNE kicks the
+    varactor gate nodes through the varactor itself, and they settle through
+    their bias resistors over about 120 ns, so stepping VTUNE as well would
+    double the time a point needs.
+    """
+    runs = []
+    for vtune in FINE_ENDS:
+        text = deck("bands", [code] * 16, list(range(16)), [vtune] * 16, vdd)
+        runs.append((vtune, start(f"bands_{vtune * 1000:.0f}mv", text)))
+
     table = {}
-    for index, (band, vtune) in enumerate(points):
-        part = window(waves, "bands", index)
-        frequency = measure.frequency(part["time"], part["ip"], part["in"], READ_TIME - 2e-9)
-        amplitude = measure.settled_amplitude(part["time"], part["ip"], part["in"], READ_TIME - 2e-9)
-        table[band, vtune] = (frequency, amplitude)
+    try:
+        for vtune, run in runs:
+            waves = finish(run)
+            for band in range(16):
+                part = window(waves, "bands", band)
+                frequency = measure.frequency(part["time"], part["ip"], part["in"], READ_TIME - 2e-9)
+                amplitude = measure.settled_amplitude(part["time"], part["ip"], part["in"], READ_TIME - 2e-9)
+                table[band, vtune] = (frequency, amplitude)
+    finally:
+        # a failed run ends its twin too
+        for _, (_, _, process) in runs:
+            if process.poll() is None:
+                process.kill()
     return table
 
 
@@ -148,6 +172,7 @@ def main():
         print(f"{band:4d} {vtune:5.1f} {frequency:9.2f} {amplitude * 1e3:7.1f}")
     ranges = [(table[band, FINE_ENDS[0]][0], table[band, FINE_ENDS[1]][0]) for band in range(16)]
     print(f"cover_margin_mhz = {measure.cover_margin(ranges):.2f}")
+    print(f"tuning_fall_mhz = {measure.tuning_fall(ranges):.2f}")
     for (band, vtune), (_, amplitude) in sorted(table.items()):
         print(f"amp_mv = {amplitude * 1e3:.1f}")
 

@@ -70,14 +70,17 @@ xinvp3 band_bar3 b3 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.19p as=0.19p p
 xinvn3 band_bar3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.1p  as=0.1p  pd=0.88u ps=0.88u
 
 * drain and source pull-ups
-xrp0 mid_p0 band_bar0 vss rhigh w=0.5u l=68u  $ about 200 kohm, so the off bank loads the tank lightly
+* Each bit's pull-up scales inversely with its width, so every bit charges its
+* MIM and switch junctions with the same time constant, about 35 ns, after a band
+* change. A common 200 kohm left bit 3 settling for about a microsecond.
+xrp0 mid_p0 band_bar0 vss rhigh w=0.5u l=68u   $ about 200 kohm
 xrn0 mid_n0 band_bar0 vss rhigh w=0.5u l=68u
-xrp1 mid_p1 band_bar1 vss rhigh w=0.5u l=68u
-xrn1 mid_n1 band_bar1 vss rhigh w=0.5u l=68u
-xrp2 mid_p2 band_bar2 vss rhigh w=0.5u l=68u
-xrn2 mid_n2 band_bar2 vss rhigh w=0.5u l=68u
-xrp3 mid_p3 band_bar3 vss rhigh w=0.5u l=68u
-xrn3 mid_n3 band_bar3 vss rhigh w=0.5u l=68u
+xrp1 mid_p1 band_bar1 vss rhigh w=0.5u l=34u   $ 100 kohm
+xrn1 mid_n1 band_bar1 vss rhigh w=0.5u l=34u
+xrp2 mid_p2 band_bar2 vss rhigh w=0.5u l=17u   $ 50 kohm
+xrn2 mid_n2 band_bar2 vss rhigh w=0.5u l=17u
+xrp3 mid_p3 band_bar3 vss rhigh w=0.5u l=8.5u  $ 25 kohm, off-bank loss 2% of the tank at band 0
+xrn3 mid_n3 band_bar3 vss rhigh w=0.5u l=8.5u
 
 * -----------------------------------------------------------------------------
 * Estimated parasitics until drawn

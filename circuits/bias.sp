@@ -63,8 +63,12 @@ xmcr vbc vbc nrs vss sg13_lv_nmos w=3.37u l=0.13u ad=0.9773p as=0.9773p pd=7.32u
 xrs nrs vss vss rppd w=0.5u l=76.8u  $ 40 kohm: 0.4 V at 10 uA
 
 * varactor gate bias
-xmpv vbv vgp vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u  $ 2 uA
-xrv vbv vss vss rhigh w=0.5u l=23u  $ 75 kohm: 0.15 V keeps the varactor monotonic from 0.2 to 1.0 V
+* VBV recharges the four varactor gate nodes, about 22 pF, after EN, when the
+* falling tank common mode has pulled them below ground through the coupling
+* caps. The source is kept at 7.5 kohm so they settle within about 300 ns; at
+* 75 kohm the frequency was still drifting a microsecond after EN.
+xmpv vbv vgp vdd vdd sg13_lv_pmos w=80u l=2u ng=20 ad=12.76p as=12.76p pd=94.38u ps=94.38u  $ 20 uA
+xrv vbv vss vss rppd w=0.5u l=14.4u  $ 7.5 kohm: 0.15 V keeps the varactor monotonic from 0.2 to 1.0 V
 
 * varactor bias decoupling
 xcbv vbv vss cap_cmim w=10u l=10u

@@ -28,8 +28,8 @@ xvn vtune gate_n vtune vtune sg13_lv_pmos w=20u l=0.2u ng=10 ad=3.8p as=3.8p pd=
 * -----------------------------------------------------------------------------
 * Gate bias
 * -----------------------------------------------------------------------------
-xrp gate_p vbv vss rhigh w=0.5u l=68u  $ about 200 kohm, far above the gate reactance
-xrn gate_n vbv vss rhigh w=0.5u l=68u
+xrp gate_p vbv vss rhigh w=0.5u l=6.8u  $ about 20 kohm: 120 ns with the gate node, 1.3% of the tank loss
+xrn gate_n vbv vss rhigh w=0.5u l=6.8u
 
 * -----------------------------------------------------------------------------
 * Estimated parasitics until drawn

@@ -113,36 +113,135 @@ runs are schematic runs at typical unless a corner is named.
      - Not yet separated between the cores, the coupling network and the
        buffers. The buffers' first two stages have only the minimum 1 um2
        of gate area each.
-     - Open. The next step is a mismatch run of the buffers alone on the
-       same seeds, to split the core and buffer shares.
+     - Split between the cores and the buffers in 18.
    * - 16
      - The tuning bench gave no figure at slow: points just after a band
        change read wrong frequencies (band 4 at 992 MHz) and an amplitude
        still moving by up to 42% at the end of the 150 ns step.
-     - A bit that turns off must charge its switch's middle nodes to VDD
-       through the 200 kohm pull-ups, which takes several hundred ns for the
-       upper bits.
-     - Open. Each band's first point needs a longer step, or the pull-ups a
-       faster path while a bit changes.
+     - A bit that turns off must charge its MIM and switch junctions to VDD
+       through its pull-up. At a common 200 kohm that took about a
+       microsecond for bit 3.
+     - Pull-ups scaled inversely with the bit width (200, 100, 50 and
+       25 kohm), so every bit settles with the same time constant of about
+       35 ns. The off bank's loss rises from about 1% to 2% of the tank's at
+       band 0.
+   * - 17
+     - After the pull-ups were fixed, the two halves of a split band sweep
+       disagreed by 13 MHz at VTUNE 0.2 V, and the frequency was still
+       rising 1 us after EN (typical, tuning bench).
+     - The varactor gate nodes (about 6 pF each) were biased through
+       200 kohm from a VBV source of 75 kohm, a time constant near 1 us.
+       A VTUNE step also kicks the gates through the varactor, so VTUNE
+       steps settled over the same time.
+     - Gate resistors cut to 20 kohm (1.3% of the tank's loss) and VBV fed
+       with 20 uA into 7.5 kohm, so the gates settle within about 300 ns of
+       the bias. The tank common mode falls as the tails turn on and pulls
+       the gates about 0.2 V down through the coupling caps, so the gates
+       recover only after VBN and VBC settle (450 ns at slow). The
+       quadrature bench runs 1 us so that its 200 ns window at slow falls
+       after that recovery. The tuning bench holds VTUNE for a whole transient and runs the
+       two ends side by side. The slow pole also sat in the tuning response
+       near 130 kHz, inside a likely PLL bandwidth; it is now near 1.3 MHz.
+   * - 18
+     - Over 20 mismatch samples at typical the LO phase error reached
+       7.12 degrees, while the tank quadrature of the same samples stayed
+       within 3.45 degrees (tank_phase_error_deg in each run's
+       measure.txt).
+     - The buffers dominate. The buffer bench over 20 mismatch samples
+       gives a delay spread of 4.9 ps (1.5 degrees) a buffer. A 5 mV gate
+       offset moves the output edge by 2.8 ps on the first stage's NMOS,
+       2.5 ps on the second stage's PMOS and 1.1 ps on the third stage's
+       NMOS, all small devices in a slow chain (470 to 530 ps of delay).
+     - See attempts in section 3.
 
 2 Simulation cost
 -----------------
 
-One microsecond of the whole circuit at typical (quadrature bench, 20 ps
-maximum step) costs 8.5 to 8.7 CPU minutes when eight runs share the eight
-cores, as in ``signoff run``, and 4.9 CPU minutes when three run together
-(10 ps maximum step). These are the file times of the runs of
-``signoff run signoff/gumtank.toml`` on 2026-12-22. The plan assumed one CPU
-minute. The device models dominate, about 150 PSP transistors evaluated at
-every step, so the cost does not fall with looser tolerances (reltol 1e-3 and
-the trapezoidal method gave the same time on the core pair).
+The first runs used Gear integration at reltol 1e-4. One microsecond of the
+whole circuit at typical (quadrature bench, 20 ps maximum step) then cost
+8.5 to 8.7 CPU minutes with eight runs sharing the eight cores, as in
+``signoff run``, and about 5.2 CPU minutes alone. The wall time of a whole
+``signoff run`` at those settings was not measured: the run of 2026-12-22
+was cut off after about 80 minutes, with the tuning bench still running.
 
-The tuning bench is the longest single run: one transient of 3.4 us for the
-bias trim and one of 5.35 us for the 32 band points, run one after the other
-at each corner. In the ``signoff run`` of 2026-12-22 the trim took 23 to 33 minutes and the band sweep 47
-minutes at slow, so one corner of the tuning bench alone is about 75 minutes
-of the wall time of CI, which is well past the 30 minutes aimed at. The
-twenty mismatch samples and the twelve sense runs come next. The tuning bench
-will be cut by splitting the band sweep into four transients that run side by
-side (at the cost of three more start-ups), and by a detector that settles
-faster, so that the trim steps can shrink from 300 ns.
+The quadrature deck at typical, band 8, bias 4, was then run alone with
+four integration settings on 2026-12-23 (ngspice ``rusage``, three runs at
+a time):
+
+.. list-table:: Integration settings, 800 ns of the whole circuit
+   :header-rows: 1
+
+   * - Method, reltol
+     - Timepoints (rejected)
+     - CPU time
+     - Frequency
+     - Amplitude
+   * - Gear, 1e-4
+     - 70550 (17167)
+     - 250 s
+     - 863.65 MHz
+     - 353.5 mV
+   * - Gear, 1e-3
+     - 40044 (3)
+     - 141 s
+     - 861.71 MHz
+     - 351.5 mV
+   * - trapezoidal, 1e-4
+     - 50717 (7536)
+     - 186 s
+     - 864.39 MHz
+     - 354.2 mV
+   * - trapezoidal, 1e-3
+     - 40038 (1)
+     - 137 s
+     - 864.21 MHz
+     - 354.2 mV
+
+The trapezoidal rule gives the same frequency within 0.02% at both
+tolerances, while Gear moves by 0.2% and damps the tank numerically. The
+benches now use the trapezoidal rule at reltol 1e-3, where the 20 ps
+maximum step sets almost every timepoint, at 55% of the first cost. The
+phase error and LO swing changed by less than 0.01 degree and 0.1%.
+
+The tuning bench is the longest run of a corner: a 3.4 us transient for
+the bias trim, then the two 3.05 us transients of the band sweep side by
+side. The twenty mismatch samples and the twelve sense runs carry most of
+the remaining CPU time. The wall time of the whole ``signoff run`` at the
+present settings is given in the README with the run that made it.
+
+3 Attempts on the mismatch row
+------------------------------
+
+The quadrature row over the mismatch run at typical (at most 4 degrees) is
+missed. The attempts so far, each on the buffers because they carry the
+larger share (note 18):
+
+.. list-table:: Buffer attempts, buffer bench at typical, 900 MHz, 150 mV
+   :header-rows: 1
+
+   * - Change
+     - Delay spread
+     - Buffer power
+   * - first cut (20 samples)
+     - 4.9 ps
+     - 131 uW
+   * - stages 1 to 3 twice as wide (15 samples)
+     - 3.3 ps
+     - 174 uW
+   * - NMOS of stages 1 and 2 at L 0.6 um, stage 3 at 0.26 um (15 samples)
+     - 4.0 ps
+     - 154 uW
+   * - stages 1 and 2 twice as wide with NMOS at 3.36/0.6 um (15 samples)
+     - 3.3 ps
+     - 207 uW
+   * - stages 1 and 2 twice as wide, stage 3 at 3.2/2.0 um, L 0.26 um
+       (4 samples, chosen)
+     - 2.4 ps
+     - 191 uW
+   * - as above with stages 1 and 2 three times as wide (4 samples)
+     - 1.9 ps
+     - 231 uW
+
+The chosen buffer raises the supply power at typical by about 0.24 mW. The
+last line would take the supply power close to its 2 mW limit. The whole
+circuit's mismatch figure with the chosen buffer is in the README.

@@ -88,9 +88,12 @@ that covers it, and whether that run exists yet.
      - With 1.2 degree sigma the worst of 20 samples exceeds 4 degrees for
        3.7% of seed sets.
      - major
-     - First two buffer inverters with at least 1 um2 of gate area.
-     - ``quadrature_mismatch`` and its stretch row
-     - yes
+     - First two buffer inverters with at least 1 um2 of gate area. The
+       first mismatch run showed the buffers' share to be the larger, so
+       the first three stages were enlarged (2.0, 2.0 and 1.3 um2).
+     - ``quadrature_mismatch`` and its stretch row; tank_phase_error_deg
+       in each mismatch run's measure.txt
+     - yes, unmet
    * - S1
      - A signed phase error with a lone maximum lets Q early by 10 degrees
        read -10 and pass, and Q leading read -180.

@@ -316,3 +316,20 @@ def cover_margin(bands, low=COVER_LOW, high=COVER_HIGH):
     points = [point for point in points if low <= point <= high]
     depth = [max(min(point - bottom, top - point) for bottom, top in ranges) for point in points]
     return float(min(depth))
+
+
+def tuning_fall(bands):
+    """Smallest drop in MHz from the low-VTUNE end to the high-VTUNE end of a band.
+
+    Each band is a pair (frequency at the lowest VTUNE, frequency at the
+    highest). A band that tunes the wrong way reads negative.
+    """
+    drops = []
+    for band in bands:
+        at_low, at_high = (float(value) for value in band)
+        if not (math.isfinite(at_low) and math.isfinite(at_high)):
+            raise MeasureError(f"band range {band} is not finite")
+        drops.append(at_low - at_high)
+    if not drops:
+        raise MeasureError("no band ranges given")
+    return float(min(drops))

@@ -82,6 +82,12 @@ def quadrature(waves, vdd, table):
             table.note(f"spacing_{name}_deg", "deg", float(value), "signed, after lo_ip")
         table.note("phase_error_deg", "deg", float(np.max(np.abs(errors))))
 
+    # Tank quadrature, for the mismatch split between the cores and the
+    # buffers. It goes to measure.txt only and gates nothing.
+    i_diff, q_diff = waves["ip"] - waves["in"], waves["qp"] - waves["qn"]
+    table.take("tank_phase_error_deg", "deg",
+               lambda: measure.phase_error(time, i_diff, q_diff, -i_diff, -q_diff, 0.0))
+
     # LO swing
     swings = [table.take(f"swing_{name}_pct", "%", lambda name=name: measure.swing(time, waves[name], vdd))
               for name in outputs]

@@ -59,7 +59,7 @@ def write_waves(path, columns):
 
 
 def qvco_columns(duration=400e-9, step=20e-12, amplitude=AMPLITUDE, q_amplitude=None, q_deg=90.0,
-                 enable=20e-9, supply=1e-3, lo=True, freq=FREQ):
+                 enable=20e-9, supply=1e-3, lo=True, freq=FREQ, lo_q_deg=None):
     """Every column of the whole-QVCO waves.txt, settled unless amplitude is an envelope."""
     time = grid(duration, step)
     if q_amplitude is None:
@@ -71,7 +71,7 @@ def qvco_columns(duration=400e-9, step=20e-12, amplitude=AMPLITUDE, q_amplitude=
     ip, in_ = tank(time, amplitude, freq)
     qp, qn = tank(time, q_amplitude, freq, q_deg)
     if lo:
-        lo_ip, lo_qp, lo_in, lo_qn = lo_set(time, q_deg, freq=freq)
+        lo_ip, lo_qp, lo_in, lo_qn = lo_set(time, q_deg if lo_q_deg is None else lo_q_deg, freq=freq)
     else:
         lo_ip = lo_qp = lo_in = lo_qn = np.zeros_like(time)
     en = VDD * np.clip((time - enable) / 100e-12 + 0.5, 0.0, 1.0)

@@ -280,3 +280,20 @@ def test_cover_margin_refuses_nan():
         measure.cover_margin([(835, float("nan"))])
     with pytest.raises(measure.MeasureError):
         measure.cover_margin([])
+
+
+def test_tuning_fall_picks_the_smallest_drop():
+    bands = [(1010.0, 978.0), (890.0, 864.0)]
+    assert measure.tuning_fall(bands) == pytest.approx(26.0)
+    assert measure.tuning_fall(bands[::-1]) == pytest.approx(26.0)
+
+
+def test_tuning_fall_is_negative_for_a_rising_band():
+    assert measure.tuning_fall([(978.0, 1010.0), (890.0, 864.0)]) == pytest.approx(-32.0)
+
+
+def test_tuning_fall_refuses_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.tuning_fall([(900.0, float("nan"))])
+    with pytest.raises(measure.MeasureError):
+        measure.tuning_fall([])

@@ -52,6 +52,26 @@ def test_quadrature_q_leading(tmp_path, capsys):
     assert figures["phase_error_deg"] == pytest.approx(180.0, abs=0.01)
 
 
+def tank_error(folder):
+    for line in (folder / "measure.txt").read_text().splitlines():
+        if line.startswith("tank_phase_error_deg"):
+            return line.split()[1]
+    raise AssertionError("no tank_phase_error_deg line")
+
+
+@pytest.mark.parametrize("tank_deg, expected", [(93.0, 3.0), (87.0, 3.0), (-90.0, 180.0)])
+def test_quadrature_tank_error_apart_from_lo(tmp_path, capsys, tank_deg, expected):
+    code, figures, _ = run(folder_with(tmp_path, q_deg=tank_deg, lo_q_deg=90.0), "quadrature", capsys)
+    assert code == 0
+    assert figures["phase_error_deg"] == pytest.approx(0.0, abs=0.01)
+    assert float(tank_error(tmp_path)) == pytest.approx(expected, abs=0.02)
+
+
+def test_quadrature_tank_error_none_when_q_tank_dead(tmp_path, capsys):
+    run(folder_with(tmp_path, q_amplitude=lambda time: np.zeros_like(time)), "quadrature", capsys)
+    assert tank_error(tmp_path) == "none"
+
+
 def test_quadrature_vdd_from_environment(tmp_path, capsys, monkeypatch):
     folder_with(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
