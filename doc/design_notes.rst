@@ -138,8 +138,9 @@ runs are schematic runs at typical unless a corner is named.
        the bias. The tank common mode falls as the tails turn on and pulls
        the gates about 0.2 V down through the coupling caps, so the gates
        recover only after VBN and VBC settle (450 ns at slow). The
-       quadrature bench runs 1 us so that its 200 ns window at slow falls
-       after that recovery. The tuning bench holds VTUNE for a whole transient and runs the
+       quadrature bench runs 1 us, and 1.3 us at slow, so that its 200 ns
+       window falls after that recovery (at 1 us, slow band 0 still moved
+       by 2.1%). The tuning bench holds VTUNE for a whole transient and runs the
        two ends side by side. The slow pole also sat in the tuning response
        near 130 kHz, inside a likely PLL bandwidth; it is now near 1.3 MHz.
    * - 18
