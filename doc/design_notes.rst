@@ -204,11 +204,16 @@ benches now use the trapezoidal rule at reltol 1e-3, where the 20 ps
 maximum step sets almost every timepoint, at 55% of the first cost. The
 phase error and LO swing changed by less than 0.01 degree and 0.1%.
 
-The tuning bench is the longest run of a corner: a 3.4 us transient for
-the bias trim, then the two 3.05 us transients of the band sweep side by
-side. The twenty mismatch samples and the twelve sense runs carry most of
-the remaining CPU time. The wall time of the whole ``signoff run`` at the
-present settings is given in the README with the run that made it.
+The whole of CI, ``.ci/run`` in a clean clone on eight cores, took
+52 minutes on 2026-12-23 (run D of the README), against the 30 minutes aimed
+at. The tuning bench sets the critical path: at one corner it runs a 3.4 us
+transient for the bias trim and then the two 3.05 us transients of the band
+sweep side by side, 44 minutes of wall time at its longest corner in the working-tree run
+of the same day. The 41 quadrature runs (the twenty mismatch samples and the
+twelve sense runs among them) carry most of the CPU time. The trim will be
+cut by ending its transient at the first code whose AMP reading meets the
+target, since the codes above it are never read, and by starting the band
+transients of the two most likely codes while the trim runs.
 
 3 Attempts on the mismatch row
 ------------------------------
@@ -244,5 +249,10 @@ larger share (note 18):
      - 231 uW
 
 The chosen buffer raises the supply power at typical by about 0.24 mW. The
-last line would take the supply power close to its 2 mW limit. The whole
-circuit's mismatch figure with the chosen buffer is in the README.
+last line would take the supply power close to its 2 mW limit. With the
+chosen buffer the whole circuit's worst sample moved only from 7.08 to
+6.90 degrees (sample 11, run D of the README), while most other samples
+fell. That sample's tank quadrature is within 1.09 degrees, so its LO error
+comes from a buffer share that the larger gates did not reach; the next
+attempt is a mismatch run of the buffers alone on that sample's draw, device
+by device.

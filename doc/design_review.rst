@@ -111,7 +111,7 @@ that covers it, and whether that run exists yet.
        leading sense from EN to 400 ns, when the bias has settled, and then
        release it. The lagging sense must come back at every corner.
      - ``sense_band0``, ``sense_band15``
-     - yes
+     - yes, unmet at fast, band 0, bias 7
    * - S3
      - The headroom budget leaves out the half of the swing that appears on
        S while that MN conducts, so MC, MN and the sink share 0.32 V at slow.
@@ -128,5 +128,6 @@ that covers it, and whether that run exists yet.
      - Frequency falls as VTUNE rises, monotonically from 0.2 to 1.0 V with
        VBV at 0.15 V. The trim reads AMP at band 15 and VTUNE 1.0 V, the
        lowest frequency.
-     - ``varactor`` block bench; ``tuning`` bench
-     - yes
+     - ``varactor`` block bench; ``tuning_sign`` row of the ``tuning``
+       bench at every corner
+     - yes, no figure at slow yet

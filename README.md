@@ -2,7 +2,7 @@
 
 Gumtank is a hard-macro quadrature VCO on IHP SG13G2 for the sub-GHz radio of
 a coin-cell sensor node. It delivers I and Q local-oscillator edges from 840 to
-940 MHz at about 1.5 mW, buffers included. Two differential Colpitts cores run
+940 MHz at about 1.75 mW, buffers included. Two differential Colpitts cores run
 in anti-phase injection lock. Each core stacks a PMOS cross-coupled pair, the
 Colpitts devices MC and an NMOS current-switching pair MN over a split tail.
 The MN gates are driven from the core's own tank, which raises the loop gain by
@@ -46,27 +46,34 @@ The top level, gumtank, has the ports below. Note the sign of the fine tune.
 ## 3 Results
 
 The table lists the first-cut figures. Every figure is from the schematic
-(estimated junction areas and wire loads, no layout yet) and comes from one
-run of `signoff run signoff/gumtank.toml` on 2026-12-22 (run A), except the
-loop gain, which is from `signoff sim signoff/gumtank.toml headroom loopgain`
-on the same design the same day (run B). The limits are the specification's.
+(estimated junction areas and wire loads, no layout yet) and comes from run D,
+the `signoff run signoff/gumtank.toml` that `.ci/run` made in a clean clone
+of the committed design on 2026-12-23. The limits are the specification's.
 Rows marked unmet are listed in signoff/pending.
 
 | Figure | Condition | Limit | Value | Source, run |
 |---|---|---|---|---|
-| Frequency | tt, band 8, bias 4, VTUNE 0.6 V | 840 to 940 MHz | 863.6 MHz | schematic, A |
-| Frequency, band 0 and 15 | tt, bias 4, VTUNE 0.6 V | | 977.2 and 791.9 MHz | schematic, A |
-| Phase error | bands 0, 8, 15, bias 4, tt, slow, fast | 2 deg | 0.414 deg worst (slow, band 0) | schematic, A |
-| Phase error, mismatch | 20 samples, tt, band 8, bias 4 | 4 deg | 7.08 deg worst, unmet | schematic, A |
-| Sense after a forced Q lead | band 15, bias 0, kick +1 and -1, three corners | 2 deg | 0.105 deg worst | schematic, A |
-| Sense after a forced Q lead | band 0, bias 7, kick +1 and -1 | 2 deg | 0.038 (tt), 0.228 (slow), 180.0 deg (fast), unmet | schematic, A |
-| LO swing | bands 0, 8, 15, three corners | 90% or more | 101.6% worst | schematic, A |
-| Supply power | tt, 1.2 V, 27 C, bias 4, band 8 | 2.0 mW | 1.488 mW | schematic, A |
-| Tank amplitude, untrimmed | tt, band 8, bias 4 | | 353.5 mV | schematic, A |
-| Start-up t90 | band 15, bias 0, -40 and 105 C | 1000 ns | 510 and 788 ns (tt), 607 ns and no start (slow), 408 and 545 ns (fast), unmet | schematic, A |
-| Current with EN low | band 15, bias 0 | | 1.52 uA worst (fast, 105 C) | schematic, A |
-| Trimmed bias code | band 15, VTUNE 1.0 V, AMP at 310 mV | code 7 at most | 6 (tt), 7 (slow), 4 (fast) | schematic, A |
-| Loop gain, Q lagging and leading | tt, band 8, bias 4 | lagging above 1 | 1.77 and 1.49 | schematic, B |
+| Frequency | tt, band 8, bias 4, VTUNE 0.6 V | 840 to 940 MHz | 872.6 MHz | schematic, D |
+| Frequency, band 0 and 15 | tt, bias 4, VTUNE 0.6 V | | 991.1 and 798.3 MHz | schematic, D |
+| Phase error | bands 0, 8, 15, bias 4, tt, slow, fast | 2 deg | 0.127 deg worst (slow, band 15) | schematic, D |
+| Phase error, mismatch | 20 samples, tt, band 8, bias 4 | 4 deg | 6.90 deg worst (sample 11), unmet | schematic, D |
+| Tank quadrature, same samples | 20 samples, tt, band 8, bias 4 | | 3.31 deg worst | schematic, D |
+| Sense after a forced Q lead | band 15, bias 0, kick +1 and -1, three corners | 2 deg | 0.028 deg worst | schematic, D |
+| Sense after a forced Q lead | band 0, bias 7, kick +1 and -1 | 2 deg | 0.002 (tt), 0.007 (slow), 180.0 deg (fast), unmet | schematic, D |
+| LO swing | bands 0, 8, 15, three corners | 90% or more | 101.8% worst | schematic, D |
+| Supply power | tt, 1.2 V, 27 C, bias 4, band 8 | 2.0 mW | 1.748 mW | schematic, D |
+| Tank amplitude, untrimmed | tt, band 8, bias 4 | | 352.4 mV | schematic, D |
+| Start-up t90 | band 15, bias 0, -40 and 105 C | 1000 ns | 530 and 708 ns (tt), 648 ns and no start (slow), 403 and 512 ns (fast), unmet | schematic, D |
+| Current with EN low | band 15, bias 0 | | 1.69 uA worst (fast, 105 C) | schematic, D |
+| Trimmed bias code | band 15, VTUNE 1.0 V, AMP at 310 mV | code 7 at most | 6 (tt), 7 (slow), 5 (fast) | schematic, D |
+| Tuning cover margin | 840 to 940 MHz, VTUNE 0.2 to 1.0 V | 0 MHz or more | 9.84 (tt), 9.94 MHz (fast), no figure at slow, unmet | schematic, D |
+| Tank amplitude after trim | every band, both VTUNE ends | 300 to 600 mV | 342.7 to 502.5 (tt), 351.6 to 465.1 mV (fast), no figure at slow, unmet | schematic, D |
+| Fine-tune fall, smallest band | VTUNE 0.2 to 1.0 V | above 0 | 27.2 (tt), 28.9 MHz (fast), no figure at slow, unmet | schematic, D |
+| Loop gain, Q lagging and leading | tt, band 8, bias 4 | lagging above 1 | 1.750 and 1.470 | schematic, D |
+| Stack margin above vdsat, worst | slow, 1.08 V, bias 7 | 50 mV | MP -83.6, MC -59.5, MN -107.1, sink 42.3 mV, unmet | schematic, D |
+
+Run D took 52 minutes of wall time on eight cores, from `.ci/run` to its
+last line.
 
 ## 4 Use
 
