@@ -250,7 +250,7 @@ larger share (note 18):
 
 The chosen buffer raises the supply power at typical by about 0.24 mW. The
 last line would take the supply power close to its 2 mW limit. With the
-chosen buffer the whole circuit's worst sample moved only from 7.08 to
+chosen buffer the whole circuit's worst sample moved only from 7.12 to
 6.90 degrees (sample 11, run D of the README), while most other samples
 fell. That sample's tank quadrature is within 1.09 degrees, so its LO error
 comes from a buffer share that the larger gates did not reach; the next
