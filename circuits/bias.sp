@@ -65,8 +65,8 @@ xrs nrs vss vss rppd w=0.5u l=76.8u  $ 40 kohm: 0.4 V at 10 uA
 * varactor gate bias
 * VBV recharges the four varactor gate nodes, about 22 pF, after EN, when the
 * falling tank common mode has pulled them below ground through the coupling
-* caps. The source is kept at 7.5 kohm so they settle within about 300 ns; at
-* 75 kohm the frequency was still drifting a microsecond after EN.
+* caps. The source is kept at 7.5 kohm, for a recovery time constant near
+* 300 ns; at 75 kohm the frequency was still drifting a microsecond after EN.
 xmpv vbv vgp vdd vdd sg13_lv_pmos w=80u l=2u ng=20 ad=12.76p as=12.76p pd=94.38u ps=94.38u  $ 20 uA
 xrv vbv vss vss rppd w=0.5u l=14.4u  $ 7.5 kohm: 0.15 V keeps the varactor monotonic from 0.2 to 1.0 V
 

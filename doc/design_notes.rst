@@ -134,8 +134,8 @@ runs are schematic runs at typical unless a corner is named.
        A VTUNE step also kicks the gates through the varactor, so VTUNE
        steps settled over the same time.
      - Gate resistors cut to 20 kohm (1.3% of the tank's loss) and VBV fed
-       with 20 uA into 7.5 kohm, so the gates settle within about 300 ns of
-       the bias. The tank common mode falls as the tails turn on and pulls
+       with 20 uA into 7.5 kohm, for a gate time constant near 300 ns once
+       the bias is up. The tank common mode falls as the tails turn on and pulls
        the gates about 0.2 V down through the coupling caps, so the gates
        recover only after VBN and VBC settle (450 ns at slow). The
        quadrature bench runs 1 us, and 1.3 us at slow, so that its 200 ns

@@ -279,6 +279,19 @@ def supply_power(time, current, vdd, period, window=WINDOW):
 # -----------------------------------------------------------------------------
 # Tuning cover
 # -----------------------------------------------------------------------------
+def _band_pairs(bands):
+    """Each band's two fine-range end frequencies as floats, all finite."""
+    pairs = []
+    for band in bands:
+        first, second = (float(value) for value in band)
+        if not (math.isfinite(first) and math.isfinite(second)):
+            raise MeasureError(f"band range {band} is not finite")
+        pairs.append((first, second))
+    if not pairs:
+        raise MeasureError("no band ranges given")
+    return pairs
+
+
 def cover_margin(bands, low=COVER_LOW, high=COVER_HIGH):
     """Margin in MHz by which every frequency from low to high is inside a band.
 
@@ -287,14 +300,7 @@ def cover_margin(bands, low=COVER_LOW, high=COVER_HIGH):
     span of the depth inside the best band. Otherwise it is minus the widest
     uncovered stretch, a shortfall at either end included.
     """
-    ranges = []
-    for band in bands:
-        first, second = (float(value) for value in band)
-        if not (math.isfinite(first) and math.isfinite(second)):
-            raise MeasureError(f"band range {band} is not finite")
-        ranges.append((min(first, second), max(first, second)))
-    if not ranges:
-        raise MeasureError("no band ranges given")
+    ranges = [(min(first, second), max(first, second)) for first, second in _band_pairs(bands)]
 
     # uncovered stretches
     gaps = []
@@ -324,12 +330,4 @@ def tuning_fall(bands):
     Each band is a pair (frequency at the lowest VTUNE, frequency at the
     highest). A band that tunes the wrong way reads negative.
     """
-    drops = []
-    for band in bands:
-        at_low, at_high = (float(value) for value in band)
-        if not (math.isfinite(at_low) and math.isfinite(at_high)):
-            raise MeasureError(f"band range {band} is not finite")
-        drops.append(at_low - at_high)
-    if not drops:
-        raise MeasureError("no band ranges given")
-    return float(min(drops))
+    return float(min(at_low - at_high for at_low, at_high in _band_pairs(bands)))
