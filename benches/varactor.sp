@@ -23,7 +23,7 @@ vdriven drive_n 0 dc {cm} ac 0.5 180 sin({cm} {amp} 900meg 0 0 180)
 rdrivep drive_p p 1
 rdriven drive_n n 1
 
-xvaractor p n vtune vbv 0 varactor
+xvaractor p n vtune vbv 0 0 varactor
 
 .option method=gear reltol=1e-4
 

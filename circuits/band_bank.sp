@@ -9,49 +9,49 @@
 * -----------------------------------------------------------------------------
 * Bit k is 2^k unit caps a side, top plate on the tank. The unit is sized for
 * a 67 fF step at tt, which allows for the 15% that an off bit keeps.
-xcp0a p mid_p0 cap_cmim w=10.17u l=10.17u
-xcn0a n mid_n0 cap_cmim w=10.17u l=10.17u
+xcp0a p mid_p0 cap_cmim w=8.97u l=8.97u
+xcn0a n mid_n0 cap_cmim w=8.97u l=8.97u
 
-xcp1a p mid_p1 cap_cmim w=10.17u l=10.17u
-xcp1b p mid_p1 cap_cmim w=10.17u l=10.17u
-xcn1a n mid_n1 cap_cmim w=10.17u l=10.17u
-xcn1b n mid_n1 cap_cmim w=10.17u l=10.17u
+xcp1a p mid_p1 cap_cmim w=8.97u l=8.97u
+xcp1b p mid_p1 cap_cmim w=8.97u l=8.97u
+xcn1a n mid_n1 cap_cmim w=8.97u l=8.97u
+xcn1b n mid_n1 cap_cmim w=8.97u l=8.97u
 
-xcp2a p mid_p2 cap_cmim w=10.17u l=10.17u
-xcp2b p mid_p2 cap_cmim w=10.17u l=10.17u
-xcp2c p mid_p2 cap_cmim w=10.17u l=10.17u
-xcp2d p mid_p2 cap_cmim w=10.17u l=10.17u
-xcn2a n mid_n2 cap_cmim w=10.17u l=10.17u
-xcn2b n mid_n2 cap_cmim w=10.17u l=10.17u
-xcn2c n mid_n2 cap_cmim w=10.17u l=10.17u
-xcn2d n mid_n2 cap_cmim w=10.17u l=10.17u
+xcp2a p mid_p2 cap_cmim w=8.97u l=8.97u
+xcp2b p mid_p2 cap_cmim w=8.97u l=8.97u
+xcp2c p mid_p2 cap_cmim w=8.97u l=8.97u
+xcp2d p mid_p2 cap_cmim w=8.97u l=8.97u
+xcn2a n mid_n2 cap_cmim w=8.97u l=8.97u
+xcn2b n mid_n2 cap_cmim w=8.97u l=8.97u
+xcn2c n mid_n2 cap_cmim w=8.97u l=8.97u
+xcn2d n mid_n2 cap_cmim w=8.97u l=8.97u
 
-xcp3a p mid_p3 cap_cmim w=10.17u l=10.17u
-xcp3b p mid_p3 cap_cmim w=10.17u l=10.17u
-xcp3c p mid_p3 cap_cmim w=10.17u l=10.17u
-xcp3d p mid_p3 cap_cmim w=10.17u l=10.17u
-xcp3e p mid_p3 cap_cmim w=10.17u l=10.17u
-xcp3f p mid_p3 cap_cmim w=10.17u l=10.17u
-xcp3g p mid_p3 cap_cmim w=10.17u l=10.17u
-xcp3h p mid_p3 cap_cmim w=10.17u l=10.17u
-xcn3a n mid_n3 cap_cmim w=10.17u l=10.17u
-xcn3b n mid_n3 cap_cmim w=10.17u l=10.17u
-xcn3c n mid_n3 cap_cmim w=10.17u l=10.17u
-xcn3d n mid_n3 cap_cmim w=10.17u l=10.17u
-xcn3e n mid_n3 cap_cmim w=10.17u l=10.17u
-xcn3f n mid_n3 cap_cmim w=10.17u l=10.17u
-xcn3g n mid_n3 cap_cmim w=10.17u l=10.17u
-xcn3h n mid_n3 cap_cmim w=10.17u l=10.17u
+xcp3a p mid_p3 cap_cmim w=8.97u l=8.97u
+xcp3b p mid_p3 cap_cmim w=8.97u l=8.97u
+xcp3c p mid_p3 cap_cmim w=8.97u l=8.97u
+xcp3d p mid_p3 cap_cmim w=8.97u l=8.97u
+xcp3e p mid_p3 cap_cmim w=8.97u l=8.97u
+xcp3f p mid_p3 cap_cmim w=8.97u l=8.97u
+xcp3g p mid_p3 cap_cmim w=8.97u l=8.97u
+xcp3h p mid_p3 cap_cmim w=8.97u l=8.97u
+xcn3a n mid_n3 cap_cmim w=8.97u l=8.97u
+xcn3b n mid_n3 cap_cmim w=8.97u l=8.97u
+xcn3c n mid_n3 cap_cmim w=8.97u l=8.97u
+xcn3d n mid_n3 cap_cmim w=8.97u l=8.97u
+xcn3e n mid_n3 cap_cmim w=8.97u l=8.97u
+xcn3f n mid_n3 cap_cmim w=8.97u l=8.97u
+xcn3g n mid_n3 cap_cmim w=8.97u l=8.97u
+xcn3h n mid_n3 cap_cmim w=8.97u l=8.97u
 
 * -----------------------------------------------------------------------------
 * Switches
 * -----------------------------------------------------------------------------
 * junctions: 0.38u strips shared between fingers, so ad = as = 0.19u*W
 * and pd = ps = W + 0.38u*ng
-xsw0 mid_p0 b0 mid_n0 vss sg13_lv_nmos w=33u  l=0.13u ng=8  ad=6.27p  as=6.27p  pd=36.04u  ps=36.04u   $ Q 75 at ss, 1.08 V, 105 C against 60
-xsw1 mid_p1 b1 mid_n1 vss sg13_lv_nmos w=66u  l=0.13u ng=16 ad=12.54p as=12.54p pd=72.08u  ps=72.08u
-xsw2 mid_p2 b2 mid_n2 vss sg13_lv_nmos w=132u l=0.13u ng=32 ad=25.08p as=25.08p pd=144.16u ps=144.16u
-xsw3 mid_p3 b3 mid_n3 vss sg13_lv_nmos w=264u l=0.13u ng=64 ad=50.16p as=50.16p pd=288.32u ps=288.32u
+xsw0 mid_p0 b0 mid_n0 vss sg13_lv_nmos w=26u  l=0.13u ng=8  ad=4.94p  as=4.94p  pd=29.04u  ps=29.04u   $ Q 75 at ss, 1.08 V, 105 C against 60
+xsw1 mid_p1 b1 mid_n1 vss sg13_lv_nmos w=52u  l=0.13u ng=16 ad=9.88p  as=9.88p  pd=58.08u  ps=58.08u
+xsw2 mid_p2 b2 mid_n2 vss sg13_lv_nmos w=104u l=0.13u ng=32 ad=19.76p as=19.76p pd=116.16u ps=116.16u
+xsw3 mid_p3 b3 mid_n3 vss sg13_lv_nmos w=208u l=0.13u ng=64 ad=39.52p as=39.52p pd=232.32u ps=232.32u
 
 * -----------------------------------------------------------------------------
 * Switch bias
@@ -86,14 +86,14 @@ xrn3 mid_n3 band_bar3 vss rhigh w=0.5u l=8.5u
 * Estimated parasitics until drawn
 * -----------------------------------------------------------------------------
 * bottom plates, 5% of the MIM
-xbp0 mid_p0 vss cparasitic c=7.8f
-xbn0 mid_n0 vss cparasitic c=7.8f
-xbp1 mid_p1 vss cparasitic c=15.7f
-xbn1 mid_n1 vss cparasitic c=15.7f
-xbp2 mid_p2 vss cparasitic c=31.4f
-xbn2 mid_n2 vss cparasitic c=31.4f
-xbp3 mid_p3 vss cparasitic c=62.7f
-xbn3 mid_n3 vss cparasitic c=62.7f
+xbp0 mid_p0 vss cparasitic c=6.1f
+xbn0 mid_n0 vss cparasitic c=6.1f
+xbp1 mid_p1 vss cparasitic c=12.2f
+xbn1 mid_n1 vss cparasitic c=12.2f
+xbp2 mid_p2 vss cparasitic c=24.4f
+xbn2 mid_n2 vss cparasitic c=24.4f
+xbp3 mid_p3 vss cparasitic c=48.8f
+xbn3 mid_n3 vss cparasitic c=48.8f
 
 * middle-node wires
 xwp0 mid_p0 vss cparasitic c=3f

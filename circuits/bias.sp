@@ -2,7 +2,7 @@
 * bias.sp  Split-tail bias with 3-bit trim and replica gate biases
 * =============================================================================
 
-.subckt tail_bias iref en bias0 bias1 bias2 band2 band3 itp itn qtp qtn vbc vbn vbv vdd vss
+.subckt tail_bias iref en bias0 bias1 bias2 band2 band3 itp itn qtp qtn vbc vbn vbv vbp cms hold holdb vdd vss
 
 * junctions: 0.29 um diffusion, shared between finger pairs
 
@@ -19,17 +19,17 @@ xmref nref nref vss vss sg13_lv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.
 xmrp nrp nref vss vss sg13_lv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xmrq nrq iref nrp vss sg13_lv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xmre vgp en nrq vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmpd vgp vgp vdd vdd sg13_lv_pmos w=40u l=2u ng=10 ad=6.96p as=6.96p pd=51.48u ps=51.48u  $ ten 1 uA units, L = 2 um to hold the copies within 3%
+xmpd vgp vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=10 ad=3.48p as=3.48p pd=43.48u ps=43.48u  $ ten 1 uA units, L = 1 um: 1.3 pF on VGP settles in 60 ns
 xmpo vgp en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ holds the pmos array off while EN is low
 
 * programmable current, 1 uA units: 10 base, BIAS 1/2/4, BAND[2] 1, BAND[3] 2
 * base of ten units keeps every trim step at or under 10%
-xmpb  vgm vgp vdd vdd sg13_lv_pmos w=40u l=2u ng=10 ad=6.96p as=6.96p pd=51.48u ps=51.48u
-xmp0  np0 vgp vdd vdd sg13_lv_pmos w=4u l=2u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xmp1  np1 vgp vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u
-xmp2  np2 vgp vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ad=3.48p as=3.48p pd=25.48u ps=25.48u
-xmpk2 npk2 vgp vdd vdd sg13_lv_pmos w=4u l=2u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xmpk3 npk3 vgp vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u
+xmpb  vgm vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=10 ad=3.48p as=3.48p pd=43.48u ps=43.48u
+xmp0  np0 vgp vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmp1  np1 vgp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=1.16p as=1.16p pd=9.16u ps=9.16u
+xmp2  np2 vgp vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.74p as=1.74p pd=17.74u ps=17.74u
+xmpk2 npk2 vgp vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmpk3 npk3 vgp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=1.16p as=1.16p pd=9.16u ps=9.16u
 xms0  np0  bias0 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ 0.5 V of drive at slow for 4 uA
 xms1  np1  bias1 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xms2  np2  bias2 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -42,10 +42,10 @@ xmmo vgm enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.5
 
 * sink gate filters
 * the I core's T+ sink gets the short RC, so EN kicks the I tank differentially
-xrki vgm gitp vss rhigh w=0.5u l=6u    $ 20 kohm with 1.1 pF of sink gate: 22 ns
-xrkj vgm gitn vss rhigh w=0.5u l=30u   $ 100 kohm: 110 ns
-xrkq vgm gqtp vss rhigh w=0.5u l=30u
-xrkr vgm gqtn vss rhigh w=0.5u l=30u
+xrki vgm gitp vss rhigh w=0.5u l=3u    $ 10 kohm with 2 pF of sink gate: 20 ns
+xrkj vgm gitn vss rhigh w=0.5u l=9u    $ 30 kohm: 60 ns
+xrkq vgm gqtp vss rhigh w=0.5u l=9u
+xrkr vgm gqtn vss rhigh w=0.5u l=9u
 
 * tail sinks, 208 uA each at bias 4 and band 8
 xmtip itp gitp vss vss sg13_lv_nmos w=208u l=1u ng=26 ad=32.48p as=32.48p pd=232.1u ps=232.1u  $ 1 uA/um: vdsat near 0.1 V, L = 1 um for output resistance
@@ -55,23 +55,75 @@ xmtqn qtn gqtn vss vss sg13_lv_nmos w=208u l=1u ng=26 ad=32.48p as=32.48p pd=232
 
 * replica gate biases: VBN puts the tail node 0.2 V up, VBC the MN drain 0.4 V up
 * 10 uA each: they slew 1.5 pF of gate coupling within 100 ns of EN
-xmpn vbn vgp vdd vdd sg13_lv_pmos w=40u l=2u ng=10 ad=6.96p as=6.96p pd=51.48u ps=51.48u
+xmpn vbn vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=10 ad=3.48p as=3.48p pd=43.48u ps=43.48u
 xmnr vbn vbn nrt vss sg13_lv_nmos w=3.37u l=0.13u ad=0.9773p as=0.9773p pd=7.32u ps=7.32u  $ MN at 10/208 of its width
 xrt nrt vss vss rppd w=0.5u l=38.4u  $ 20 kohm: 0.2 V at 10 uA
-xmpc vbc vgp vdd vdd sg13_lv_pmos w=40u l=2u ng=10 ad=6.96p as=6.96p pd=51.48u ps=51.48u
+xmpc vbc vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=10 ad=3.48p as=3.48p pd=43.48u ps=43.48u
 xmcr vbc vbc nrs vss sg13_lv_nmos w=3.37u l=0.13u ad=0.9773p as=0.9773p pd=7.32u ps=7.32u  $ MC at 10/208 of its width
 xrs nrs vss vss rppd w=0.5u l=76.8u  $ 40 kohm: 0.4 V at 10 uA
 
 * varactor gate bias
-* VBV recharges the four varactor gate nodes, about 22 pF, after EN, when the
-* falling tank common mode has pulled them below ground through the coupling
-* caps. The source is kept at 7.5 kohm, for a recovery time constant near
-* 300 ns; at 75 kohm the frequency was still drifting a microsecond after EN.
-xmpv vbv vgp vdd vdd sg13_lv_pmos w=80u l=2u ng=20 ad=12.76p as=12.76p pd=94.38u ps=94.38u  $ 20 uA
-xrv vbv vss vss rppd w=0.5u l=14.4u  $ 7.5 kohm: 0.15 V keeps the varactor monotonic from 0.2 to 1.0 V
-
-* varactor bias decoupling
+* A source follower holds VBV at 0.15 V, so the hold switches can recharge the
+* four varactor gate nodes, about 15 pF through their coupling caps, while the
+* tank common mode falls after EN.
+xmpv vbg vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=10 ad=3.48p as=3.48p pd=43.48u ps=43.48u  $ 10 uA
+xmvd vbg vbg vbr vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=5.8p as=5.8p pd=40.58u ps=40.58u    $ replica of the follower
+xrvr vbr vss vss rppd w=0.5u l=28.8u  $ 15 kohm: 0.15 V at 10 uA
+xmvf vdd vbg vbv vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=5.8p as=5.8p pd=40.58u ps=40.58u    $ weak inversion, sources 0.1 mA for 0.1 V of droop
+xrv vbv vss vss rppd w=0.5u l=28.8u
 xcbv vbv vss cap_cmim w=10u l=10u
+
+* -----------------------------------------------------------------------------
+* Gate hold after EN
+* -----------------------------------------------------------------------------
+* hold is high while EN is low and for about 90 ns after it rises. It closes
+* the switches that tie every AC-coupled gate node to its bias line, so the
+* tank common mode, falling from VDD as the tails turn on, cannot drag them.
+xrdl en dly vss rhigh w=0.5u l=60u     $ 200 kohm
+xcdl dly vss cap_cmim w=20.8u l=20.8u  $ 0.65 pF: 130 ns, so the tank common mode has settled
+xph0 hld0 dly vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xnh0 hld0 dly vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xph1 holdb hld0 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xnh1 holdb hld0 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xph2 hold holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xnh2 hold holdb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* parked lines with EN low
+* VBC and VBN rest at VDD, so their replica diodes pull them down fast at EN,
+* and VBP rests at ground, so the MP pair holds the tanks at VDD.
+xmkc vbc en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmkn vbn en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* fast master while holding
+* An extra 160 uA into a diode ten times the master's width keeps VGM at its
+* own level while it charges the four sink gates, about 8 pF, in 25 ns.
+xmfa nfa nref vss vss sg13_lv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xmfb nfb hold nfa vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmfc vgf en nfb vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmfd vgf vgf vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xmfo vgf en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmfs nfs vgf vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 ad=10.4p as=10.4p pd=82.3u ps=82.3u  $ 16x the diode: 160 uA
+xmft vgm holdb nfs vdd sg13_lv_pmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xmfm nfm vgm vss vss sg13_lv_nmos w=160u l=1u ng=16 ad=23.2p as=23.2p pd=180.6u ps=180.6u
+xmfn nfm hold nfn vss sg13_lv_nmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xmfp nfn en vgm vss sg13_lv_nmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+
+* -----------------------------------------------------------------------------
+* Tank common-mode loop
+* -----------------------------------------------------------------------------
+* VBP is a pmos diode at a third of MP's density when the pair is balanced,
+* because the swing on the MP gates raises their mean current above the DC
+* one. The pair steers the diode's current to hold the tank common mode at
+* VREF, 0.375 V below VDD.
+xrcm vdd vref vss rppd w=0.5u l=72u  $ 37.5 kohm at 10 uA
+xmcm vref en ncm vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmcs ncm nref vss vss sg13_lv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u  $ 10 uA from the reference
+xmot otail vgm vss vss sg13_lv_nmos w=40u l=1u ng=4 ad=8.7p as=8.7p pd=81.74u ps=81.74u  $ 40 uA at bias 4, band 8, tracks the tails
+xmo1 oa cms otail vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xmo2 vbp vref otail vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xmd1 oa oa vdd vdd sg13_lv_pmos w=36u l=0.13u ng=4 ad=6.26p as=6.26p pd=78.9u ps=78.9u
+xmd2 vbp vbp vdd vdd sg13_lv_pmos w=36u l=0.13u ng=4 ad=6.26p as=6.26p pd=78.9u ps=78.9u  $ 0.55 uA/um balanced: the swing raises MP's mean current
+xmpk vbp enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * wire loads until drawn
 xwgm vgm vss cparasitic c=20f
@@ -80,5 +132,7 @@ xwti itp vss cparasitic c=20f
 xwtj itn vss cparasitic c=20f
 xwtq qtp vss cparasitic c=20f
 xwtr qtn vss cparasitic c=20f
+xwbp vbp vss cparasitic c=30f
+xwcm cms vss cparasitic c=20f
 
 .ends tail_bias

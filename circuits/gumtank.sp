@@ -13,18 +13,18 @@
 .subckt gumtank vdd vss en iref vtune band3 band2 band1 band0 bias2 bias1 bias0 amp lo_ip lo_in lo_qp lo_qn
 
 * bias and core pair
-xbias iref en bias0 bias1 bias2 band2 band3 itp itn qtp qtn vbc vbn vbv vdd vss tail_bias
-xcore ip in qp qn itp itn qtp qtn vbc vbn vdd vss qvco_core
+xbias iref en bias0 bias1 bias2 band2 band3 itp itn qtp qtn vbc vbn vbv vbp cms hold holdb vdd vss tail_bias
+xcore ip in qp qn itp itn qtp qtn vbc vbn vbp cms hold holdb vdd vss qvco_core
 
 * tanks
 xli ip in tank_inductor
 xlq qp qn tank_inductor
 xki ip in band0 band1 band2 band3 vdd vss band_bank
 xkq qp qn band0 band1 band2 band3 vdd vss band_bank
-xvi ip in vtune vbv vss varactor
-xvq qp qn vtune vbv vss varactor
-xfi ip in cap_cmim w=20u l=20u  $ fixed tank cap, closes the band-0 budget
-xfq qp qn cap_cmim w=20u l=20u
+xvi ip in vtune vbv hold vss varactor
+xvq qp qn vtune vbv hold vss varactor
+xfi ip in cap_cmim w=14.7u l=14.7u  $ fixed tank cap, 0.3 pF kept for extracted wiring
+xfq qp qn cap_cmim w=14.7u l=14.7u
 
 * amplitude detector
 xamp ip in qp qn amp en vdd vss amp_detect

@@ -2,14 +2,14 @@
 * varactor.sp  AC-coupled PMOS varactor pair for fine tuning
 * =============================================================================
 
-.subckt varactor p n vtune vbv vss
+.subckt varactor p n vtune vbv hold vss
 
 * -----------------------------------------------------------------------------
 * Coupling capacitors
 * -----------------------------------------------------------------------------
 * Top plate on the tank, so the bottom plate loads the gate side.
-xcp p gate_p cap_cmim w=55.7u l=55.7u  $ 4.66 pF, 4x the varactor maximum
-xcn n gate_n cap_cmim w=55.7u l=55.7u
+xcp p gate_p cap_cmim w=48.6u l=48.6u  $ 3.55 pF, 4x the varactor maximum
+xcn n gate_n cap_cmim w=48.6u l=48.6u
 
 * -----------------------------------------------------------------------------
 * Varactors
@@ -22,8 +22,8 @@ xcn n gate_n cap_cmim w=55.7u l=55.7u
 * The kit's mismatch scales with m*w*l, so the draw is that of the whole area.
 * junctions: 0.38u strips shared between fingers, so ad = as = 0.19u*W
 * and pd = ps = W + 0.38u*ng
-xvp vtune gate_p vtune vtune sg13_lv_pmos w=20u l=0.2u ng=10 ad=3.8p as=3.8p pd=23.8u ps=23.8u rfmode=1 m=21  $ L 0.2u for Q above 75 (0.26u gives Q near 30)
-xvn vtune gate_n vtune vtune sg13_lv_pmos w=20u l=0.2u ng=10 ad=3.8p as=3.8p pd=23.8u ps=23.8u rfmode=1 m=21
+xvp vtune gate_p vtune vtune sg13_lv_pmos w=20u l=0.2u ng=10 ad=3.8p as=3.8p pd=23.8u ps=23.8u rfmode=1 m=16  $ L 0.2u for Q above 75 (0.26u gives Q near 30)
+xvn vtune gate_n vtune vtune sg13_lv_pmos w=20u l=0.2u ng=10 ad=3.8p as=3.8p pd=23.8u ps=23.8u rfmode=1 m=16
 
 * -----------------------------------------------------------------------------
 * Gate bias
@@ -31,12 +31,16 @@ xvn vtune gate_n vtune vtune sg13_lv_pmos w=20u l=0.2u ng=10 ad=3.8p as=3.8p pd=
 xrp gate_p vbv vss rhigh w=0.5u l=6.8u  $ about 20 kohm: 120 ns with the gate node, 1.3% of the tank loss
 xrn gate_n vbv vss rhigh w=0.5u l=6.8u
 
+* gate hold while the tank common mode falls after EN
+xhp gate_p hold vbv vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u  $ 0.5 kohm: 2 ns with the gate node
+xhn gate_n hold vbv vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+
 * -----------------------------------------------------------------------------
 * Estimated parasitics until drawn
 * -----------------------------------------------------------------------------
 * bottom plates, 5% of the MIM
-xbp gate_p vss cparasitic c=233.1f
-xbn gate_n vss cparasitic c=233.1f
+xbp gate_p vss cparasitic c=177.6f
+xbn gate_n vss cparasitic c=177.6f
 
 * gate and tank wires
 xwgp gate_p vss cparasitic c=3f
