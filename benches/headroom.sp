@@ -8,7 +8,7 @@ Gumtank stack headroom: margin above vdsat over the swing
 
 .include benches/rig.inc
 
-.tran 10p 800n 0 20p
+.tran 10p 500n 0 20p
 
 .control
 set num_threads=1
@@ -23,10 +23,10 @@ let margin_mp = abs(@n.xdut.xcore.xi.xmpp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcor
 let margin_mc = @n.xdut.xcore.xi.xmcp.nsg13_lv_nmos[vds] - @n.xdut.xcore.xi.xmcp.nsg13_lv_nmos[vdss]
 let margin_mn = @n.xdut.xcore.xi.xmnp.nsg13_lv_nmos[vds] - @n.xdut.xcore.xi.xmnp.nsg13_lv_nmos[vdss]
 let margin_sink = @n.xdut.xbias.xmtip.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmtip.nsg13_lv_nmos[vdss]
-meas tran mp_min min margin_mp from=700n to=800n
-meas tran mc_min min margin_mc from=700n to=800n
-meas tran mn_min min margin_mn from=700n to=800n
-meas tran sink_min min margin_sink from=700n to=800n
+meas tran mp_min min margin_mp from=400n to=500n
+meas tran mc_min min margin_mc from=400n to=500n
+meas tran mn_min min margin_mn from=400n to=500n
+meas tran sink_min min margin_sink from=400n to=500n
 let margin_mp_mv = mp_min*1e3
 let margin_mc_mv = mc_min*1e3
 let margin_mn_mv = mn_min*1e3

@@ -10,18 +10,16 @@ Gumtank quadrature testbench: whole circuit settled from EN
 
 * opposing start-up drive, used when kick is +1 or -1
 * Both polarities force the Q-leading sense from EN until the bias has settled,
-* then release at 400 ns; the lagging sense must come back by itself.
+* then release at 270 ns; the lagging sense must come back by itself.
 .param force_amp=200u force_freq={1e6*(1000-11*band)}
-vfg fg 0 pwl(0 0 20n 0 30n 1 380n 1 400n 0)
+vfg fg 0 pwl(0 0 20n 0 30n 1 250n 1 270n 0)
 bfip 0 xdut.ip i={kick*force_amp}*v(fg)*sin(6.2831853*force_freq*time)
 bfin 0 xdut.in i={-kick*force_amp}*v(fg)*sin(6.2831853*force_freq*time)
 bfqp 0 xdut.qp i={kick*force_amp}*v(fg)*cos(6.2831853*force_freq*time)
 bfqn 0 xdut.qn i={-kick*force_amp}*v(fg)*cos(6.2831853*force_freq*time)
 rfg fg 0 1meg
 
-* The slow corner (1.08 V) runs 300 ns longer, because its varactor gates
-* recover from the EN step last.
-.tran 10p {(vdd < 1.1 ? 1300n : 1000n) + 300n*abs(kick)} 0 20p
+.tran 10p {500n + 200n*abs(kick)} 0 20p
 
 .control
 set num_threads=1

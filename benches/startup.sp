@@ -8,7 +8,7 @@ Gumtank start-up testbench: EN edge alone, no initial condition
 
 .include benches/rig.inc
 
-.tran 10p 1.2u 0 20p
+.tran 10p 700n 0 20p
 
 .control
 set num_threads=1

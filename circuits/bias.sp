@@ -2,7 +2,7 @@
 * bias.sp  Split-tail bias with 3-bit trim and replica gate biases
 * =============================================================================
 
-.subckt tail_bias iref en bias0 bias1 bias2 band2 band3 itp itn qtp qtn vbc vbn vbv vbp cms hold holdb vdd vss
+.subckt tail_bias iref en bias0 bias1 bias2 band2 band3 itp itn qtp qtn vbc vbn vbv vbpi vbpq cmsi cmsq hold holdb vdd vss
 
 * junctions: 0.29 um diffusion, shared between finger pairs
 
@@ -54,13 +54,16 @@ xmtqp qtp gqtp vss vss sg13_lv_nmos w=208u l=1u ng=26 ad=32.48p as=32.48p pd=232
 xmtqn qtn gqtn vss vss sg13_lv_nmos w=208u l=1u ng=26 ad=32.48p as=32.48p pd=232.1u ps=232.1u
 
 * replica gate biases: VBN puts the tail node 0.2 V up, VBC the MN drain 0.4 V up
-* 10 uA each: they slew 1.5 pF of gate coupling within 100 ns of EN
-xmpn vbn vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=10 ad=3.48p as=3.48p pd=43.48u ps=43.48u
-xmnr vbn vbn nrt vss sg13_lv_nmos w=3.37u l=0.13u ad=0.9773p as=0.9773p pd=7.32u ps=7.32u  $ MN at 10/208 of its width
-xrt nrt vss vss rppd w=0.5u l=38.4u  $ 20 kohm: 0.2 V at 10 uA
-xmpc vbc vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=10 ad=3.48p as=3.48p pd=43.48u ps=43.48u
-xmcr vbc vbc nrs vss sg13_lv_nmos w=3.37u l=0.13u ad=0.9773p as=0.9773p pd=7.32u ps=7.32u  $ MC at 10/208 of its width
-xrs nrs vss vss rppd w=0.5u l=76.8u  $ 40 kohm: 0.4 V at 10 uA
+* 20 uA each, for a line impedance near 15 kohm, so they recover within
+* 50 ns from the charge that the held gate nodes draw at EN
+xmpn vbn vgp vdd vdd sg13_lv_pmos w=40u l=1u ng=20 ad=6.67p as=6.67p pd=86.7u ps=86.7u
+xmnr vbn vbn nrt vss sg13_lv_nmos w=6.74u l=0.13u ad=1.955p as=1.955p pd=14.06u ps=14.06u  $ MN at 20/208 of its width
+xrt nrt nrx vss rppd w=0.5u l=19.2u  $ 10 kohm: 0.2 V at 20 uA
+xmrx nrx en vss vss sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u  $ opens the replica while VBN is parked
+xmpc vbc vgp vdd vdd sg13_lv_pmos w=40u l=1u ng=20 ad=6.67p as=6.67p pd=86.7u ps=86.7u
+xmcr vbc vbc nrs vss sg13_lv_nmos w=6.74u l=0.13u ad=1.955p as=1.955p pd=14.06u ps=14.06u  $ MC at 20/208 of its width
+xrs nrs nsx vss rppd w=0.5u l=38.4u  $ 20 kohm: 0.4 V at 20 uA
+xmsx nsx en vss vss sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 
 * varactor gate bias
 * A source follower holds VBV at 0.15 V, so the hold switches can recharge the
@@ -111,19 +114,37 @@ xmfp nfn en vgm vss sg13_lv_nmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.5
 * -----------------------------------------------------------------------------
 * Tank common-mode loop
 * -----------------------------------------------------------------------------
-* VBP is a pmos diode at a third of MP's density when the pair is balanced,
-* because the swing on the MP gates raises their mean current above the DC
-* one. The pair steers the diode's current to hold the tank common mode at
-* VREF, 0.375 V below VDD.
+* Each core has its own loop, because one loop on the mean of both tanks
+* leaves their difference to settle through the MP gate resistors over about
+* 500 ns. VBP is a pmos diode at a third of MP's density when a pair is
+* balanced, because the swing on the MP gates raises their mean current above
+* the DC one. The pair steers the diode's current to hold the tank common mode
+* at VREF, 0.375 V below VDD.
 xrcm vdd vref vss rppd w=0.5u l=72u  $ 37.5 kohm at 10 uA
 xmcm vref en ncm vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmcs ncm nref vss vss sg13_lv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u  $ 10 uA from the reference
-xmot otail vgm vss vss sg13_lv_nmos w=40u l=1u ng=4 ad=8.7p as=8.7p pd=81.74u ps=81.74u  $ 40 uA at bias 4, band 8, tracks the tails
-xmo1 oa cms otail vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-xmo2 vbp vref otail vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-xmd1 oa oa vdd vdd sg13_lv_pmos w=36u l=0.13u ng=4 ad=6.26p as=6.26p pd=78.9u ps=78.9u
-xmd2 vbp vbp vdd vdd sg13_lv_pmos w=36u l=0.13u ng=4 ad=6.26p as=6.26p pd=78.9u ps=78.9u  $ 0.55 uA/um balanced: the swing raises MP's mean current
-xmpk vbp enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* I core loop
+xmoti oti vgm vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=40.58u ps=40.58u  $ 20 uA at bias 4, band 8, tracks the tails
+xmo1i oai cmsi oti vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xmo2i vbpi vref oti vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xmd1i oai oai nsi vdd sg13_lv_pmos w=18u l=0.13u ng=2 ad=3.48p as=3.48p pd=37.16u ps=37.16u
+xmd2i vbpi vbpi nsi vdd sg13_lv_pmos w=18u l=0.13u ng=2 ad=3.48p as=3.48p pd=37.16u ps=37.16u  $ with the cross pair, 0.4 uA/um balanced
+xmx1i oai vbpi nsi vdd sg13_lv_pmos w=9u l=0.13u ad=2.61p as=2.61p pd=18.58u ps=18.58u  $ cross pair at half the diodes doubles the gain
+xmx2i vbpi oai nsi vdd sg13_lv_pmos w=9u l=0.13u ad=2.61p as=2.61p pd=18.58u ps=18.58u
+xmsi nsi enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16u ps=41.16u  $ opens the diodes while VBP is parked
+xmpki vbpi enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* Q core loop
+xmotq otq vgm vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=40.58u ps=40.58u
+xmo1q oaq cmsq otq vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xmo2q vbpq vref otq vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xmd1q oaq oaq nsq vdd sg13_lv_pmos w=18u l=0.13u ng=2 ad=3.48p as=3.48p pd=37.16u ps=37.16u
+xmd2q vbpq vbpq nsq vdd sg13_lv_pmos w=18u l=0.13u ng=2 ad=3.48p as=3.48p pd=37.16u ps=37.16u
+xmx1q oaq vbpq nsq vdd sg13_lv_pmos w=9u l=0.13u ad=2.61p as=2.61p pd=18.58u ps=18.58u  $ cross pair at half the diodes doubles the gain
+xmx2q vbpq oaq nsq vdd sg13_lv_pmos w=9u l=0.13u ad=2.61p as=2.61p pd=18.58u ps=18.58u
+xmsq nsq enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16u ps=41.16u
+xmpkq vbpq enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * wire loads until drawn
 xwgm vgm vss cparasitic c=20f
@@ -132,7 +153,9 @@ xwti itp vss cparasitic c=20f
 xwtj itn vss cparasitic c=20f
 xwtq qtp vss cparasitic c=20f
 xwtr qtn vss cparasitic c=20f
-xwbp vbp vss cparasitic c=30f
-xwcm cms vss cparasitic c=20f
+xwbi vbpi vss cparasitic c=30f
+xwbq vbpq vss cparasitic c=30f
+xwci cmsi vss cparasitic c=20f
+xwcq cmsq vss cparasitic c=20f
 
 .ends tail_bias

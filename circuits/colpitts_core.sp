@@ -11,8 +11,8 @@ xmpp outp gpp vdd vdd sg13_lv_pmos w=140u l=0.13u ng=14 ad=23.2p as=23.2p pd=164
 xmpn outn gpn vdd vdd sg13_lv_pmos w=140u l=0.13u ng=14 ad=23.2p as=23.2p pd=164.6u ps=164.6u
 xcpp outn gpp cap_cmim w=25.8u l=25.8u  $ 1 pF, 4x the MP gate
 xcpn outp gpn cap_cmim w=25.8u l=25.8u
-xrpp gpp vbp vss rhigh w=0.5u l=12u     $ 40 kohm from the common-mode loop, 1% of the tank loss
-xrpn gpn vbp vss rhigh w=0.5u l=12u
+xrpp gpp vbp vss rhigh w=0.5u l=6u      $ 20 kohm from the common-mode loop, 1.6% of the tank loss
+xrpn gpn vbp vss rhigh w=0.5u l=6u
 xhpp gpp hold vbp vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u     $ transmission gate: VBP spans 0.45 to 0.9 V
 xhqp gpp holdb vbp vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xhpn gpn hold vbp vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u

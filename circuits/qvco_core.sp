@@ -4,11 +4,11 @@
 
 .include colpitts_core.sp
 
-.subckt qvco_core ip in qp qn itp itn qtp qtn vbc vbn vbp cms hold holdb vdd vss
+.subckt qvco_core ip in qp qn itp itn qtp qtn vbc vbn vbpi vbpq cmsi cmsq hold holdb vdd vss
 
 * cores
-xi ip in gip gin itp itn vbn vbp cms hold holdb vdd vss colpitts_core
-xq qp qn gqp gqn qtp qtn vbn vbp cms hold holdb vdd vss colpitts_core
+xi ip in gip gin itp itn vbn vbpi cmsi hold holdb vdd vss colpitts_core
+xq qp qn gqp gqn qtp qtn vbn vbpq cmsq hold holdb vdd vss colpitts_core
 
 * -----------------------------------------------------------------------------
 * MC coupling, two RC lag sections a gate
