@@ -28,8 +28,8 @@ xvn vtune gate_n vtune vtune sg13_lv_pmos w=20u l=0.2u ng=10 ad=3.8p as=3.8p pd=
 * -----------------------------------------------------------------------------
 * Gate bias
 * -----------------------------------------------------------------------------
-xrp gate_p vbv vss rhigh w=0.5u l=6.8u  $ about 20 kohm: 120 ns with the gate node, 1.3% of the tank loss
-xrn gate_n vbv vss rhigh w=0.5u l=6.8u
+xrp gate_p vbv vss rhigh w=0.5u l=3.4u  $ about 10 kohm: 45 ns with the gate node, 2.6% of the tank loss
+xrn gate_n vbv vss rhigh w=0.5u l=3.4u
 
 * gate hold while the tank common mode falls after EN
 xhp gate_p hold vbv vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u  $ 0.5 kohm: 2 ns with the gate node
