@@ -19,7 +19,8 @@ bfqp 0 xdut.qp i={kick*force_amp}*v(fg)*cos(6.2831853*force_freq*time)
 bfqn 0 xdut.qn i={-kick*force_amp}*v(fg)*cos(6.2831853*force_freq*time)
 rfg fg 0 1meg
 
-.tran 10p {500n + 200n*abs(kick)} 0 20p
+* The slow corner (1.08 V) runs 100 ns longer, because its hold is released last.
+.tran 10p {(vdd < 1.1 ? 600n : 500n) + 200n*abs(kick)} 0 20p
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 # =============================================================================
-# post.py  Figures of the quadrature and startup benches
+# post.py  Figures of the quadrature, startup and core benches
 # =============================================================================
 
 import argparse
@@ -155,10 +155,33 @@ def startup(waves, vdd, table):
     return figures, reasons
 
 
+def core(waves, vdd, table):
+    """Tank quadrature of the core pair alone, from the differential zero crossings."""
+    time = waves["time"]
+    figures, reasons = {}, []
+    i_diff, q_diff = waves["ip"] - waves["in"], waves["qp"] - waves["qn"]
+
+    amp_i = table.take("amp_mv", "mV", lambda: 1e3 * measure.settled_amplitude(time, waves["ip"], waves["in"]))
+    amp_q = table.take("amp_q_mv", "mV", lambda: 1e3 * measure.settled_amplitude(time, waves["qp"], waves["qn"]))
+    freq = table.take("freq_mhz", "MHz", lambda: measure.frequency(time, waves["ip"], waves["in"]))
+    error = table.take("phase_error_deg", "deg",
+                       lambda: measure.phase_error(time, i_diff, q_diff, -i_diff, -q_diff, 0.0))
+
+    for name, value in (("I tank amplitude", amp_i), ("Q tank amplitude", amp_q),
+                        ("frequency", freq), ("tank phase error", error)):
+        if value is None:
+            reasons.append(f"{name} has no figure")
+    if reasons:
+        return figures, reasons
+    figures.update(freq_mhz=freq, phase_error_deg=error, amp_mv=amp_i)
+    return figures, reasons
+
+
 # bench, its figures and the columns of waves.txt it reads
 BENCHES = {
     "quadrature": (quadrature, ("ip", "in", "qp", "qn", "lo_ip", "lo_in", "lo_qp", "lo_qn", "supply")),
     "startup":    (startup,    ("ip", "in", "qp", "qn", "en")),
+    "core":       (core,       ("ip", "in", "qp", "qn")),
 }
 
 

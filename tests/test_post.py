@@ -159,6 +159,40 @@ def test_startup_without_enable(tmp_path, capsys):
 
 
 # -----------------------------------------------------------------------------
+# Core pair alone
+# -----------------------------------------------------------------------------
+def core_folder(tmp_path, **options):
+    columns = qvco_columns(**options)
+    write_waves(tmp_path / "waves.txt", {name: columns[name] for name in ("time", "ip", "in", "qp", "qn")})
+    return tmp_path
+
+
+@pytest.mark.parametrize("q_deg, expected", [(93.0, 3.0), (87.0, 3.0), (96.0, 6.0), (-90.0, 180.0)])
+def test_core_tank_error(tmp_path, capsys, q_deg, expected):
+    code, figures, err = run(core_folder(tmp_path, q_deg=q_deg), "core", capsys)
+    assert code == 0, err
+    assert list(figures) == ["freq_mhz", "phase_error_deg", "amp_mv"]
+    assert figures["phase_error_deg"] == pytest.approx(expected, abs=0.02)
+    assert figures["freq_mhz"] == pytest.approx(900.0, abs=0.01)
+
+
+def test_core_q_tank_dead(tmp_path, capsys):
+    code, figures, err = run(core_folder(tmp_path, q_amplitude=0.0), "core", capsys)
+    assert code == 2
+    assert figures == {}
+    assert "Q tank amplitude" in err
+
+
+def test_core_needs_tank_columns(tmp_path, capsys):
+    columns = qvco_columns()
+    write_waves(tmp_path / "waves.txt", {name: columns[name] for name in ("time", "ip", "in", "qp")})
+    code, figures, err = run(tmp_path, "core", capsys)
+    assert code == 2
+    assert figures == {}
+    assert "no column qn" in err
+
+
+# -----------------------------------------------------------------------------
 # Bad inputs
 # -----------------------------------------------------------------------------
 def test_missing_waves(tmp_path, capsys):
