@@ -21,6 +21,8 @@ MAX_SPACING_DRIFT = 1.0      # deg, first third of the window against the last
 START_FRACTION    = 0.9
 COVER_LOW         = 840.0    # MHz
 COVER_HIGH        = 940.0    # MHz
+MAX_TANK_SPREAD   = 1e-3     # Q frequency against I
+MAX_SENSE_ERROR   = 45.0     # deg, tank phase error of a read point
 
 
 class MeasureError(Exception):
@@ -331,3 +333,171 @@ def tuning_fall(bands):
     highest). A band that tunes the wrong way reads negative.
     """
     return float(min(at_low - at_high for at_low, at_high in _band_pairs(bands)))
+
+
+# -----------------------------------------------------------------------------
+# Tuning read points
+# -----------------------------------------------------------------------------
+def cycle_amplitudes(time, positive, negative):
+    """Differential peak of every whole cycle, stamped at its later extreme."""
+    time, (positive, negative) = _arrays(time, positive, negative)
+    return _cycle_peaks(time, positive - negative)
+
+
+def cycle_frequencies(time, positive, negative):
+    """Frequency in MHz of every cycle between differential rising edges, stamped at its end."""
+    time, (positive, negative) = _arrays(time, positive, negative)
+    edges = rising_edges(time, positive - negative, 0.0)
+    return edges[1:], 1e-6 / np.diff(edges)
+
+
+def _integral_at(time, signal, points):
+    """Trapezoidal integral of a signal from the record's start to each point."""
+    running = np.concatenate(([0.0], np.cumsum(0.5 * (signal[1:] + signal[:-1]) * np.diff(time))))
+    index = np.clip(np.searchsorted(time, points, side="right") - 1, 0, len(time) - 2)
+    offset = points - time[index]
+    level = np.interp(points, time, signal)
+    return running[index] + 0.5 * offset * (signal[index] + level)
+
+
+def window_mean(time, signal, start, end):
+    """Time-weighted mean of a signal from start to end, as a meter reads it."""
+    time, (signal,) = _arrays(time, signal)
+    if not time[0] <= start < end <= time[-1]:
+        raise NoFigure(f"window {start * 1e9:.1f} to {end * 1e9:.1f} ns is outside the record "
+                       f"({time[0] * 1e9:.1f} to {time[-1] * 1e9:.1f} ns)")
+    first, last = _integral_at(time, signal, np.array([start, end]))
+    mean = float((last - first) / (end - start))
+    if not math.isfinite(mean):
+        raise MeasureError(f"mean over {start * 1e9:.1f} to {end * 1e9:.1f} ns is not finite")
+    return mean
+
+
+def cycle_means(time, signal, positive, negative):
+    """Mean of a signal over every cycle of a differential tank, stamped at the cycle's end.
+
+    A detector output ripples at the tank frequency, so it is averaged a
+    cycle at a time before it is judged for settling.
+    """
+    time, (signal, positive, negative) = _arrays(time, signal, positive, negative)
+    if not np.all(np.isfinite(signal)):
+        raise MeasureError("signal is not finite")
+    edges = rising_edges(time, positive - negative, 0.0)
+    running = _integral_at(time, signal, edges)
+    return edges[1:], np.diff(running) / np.diff(edges)
+
+
+def settle_time(stamps, values, change, read_start, tolerance):
+    """Time in s from a change to the last value outside tolerance of the read.
+
+    The read is the mean of the values stamped from read_start on, and the
+    tolerance is a fraction of it. A series that never leaves the band after
+    the change settles in zero.
+    """
+    stamps, (values,) = _arrays(stamps, values)
+    if not tolerance > 0:
+        raise MeasureError(f"settling tolerance of {tolerance}")
+    if not change < read_start:
+        raise MeasureError(f"change at {change * 1e9:.1f} ns is not before the read at {read_start * 1e9:.1f} ns")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("settling series is not finite")
+    read = values[stamps >= read_start]
+    if len(read) == 0:
+        raise NoFigure(f"no values from {read_start * 1e9:.1f} ns on")
+    final = float(read.mean())
+    after = stamps > change
+    outside = np.flatnonzero(after & (np.abs(values - final) > tolerance * abs(final)))
+    if len(outside) == 0:
+        return 0.0
+    return float(stamps[outside[-1]] - change)
+
+
+def tank_phase_error(time, i_plus, i_minus, q_plus, q_minus, window=WINDOW):
+    """Tank quadrature error in degrees from the differential tanks; Q leading reads 180."""
+    time, (i_plus, i_minus, q_plus, q_minus) = _arrays(time, i_plus, i_minus, q_plus, q_minus)
+    i_diff, q_diff = i_plus - i_minus, q_plus - q_minus
+    return phase_error(time, i_diff, q_diff, -i_diff, -q_diff, 0.0, window)
+
+
+def tank_reading(time, i_plus, i_minus, q_plus, q_minus, window=WINDOW):
+    """Frequency, both tank amplitudes and the tank phase error over the last window.
+
+    Both tanks must hold a settled amplitude, Q must run at the frequency of
+    I, and Q must lag I: a tank phase error of MAX_SENSE_ERROR or more, a
+    flipped sense reading 180 degrees, gives no figure.
+    """
+    amplitude_i = settled_amplitude(time, i_plus, i_minus, window)
+    amplitude_q = settled_amplitude(time, q_plus, q_minus, window)
+    frequency_i = frequency(time, i_plus, i_minus, window)
+    frequency_q = frequency(time, q_plus, q_minus, window)
+    if abs(frequency_q / frequency_i - 1) > MAX_TANK_SPREAD:
+        raise NoFigure(f"Q tank at {frequency_q:.3f} MHz against {frequency_i:.3f} MHz on I")
+    error = tank_phase_error(time, i_plus, i_minus, q_plus, q_minus, window)
+    if error >= MAX_SENSE_ERROR:
+        raise NoFigure(f"tank phase error {error:.1f} deg (Q not lagging I), limit {MAX_SENSE_ERROR:.0f} deg")
+    return {"freq_mhz": frequency_i, "amp_i": amplitude_i, "amp_q": amplitude_q, "tank_deg": error}
+
+
+def _finite(values, what):
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError(f"no {what} given")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{what} {values} are not all finite")
+    return values
+
+
+def detector_error(reading, peak):
+    """Signed error in percent of an AMP reading against the differential tank peak."""
+    reading, peak = _finite([reading, peak], "detector values")
+    if not peak > 0:
+        raise MeasureError(f"tank peak of {peak} V")
+    return (reading - peak) / peak * 100.0
+
+
+def largest_magnitude(values):
+    """Largest magnitude of a set of signed figures."""
+    return max(abs(value) for value in _finite(values, "figures"))
+
+
+def amplitude_spread(amplitudes):
+    """Largest over smallest of a set of tank amplitudes."""
+    amplitudes = _finite(amplitudes, "amplitudes")
+    if not min(amplitudes) > 0:
+        raise MeasureError(f"amplitude of {min(amplitudes)} V")
+    return max(amplitudes) / min(amplitudes)
+
+
+def fine_range_ratios(bands):
+    """Each band's fine range over the larger band step next to it.
+
+    Bands are in code order, each a pair (frequency at the lowest VTUNE,
+    frequency at the highest) in MHz. A band step is the fall in frequency
+    from a band to the next code at one VTUNE end, taken at both ends and
+    to both neighbours. A band that tunes the wrong way reads negative; a
+    step that does not fall gives no figure.
+    """
+    bands = list(bands)
+    for code, band in enumerate(bands):
+        if len(band) != 2:
+            raise MeasureError(f"band {code} has {len(band)} frequencies, two needed")
+    pairs = _band_pairs(bands)
+    if len(pairs) < 2:
+        raise MeasureError(f"{len(pairs)} band given, a step needs two")
+    steps = []
+    for code in range(len(pairs) - 1):
+        step = max(pairs[code][end] - pairs[code + 1][end] for end in (0, 1))
+        low = min(pairs[code][end] - pairs[code + 1][end] for end in (0, 1))
+        if not low > 0:
+            raise MeasureError(f"band {code + 1} is not below band {code} at both VTUNE ends ({low:+.3f} MHz)")
+        steps.append(step)
+    ratios = []
+    for code, (at_low, at_high) in enumerate(pairs):
+        nearby = steps[max(code - 1, 0):code + 1]
+        ratios.append((at_low - at_high) / max(nearby))
+    return ratios
+
+
+def fine_range_lsb(bands):
+    """Smallest fine range over the band step next to it, in steps, over every band."""
+    return float(min(fine_range_ratios(bands)))

@@ -2,6 +2,8 @@
 # test_measure.py  Known answers and refusals of each measurement
 # =============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -297,3 +299,208 @@ def test_tuning_fall_refuses_bad_input():
         measure.tuning_fall([(900.0, float("nan"))])
     with pytest.raises(measure.MeasureError):
         measure.tuning_fall([])
+
+
+# -----------------------------------------------------------------------------
+# Tuning read points
+# -----------------------------------------------------------------------------
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def read_bands(name):
+    """Band table of a case file, one tuple of frequencies a band."""
+    rows = []
+    for line in (CASES / name).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            rows.append(tuple(float(field) for field in line.split()[1:]))
+    return rows
+
+
+def quadrature_tanks(time, q_deg=90.0, q_amplitude=AMPLITUDE, q_freq=FREQ):
+    return (*tank(time), *tank(time, amplitude=q_amplitude, freq=q_freq, delay_deg=q_deg))
+
+
+def test_tank_reading_known(time):
+    reading = measure.tank_reading(time, *quadrature_tanks(time, q_amplitude=0.25), window=40e-9)
+    assert reading["freq_mhz"] == pytest.approx(900.0, abs=0.01)
+    assert reading["amp_i"] == pytest.approx(0.300, abs=1e-4)
+    assert reading["amp_q"] == pytest.approx(0.250, abs=1e-4)
+    assert reading["tank_deg"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("shift", [+10.0, -10.0])
+def test_tank_phase_error_late_and_early(time, shift):
+    tanks = quadrature_tanks(time, q_deg=90.0 + shift)
+    assert measure.tank_phase_error(time, *tanks) == pytest.approx(10.0, abs=0.01)
+
+
+def test_tank_reading_flipped_sense(time):
+    tanks = quadrature_tanks(time, q_deg=-90.0)
+    assert measure.tank_phase_error(time, *tanks) == pytest.approx(180.0, abs=0.01)
+    with pytest.raises(measure.NoFigure, match="not lagging"):
+        measure.tank_reading(time, *tanks, window=40e-9)
+
+
+def test_tank_reading_sense_limit(time):
+    assert measure.tank_reading(time, *quadrature_tanks(time, q_deg=134.0), window=40e-9)["tank_deg"] == \
+        pytest.approx(44.0, abs=0.01)
+    with pytest.raises(measure.NoFigure, match="not lagging"):
+        measure.tank_reading(time, *quadrature_tanks(time, q_deg=136.0), window=40e-9)
+
+
+def test_tank_reading_q_dead(time):
+    tanks = quadrature_tanks(time, q_amplitude=0.0)
+    with pytest.raises(measure.NoFigure):
+        measure.tank_reading(time, *tanks, window=40e-9)
+
+
+def test_tank_reading_q_off_frequency(time):
+    tanks = quadrature_tanks(time, q_freq=910e6)
+    with pytest.raises(measure.NoFigure, match="Q tank at 910"):
+        measure.tank_reading(time, *tanks, window=40e-9)
+
+
+def test_window_mean_ramp(time):
+    ramp = 2.0 * time / 400e-9
+    assert measure.window_mean(time, ramp, 100.005e-9, 300.005e-9) == pytest.approx(1.000025, abs=1e-9)
+    assert measure.window_mean(time, ramp, 300e-9, 400e-9) == pytest.approx(1.75, abs=1e-9)
+
+
+def test_window_mean_outside_record(time):
+    with pytest.raises(measure.NoFigure, match="outside"):
+        measure.window_mean(time, np.ones_like(time), 300e-9, 500e-9)
+    with pytest.raises(measure.NoFigure, match="outside"):
+        measure.window_mean(time, np.ones_like(time), 300e-9, 200e-9)
+
+
+def test_cycle_means_remove_ripple(time):
+    level = 0.31 + 0.02 * np.sin(2 * np.pi * FREQ * time + 0.4) + 0.01 * np.sin(4 * np.pi * FREQ * time)
+    stamps, means = measure.cycle_means(time, level, *tank(time))
+    assert len(means) == 358
+    assert stamps[0] == pytest.approx(2 * PERIOD, abs=1e-12)
+    assert means == pytest.approx(np.full(358, 0.31), abs=2e-5)
+
+
+def test_cycle_means_refuse_nan(time):
+    level = np.full_like(time, 0.31)
+    level[5000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_means(time, level, *tank(time))
+
+
+def test_cycle_frequencies(time):
+    stamps, frequencies = measure.cycle_frequencies(time, *tank(time, freq=450e6))
+    assert frequencies == pytest.approx(np.full(len(frequencies), 450.0), rel=1e-6)
+    assert stamps[0] == pytest.approx(2 / 450e6, abs=1e-12)
+
+
+CHANGE = 50e-9
+TAU = 20e-9
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_settle_time_exponential(sign):
+    stamps = np.arange(0.0, 400e-9, 1e-9)
+    values = 0.3 * (1 + sign * 0.1 * np.exp(-np.maximum(stamps - CHANGE, 0) / TAU))
+    settle = measure.settle_time(stamps, values, CHANGE, 360e-9, 0.01)
+    assert settle == pytest.approx(TAU * np.log(10), abs=1.1e-9)
+    assert measure.settle_time(stamps, values, CHANGE, 360e-9, 0.001) == pytest.approx(TAU * np.log(100), abs=1.1e-9)
+
+
+def test_settle_time_counts_from_change():
+    stamps = np.arange(0.0, 400e-9, 1e-9)
+    values = np.where(stamps < 150e-9, 0.2, 0.3)
+    assert measure.settle_time(stamps, values, 100e-9, 360e-9, 0.01) == pytest.approx(49e-9, abs=1e-12)
+    assert measure.settle_time(stamps, values, 140e-9, 360e-9, 0.01) == pytest.approx(9e-9, abs=1e-12)
+    assert measure.settle_time(stamps, values, 200e-9, 360e-9, 0.01) == 0.0
+
+
+def test_settle_time_moving_read():
+    stamps = np.arange(0.0, 400e-9, 1e-9)
+    values = 0.3 + 0.1 * stamps / 400e-9
+    assert measure.settle_time(stamps, values, 50e-9, 360e-9, 0.01) > 360e-9 - 50e-9
+
+
+def test_settle_time_refuses_bad_input():
+    stamps = np.arange(0.0, 400e-9, 1e-9)
+    values = np.full_like(stamps, 0.3)
+    with pytest.raises(measure.NoFigure, match="no values"):
+        measure.settle_time(stamps, values, 50e-9, 450e-9, 0.01)
+    with pytest.raises(measure.MeasureError, match="not before"):
+        measure.settle_time(stamps, values, 380e-9, 360e-9, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(stamps, values[:-1], 50e-9, 360e-9, 0.01)
+    values[100] = np.nan
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.settle_time(stamps, values, 50e-9, 360e-9, 0.01)
+
+
+def test_detector_error_sign():
+    assert measure.detector_error(0.330, 0.300) == pytest.approx(10.0, abs=1e-9)
+    assert measure.detector_error(0.285, 0.300) == pytest.approx(-5.0, abs=1e-9)
+
+
+def test_detector_error_refuses_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.detector_error(0.3, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.detector_error(float("nan"), 0.3)
+
+
+def test_largest_magnitude_both_orders():
+    assert measure.largest_magnitude([1.5, -4.2, 3.0]) == pytest.approx(4.2)
+    assert measure.largest_magnitude([3.0, -4.2, 1.5][::-1]) == pytest.approx(4.2)
+    assert measure.largest_magnitude([-1.0, 2.5]) == pytest.approx(2.5)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_magnitude([])
+
+
+def test_amplitude_spread_both_orders():
+    amplitudes = [0.33, 0.30, 0.36, 0.345]
+    assert measure.amplitude_spread(amplitudes) == pytest.approx(1.2)
+    assert measure.amplitude_spread(amplitudes[::-1]) == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("amplitudes", [[], [0.3, float("nan")], [0.3, 0.0]])
+def test_amplitude_spread_refuses(amplitudes):
+    with pytest.raises(measure.MeasureError):
+        measure.amplitude_spread(amplitudes)
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("bands_even.txt", 3.0),
+    ("bands_narrow_3.txt", 1.5),
+    ("bands_narrow_12.txt", 1.5),
+    ("bands_step_high_12.txt", 2.4),
+    ("bands_step_low_12.txt", 2.2),
+])
+def test_fine_range_lsb(name, expected):
+    assert measure.fine_range_lsb(read_bands(name)) == pytest.approx(expected, abs=1e-9)
+
+
+def test_fine_range_ratios_use_both_neighbours():
+    ratios = measure.fine_range_ratios(read_bands("bands_step_high_12.txt"))
+    assert ratios[10] == pytest.approx(3.0)
+    assert ratios[11] == pytest.approx(2.4)
+    assert ratios[12] == pytest.approx(2.6)
+    assert ratios[13] == pytest.approx(3.25)
+    assert ratios[0] == pytest.approx(3.0) and ratios[15] == pytest.approx(3.25)
+
+
+def test_fine_range_swapped_ends_read_negative():
+    swapped = [(high, low) for low, high in read_bands("bands_even.txt")]
+    with pytest.raises(measure.MeasureError, match="not below"):
+        measure.fine_range_lsb(swapped[::-1])
+    assert measure.fine_range_lsb([(970.0, 1000.0), (960.0, 990.0)]) == pytest.approx(-3.0)
+
+
+@pytest.mark.parametrize("bands", [
+    read_bands("bands_out_of_order.txt"),
+    read_bands("bands_garbled.txt"),
+    [(1000.0, 970.0)],
+    [],
+    [(1000.0, 970.0), (990.0, float("nan"))],
+])
+def test_fine_range_refuses(bands):
+    with pytest.raises(measure.MeasureError):
+        measure.fine_range_lsb(bands)
