@@ -31,11 +31,13 @@ FINE_ENDS     = (0.2, 1.0)
 # -----------------------------------------------------------------------------
 # Timing, from the EN edge; a read is the last READ_WINDOW of its step
 # -----------------------------------------------------------------------------
+# AMP rises with a time constant of 200 to 280 ns, against under 100 ns for
+# the tanks, so it alone sets the trim timing.
 ENABLE_AT     = 20e-9
-TRIM_FIRST    = 1300e-9   # EN to the end of the bias 0 read, which starts slowest
-TRIM_STEP     = 300e-9
-BAND_FIRST    = 1200e-9   # EN to the end of the band 0 read
-BAND_STEP     = 150e-9
+TRIM_FIRST    = 1900e-9   # EN to the end of the bias 0 read
+TRIM_STEP     = 600e-9
+BAND_FIRST    = 750e-9    # EN to the end of the band 0 read
+BAND_STEP     = 140e-9
 READ_WINDOW   = 40e-9
 EDGE          = 200e-12
 MAX_STEP      = "20p"
@@ -44,12 +46,13 @@ STOP_SLACK    = 1e-9      # a stopped trim may end this far past its last read
 TIME_ROUNDING = 1e-12     # between a time here and the same time printed into a deck
 
 # -----------------------------------------------------------------------------
-# Settling of a read point, as a fraction of what the window reads
+# Settling of a read point, as a fraction of its settled value
 # -----------------------------------------------------------------------------
 SETTLE_AMPLITUDE = 0.01
 SETTLE_FREQUENCY = 1e-3
 SETTLE_AMP_PIN   = 0.01
 SETTLE_LIMITS    = {"AMP": SETTLE_AMP_PIN, "I": SETTLE_AMPLITUDE, "Q": SETTLE_AMPLITUDE, "f": SETTLE_FREQUENCY}
+SETTLE_SPACING   = 150e-9    # longest spacing of the settling fit, a third of a step at most
 
 
 class Run:
@@ -193,8 +196,10 @@ def simulate(name, text):
 def read_point(waves, run, index, gated):
     """What one step's read window gives, with the settling time of each quantity.
 
-    A quantity in gated that is still outside its settling band inside the
-    read window gives no figure.
+    Each quantity's settled value is extrapolated from the end of its step,
+    so a slow tail that still moves by less than its band inside the window
+    is seen too. A quantity in gated that is not within its band of the
+    settled value when the read window opens gives no figure.
     """
     time = waves["time"]
     end = run.read_end(index)
@@ -215,12 +220,17 @@ def read_point(waves, run, index, gated):
               "I":   measure.cycle_amplitudes(time[step], ip, in_),
               "Q":   measure.cycle_amplitudes(time[step], qp, qn),
               "f":   measure.cycle_frequencies(time[step], ip, in_)}
-    settle = {name: measure.settle_time(stamps, values, change, start, SETTLE_LIMITS[name])
-              for name, (stamps, values) in series.items()}
-    for name in gated:
-        if settle[name] > start - change:
-            raise measure.NoFigure(f"{name} is still {SETTLE_LIMITS[name]:.1%} off its read "
-                                   f"{settle[name] * 1e9:.0f} ns after the step, inside the read window")
+    spacing = min((end - change) / 3, SETTLE_SPACING)
+    settle = {}
+    for name, (stamps, values) in series.items():
+        final, tau = measure.settled_value(stamps, values, end, spacing)
+        settle[name] = measure.settle_time(stamps, values, change, final, SETTLE_LIMITS[name], tau)
+        if name in gated and settle[name] > start - change:
+            read = values[stamps > start].mean()
+            raise measure.NoFigure(f"{name} reads {read / final - 1:+.2%} off its settled value (time constant "
+                                   f"{tau * 1e9:.0f} ns) and needs {settle[name] * 1e9:.0f} ns after the step "
+                                   f"to come within {SETTLE_LIMITS[name]:.1%}, but the read opens at "
+                                   f"{(start - change) * 1e9:.0f} ns")
     return reading, settle
 
 

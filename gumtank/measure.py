@@ -23,6 +23,9 @@ COVER_LOW         = 840.0    # MHz
 COVER_HIGH        = 940.0    # MHz
 MAX_TANK_SPREAD   = 1e-3     # Q frequency against I
 MAX_SENSE_ERROR   = 45.0     # deg, tank phase error of a read point
+SETTLE_AVERAGE    = 10e-9    # s, each mean of a settling fit
+SETTLE_FLOOR      = 1e-4     # of the value, below which a settling fit is flat
+SETTLE_RATIO      = 0.9      # largest step ratio of a settling fit that counts as decay
 
 
 class MeasureError(Exception):
@@ -387,29 +390,62 @@ def cycle_means(time, signal, positive, negative):
     return edges[1:], np.diff(running) / np.diff(edges)
 
 
-def settle_time(stamps, values, change, read_start, tolerance):
-    """Time in s from a change to the last value outside tolerance of the read.
+def settled_value(stamps, values, end, spacing, average=SETTLE_AVERAGE, floor=SETTLE_FLOOR):
+    """Final value and time constant of a series approaching it, seen up to end.
 
-    The read is the mean of the values stamped from read_start on, and the
-    tolerance is a fraction of it. A series that never leaves the band after
-    the change settles in zero.
+    Three means over average, ending at end - 2*spacing, end - spacing and
+    end, are extrapolated as an exponential (Aitken's delta-squared). Where
+    they move by less than floor, a fraction of the last mean, the series is
+    flat and the last mean is final with a time constant of zero. Where they
+    do not close in geometrically by SETTLE_RATIO a spacing at least (a ramp,
+    growth, ringing or a decay too slow to see), the last mean is returned
+    with no time constant (nan).
+    """
+    stamps, (values,) = _arrays(stamps, values)
+    if not (spacing > 0 and average > 0):
+        raise MeasureError(f"spacing of {spacing} s, average over {average} s")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("settling series is not finite")
+    means = []
+    for last in (end - 2 * spacing, end - spacing, end):
+        inside = values[(stamps > last - average) & (stamps <= last)]
+        if len(inside) == 0:
+            raise NoFigure(f"no values from {(last - average) * 1e9:.1f} to {last * 1e9:.1f} ns")
+        means.append(float(inside.mean()))
+    first, middle, final = means
+    before, after = middle - first, final - middle
+    if max(abs(before), abs(after)) <= floor * abs(final):
+        return final, 0.0
+    ratio = after / before if before else math.inf
+    if not 0 < ratio <= SETTLE_RATIO:
+        return final, math.nan
+    return final + after * ratio / (1 - ratio), -spacing / math.log(ratio)
+
+
+def settle_time(stamps, values, change, final, tolerance, tau=0.0):
+    """Time in s from a change until the values stay within tolerance of final.
+
+    The tolerance is a fraction of final. Where the last value is still
+    outside, the time is extrapolated along the time constant tau, and is
+    infinite without one.
     """
     stamps, (values,) = _arrays(stamps, values)
     if not tolerance > 0:
         raise MeasureError(f"settling tolerance of {tolerance}")
-    if not change < read_start:
-        raise MeasureError(f"change at {change * 1e9:.1f} ns is not before the read at {read_start * 1e9:.1f} ns")
-    if not np.all(np.isfinite(values)):
-        raise MeasureError("settling series is not finite")
-    read = values[stamps >= read_start]
-    if len(read) == 0:
-        raise NoFigure(f"no values from {read_start * 1e9:.1f} ns on")
-    final = float(read.mean())
+    if not (np.all(np.isfinite(values)) and math.isfinite(final)):
+        raise MeasureError("settling series or final value is not finite")
     after = stamps > change
-    outside = np.flatnonzero(after & (np.abs(values - final) > tolerance * abs(final)))
+    if not np.any(after):
+        raise NoFigure(f"no values after the change at {change * 1e9:.1f} ns")
+    band = tolerance * abs(final)
+    outside = np.flatnonzero(after & (np.abs(values - final) > band))
     if len(outside) == 0:
         return 0.0
-    return float(stamps[outside[-1]] - change)
+    if outside[-1] < len(values) - 1:
+        return float(stamps[outside[-1]] - change)
+    if not tau > 0:
+        return math.inf
+    return float(stamps[-1] - change + tau * math.log(abs(values[-1] - final) / band))
 
 
 def tank_phase_error(time, i_plus, i_minus, q_plus, q_minus, window=WINDOW):

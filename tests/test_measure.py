@@ -354,6 +354,12 @@ def test_tank_reading_q_dead(time):
         measure.tank_reading(time, *tanks, window=40e-9)
 
 
+def test_tank_reading_refuses_short_q(time):
+    i_plus, i_minus, q_plus, q_minus = quadrature_tanks(time)
+    with pytest.raises(measure.MeasureError, match="points"):
+        measure.tank_reading(time, i_plus, i_minus, q_plus[:-10], q_minus, window=40e-9)
+
+
 def test_tank_reading_q_off_frequency(time):
     tanks = quadrature_tanks(time, q_freq=910e6)
     with pytest.raises(measure.NoFigure, match="Q tank at 910"):
@@ -364,6 +370,13 @@ def test_window_mean_ramp(time):
     ramp = 2.0 * time / 400e-9
     assert measure.window_mean(time, ramp, 100.005e-9, 300.005e-9) == pytest.approx(1.000025, abs=1e-9)
     assert measure.window_mean(time, ramp, 300e-9, 400e-9) == pytest.approx(1.75, abs=1e-9)
+
+
+def test_window_mean_refuses_nan(time):
+    level = np.full_like(time, 0.31)
+    level[20000] = np.nan
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.window_mean(time, level, 150e-9, 250e-9)
 
 
 def test_window_mean_outside_record(time):
@@ -398,41 +411,83 @@ CHANGE = 50e-9
 TAU = 20e-9
 
 
+def approach(sign=+1, tau=TAU, final=0.3, step=0.1):
+    stamps = np.arange(0.0, 400e-9, 1e-9)
+    return stamps, final * (1 + sign * step * np.exp(-np.maximum(stamps - CHANGE, 0) / tau))
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_settled_value_of_an_exponential(sign):
+    stamps, values = approach(sign, tau=120e-9)
+    final, tau = measure.settled_value(stamps, values, 399e-9, 100e-9)
+    assert final == pytest.approx(0.3, abs=1e-9)
+    assert tau == pytest.approx(120e-9, rel=1e-6)
+
+
+def test_settled_value_flat_and_noisy():
+    stamps = np.arange(0.0, 400e-9, 1e-9)
+    values = 0.3 + 1e-6 * np.random.default_rng(2).normal(size=stamps.shape)
+    final, tau = measure.settled_value(stamps, values, 399e-9, 100e-9)
+    assert final == pytest.approx(0.3, abs=1e-5)
+    assert tau == 0.0
+
+
+@pytest.mark.parametrize("name, values", [
+    ("ramp", lambda stamps: 0.3 + 0.05 * stamps / 400e-9),
+    ("growth", lambda stamps: 0.3 + 1e-3 * np.exp(stamps / 100e-9)),
+    ("ringing", lambda stamps: 0.3 + 0.01 * np.cos(2 * np.pi * stamps / 200e-9)),
+])
+def test_settled_value_without_decay(name, values):
+    stamps = np.arange(0.0, 400e-9, 1e-9)
+    final, tau = measure.settled_value(stamps, values(stamps), 399e-9, 100e-9)
+    assert np.isnan(tau)
+    assert final == pytest.approx(values(stamps)[-10:].mean(), abs=1e-12)
+
+
+def test_settled_value_refuses_bad_input():
+    stamps, values = approach()
+    with pytest.raises(measure.NoFigure, match="no values"):
+        measure.settled_value(stamps, values, 399e-9, 250e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_value(stamps, values[:-1], 399e-9, 100e-9)
+    values[390] = np.nan
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.settled_value(stamps, values, 399e-9, 100e-9)
+
+
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_settle_time_exponential(sign):
-    stamps = np.arange(0.0, 400e-9, 1e-9)
-    values = 0.3 * (1 + sign * 0.1 * np.exp(-np.maximum(stamps - CHANGE, 0) / TAU))
-    settle = measure.settle_time(stamps, values, CHANGE, 360e-9, 0.01)
-    assert settle == pytest.approx(TAU * np.log(10), abs=1.1e-9)
-    assert measure.settle_time(stamps, values, CHANGE, 360e-9, 0.001) == pytest.approx(TAU * np.log(100), abs=1.1e-9)
+    stamps, values = approach(sign)
+    assert measure.settle_time(stamps, values, CHANGE, 0.3, 0.01) == pytest.approx(TAU * np.log(10), abs=1.1e-9)
+    assert measure.settle_time(stamps, values, CHANGE, 0.3, 0.001) == pytest.approx(TAU * np.log(100), abs=1.1e-9)
+
+
+def test_settle_time_extrapolates_past_the_record():
+    stamps, values = approach(tau=200e-9)
+    expected = 200e-9 * np.log(10)
+    assert measure.settle_time(stamps, values, CHANGE, 0.3, 0.01, tau=200e-9) == pytest.approx(expected, rel=1e-9)
+    assert measure.settle_time(stamps, values, CHANGE, 0.3, 0.01) == np.inf
 
 
 def test_settle_time_counts_from_change():
     stamps = np.arange(0.0, 400e-9, 1e-9)
     values = np.where(stamps < 150e-9, 0.2, 0.3)
-    assert measure.settle_time(stamps, values, 100e-9, 360e-9, 0.01) == pytest.approx(49e-9, abs=1e-12)
-    assert measure.settle_time(stamps, values, 140e-9, 360e-9, 0.01) == pytest.approx(9e-9, abs=1e-12)
-    assert measure.settle_time(stamps, values, 200e-9, 360e-9, 0.01) == 0.0
-
-
-def test_settle_time_moving_read():
-    stamps = np.arange(0.0, 400e-9, 1e-9)
-    values = 0.3 + 0.1 * stamps / 400e-9
-    assert measure.settle_time(stamps, values, 50e-9, 360e-9, 0.01) > 360e-9 - 50e-9
+    assert measure.settle_time(stamps, values, 100e-9, 0.3, 0.01) == pytest.approx(49e-9, abs=1e-12)
+    assert measure.settle_time(stamps, values, 140e-9, 0.3, 0.01) == pytest.approx(9e-9, abs=1e-12)
+    assert measure.settle_time(stamps, values, 200e-9, 0.3, 0.01) == 0.0
 
 
 def test_settle_time_refuses_bad_input():
-    stamps = np.arange(0.0, 400e-9, 1e-9)
-    values = np.full_like(stamps, 0.3)
+    stamps, values = approach()
     with pytest.raises(measure.NoFigure, match="no values"):
-        measure.settle_time(stamps, values, 50e-9, 450e-9, 0.01)
-    with pytest.raises(measure.MeasureError, match="not before"):
-        measure.settle_time(stamps, values, 380e-9, 360e-9, 0.01)
+        measure.settle_time(stamps, values, 450e-9, 0.3, 0.01)
     with pytest.raises(measure.MeasureError):
-        measure.settle_time(stamps, values[:-1], 50e-9, 360e-9, 0.01)
+        measure.settle_time(stamps, values[:-1], CHANGE, 0.3, 0.01)
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.settle_time(stamps, values, CHANGE, float("nan"), 0.01)
     values[100] = np.nan
     with pytest.raises(measure.MeasureError, match="finite"):
-        measure.settle_time(stamps, values, 50e-9, 360e-9, 0.01)
+        measure.settle_time(stamps, values, CHANGE, 0.3, 0.01)
 
 
 def test_detector_error_sign():
