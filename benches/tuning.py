@@ -31,8 +31,8 @@ FINE_ENDS     = (0.2, 1.0)
 # -----------------------------------------------------------------------------
 # Timing, from the EN edge; a read is the last READ_WINDOW of its step
 # -----------------------------------------------------------------------------
-# AMP rises with a time constant of 200 to 280 ns, against under 100 ns for
-# the tanks, so it alone sets the trim timing.
+# AMP rises with a time constant of 200 to 280 ns, which sets the trim
+# timing. The band reads wait only for the tanks.
 ENABLE_AT     = 20e-9
 TRIM_FIRST    = 1900e-9   # EN to the end of the bias 0 read
 TRIM_STEP     = 600e-9

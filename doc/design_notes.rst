@@ -154,6 +154,16 @@ runs are schematic runs at typical unless a corner is named.
        2.5 ps on the second stage's PMOS and 1.1 ps on the third stage's
        NMOS, all small devices in a slow chain (470 to 530 ps of delay).
      - See attempts in section 3.
+   * - 19
+     - The tuning bench at typical printed a detector error of 5.04%
+       against 5, with 300 ns trim steps, while its own settling check
+       passed every read.
+     - AMP rises with a time constant of 207 to 275 ns, so each trim read
+       was 2.8 to 5.2% below its settled value. The check judged settling
+       against the read window's own mean, which a slow tail never leaves.
+     - Settling is judged against a value extrapolated from the end of each
+       step. The trim reads at 1.9 us after EN and every 600 ns after that,
+       and the detector error fell to 2.78% (section 2).
 
 2 Simulation cost
 -----------------
@@ -206,14 +216,48 @@ phase error and LO swing changed by less than 0.01 degree and 0.1%.
 
 The whole of CI, ``.ci/run`` in a clean clone on eight cores, took
 52 minutes on 2026-12-23 (run D of the README), against the 30 minutes aimed
-at. The tuning bench sets the critical path: at one corner it runs a 3.4 us
+at. The tuning bench set the critical path: at one corner it ran a 3.4 us
 transient for the bias trim and then the two 3.05 us transients of the band
-sweep side by side, 44 minutes of wall time at its longest corner in the working-tree run
-of the same day. The 41 quadrature runs (the twenty mismatch samples and the
-twelve sense runs among them) carry most of the CPU time. The trim will be
-cut by ending its transient at the first code whose AMP reading meets the
-target, since the codes above it are never read, and by starting the band
-transients of the two most likely codes while the trim runs.
+sweep side by side, 44 minutes of wall time at its longest corner in the
+working-tree run of the same day. The 41 quadrature runs (the twenty mismatch
+samples and the twelve sense runs among them) carry most of the CPU time.
+
+The tuning bench now ends its trim transient at the first code whose AMP
+meets the target and judges every read for settling. Its run at typical
+alone (``signoff sim`` of commit 592dbed on 2026-12-23, two runs side by
+side) took 10.7 us of whole-circuit transient, 4.9 us for the trim to code 5
+and 2.9 us for each end of the band sweep, and 1265 CPU seconds (15.4 minutes
+of wall time). The longest settling times that it saw set the timing, each to
+its band of the settled value:
+
+.. list-table:: Settling seen by the tuning bench at typical
+   :header-rows: 1
+
+   * - Read
+     - Quantity, band
+     - Settled after
+     - Read window opens
+   * - trim, bias 0, from EN
+     - AMP, 1%
+     - 1678 ns
+     - 1860 ns
+   * - trim, a bias step
+     - AMP, 1% (tanks 297 ns)
+     - 525 ns
+     - 560 ns
+   * - bands, band 0, from EN
+     - frequency, 0.1% (tanks 503 ns)
+     - 605 ns
+     - 710 ns
+   * - bands, a band step
+     - Q tank, 1%
+     - 77 ns
+     - 100 ns
+
+The 3 us that the architecture's CPU budget (section 9) allows a corner
+needs first reads near 400 ns after EN and steps near 50 ns, a 20 ns read and
+30 ns of settling, against the 525 ns that AMP and the 77 ns that the tanks
+take after a step now.
 
 3 Attempts on the mismatch row
 ------------------------------
