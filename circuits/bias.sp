@@ -22,21 +22,21 @@ xmre vgp en nrq vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58
 xmpd vgp vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=10 ad=3.48p as=3.48p pd=43.48u ps=43.48u  $ ten 1 uA units, L = 1 um: 1.3 pF on VGP settles in 60 ns
 xmpo vgp en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ holds the pmos array off while EN is low
 
-* programmable current, 1 uA units: 10 base, BIAS 1/2/4, BAND[2] 1, BAND[3] 2
+* programmable current, 1 uA units: 10 base, BIAS 1/2/4, BAND[2] 2, BAND[3] 5
 * base of ten units keeps every trim step at or under 10%
 xmpb  vgm vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=10 ad=3.48p as=3.48p pd=43.48u ps=43.48u
 xmp0  np0 vgp vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmp1  np1 vgp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=1.16p as=1.16p pd=9.16u ps=9.16u
 xmp2  np2 vgp vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.74p as=1.74p pd=17.74u ps=17.74u
-xmpk2 npk2 vgp vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmpk3 npk3 vgp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=1.16p as=1.16p pd=9.16u ps=9.16u
+xmpk2 npk2 vgp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=1.16p as=1.16p pd=9.16u ps=9.16u  $ band slices hold the amplitude spread near 1.2
+xmpk3 npk3 vgp vdd vdd sg13_lv_pmos w=10u l=1u ng=5 ad=2.03p as=2.03p pd=21.74u ps=21.74u
 xms0  np0  bias0 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ 0.5 V of drive at slow for 4 uA
 xms1  np1  bias1 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xms2  np2  bias2 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xmsk2 npk2 band2 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xmsk3 npk3 band3 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
-* master diode, 1/13 of a sink
+* master diode, 1/11.5 of a sink
 xmmd vgm vgm vss vss sg13_lv_nmos w=16u l=1u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u
 xmmo vgm enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
@@ -47,11 +47,11 @@ xrkj vgm gitn vss rhigh w=0.5u l=9u    $ 30 kohm: 60 ns
 xrkq vgm gqtp vss rhigh w=0.5u l=9u
 xrkr vgm gqtn vss rhigh w=0.5u l=9u
 
-* tail sinks, 208 uA each at bias 4 and band 8
-xmtip itp gitp vss vss sg13_lv_nmos w=208u l=1u ng=26 ad=32.48p as=32.48p pd=232.1u ps=232.1u  $ 1 uA/um: vdsat near 0.1 V, L = 1 um for output resistance
-xmtin itn gitn vss vss sg13_lv_nmos w=208u l=1u ng=26 ad=32.48p as=32.48p pd=232.1u ps=232.1u
-xmtqp qtp gqtp vss vss sg13_lv_nmos w=208u l=1u ng=26 ad=32.48p as=32.48p pd=232.1u ps=232.1u
-xmtqn qtn gqtn vss vss sg13_lv_nmos w=208u l=1u ng=26 ad=32.48p as=32.48p pd=232.1u ps=232.1u
+* tail sinks, 11.5 uA a unit: 219 uA each at bias 4 and band 8
+xmtip itp gitp vss vss sg13_lv_nmos w=184u l=1u ng=23 ad=27.55p as=27.55p pd=204.4u ps=204.4u  $ 1.2 uA/um: vdsat near 0.1 V, L = 1 um for output resistance
+xmtin itn gitn vss vss sg13_lv_nmos w=184u l=1u ng=23 ad=27.55p as=27.55p pd=204.4u ps=204.4u
+xmtqp qtp gqtp vss vss sg13_lv_nmos w=184u l=1u ng=23 ad=27.55p as=27.55p pd=204.4u ps=204.4u
+xmtqn qtn gqtn vss vss sg13_lv_nmos w=184u l=1u ng=23 ad=27.55p as=27.55p pd=204.4u ps=204.4u
 
 * replica gate biases: VBN puts the tail node 0.2 V up, VBC the MN drain 0.4 V up
 * 20 uA each, for a line impedance near 15 kohm, so they recover within
