@@ -69,42 +69,67 @@ PAD = 0.40
 # Floorplan
 # -----------------------------------------------------------------------------
 # Lanes are the vertical Metal4 trunks of the I half, counted from the centre
-# line; the Q half is its mirror image.
-LANES = ["vss", "vdd", "vbn", "vbp", "vbc", "cms", "hold", "holdb",
-         "ip", "in", "qp", "qn", "isp", "isn", "itp", "itn",
+# line; the Q half is its mirror image. The vss lanes after the first are
+# shields, so that every tank and S node lane has the same neighbours.
+LANES = ["vss", "ip", "vss", "in", "vss", "qp", "vss", "qn", "vss",
+         "isp", "vss", "isn", "vss", "qsp", "vss", "qsn", "vss",
+         "vdd", "cms", "vbc", "vbn", "vbp", "hold", "holdb", "itp", "itn",
          "gpp", "gpn", "gnp", "gnn", "gip", "gin", "aip", "ain", "mip", "min"]
+SHIELDS = [index for index, net in enumerate(LANES) if net == "vss"][1:]
 LANE0 = 1.5
 LANE_PITCH = 1.6
-LANE_W = 0.8
+LANE_W = 0.6
 EXIT_W = 0.3
-TRACK_W = 0.5
-TRACK_PITCH = 1.0
+TRACK_W = 0.4
+TRACK_PITCH = 1.4
 MIRROR = {"ip": "qp", "in": "qn", "qp": "in", "qn": "ip", "isp": "qsp", "isn": "qsn",
-          "itp": "qtp", "itn": "qtn", "gip": "gqp", "gin": "gqn"}
+          "qsp": "isp", "qsn": "isn", "itp": "qtp", "itn": "qtn", "gip": "gqp", "gin": "gqn"}
 INNER = -(LANE0 + len(LANES) * LANE_PITCH) - 0.5
 COLUMN = 33.0
 
 # CA and CB units of both cores, bottom row first: A to D are CA of ip, in,
-# qp, qn and a to d the CB beneath them
-PATTERN = ["A B C D a b",
-           "C D A B c d",
-           "d c B A D C",
-           "b a D C B A"]
+# qp, qn and a to d the CB of isp, isn, qsp, qsn. Every device has its centroid
+# at the centre, and the right half is the left half mirrored with the nets
+# renamed as the Q half is, so both tanks see the same array.
+PATTERN = ["A C a c B C",
+           "B D b d A D",
+           "D B d b D A",
+           "C A c a C B"]
 UNIT_NETS = {"A": ("ip", "isp"), "B": ("in", "isn"), "C": ("qp", "qsp"), "D": ("qn", "qsn"),
              "a": ("isp", "vss"), "b": ("isn", "vss"), "c": ("qsp", "vss"), "d": ("qsn", "vss"),
              "x": ("vss", "vss")}
-ARRAY_TRACKS = ["ip", "in", "qp", "qn", "isp", "isn", "qsp", "qsn", "vss"]
+# tracks of the left half, each between two shields; the right half has
+# their mirror names
+ARRAY_TRACKS = ["vss", "ip", "vss", "in", "vss", "qp", "vss", "qn", "vss",
+                "isp", "vss", "isn", "vss", "qsp", "vss", "qsn", "vss"]
 
 # other caps of the I half, from the centre outwards, with their tracks
 CAP_ROWS = [
     ([("cp", "ip", "gpn"), ("cp", "in", "gpp"), ("s1", "mip", "vss"), ("s1", "min", "vss")],
-     ["ip", "in", "gpp", "gpn", "mip", "min", "vss"]),
+     ["vss", "ip", "gpn", "vss", "in", "gpp", "vss", "mip", "vss", "min"]),
     ([("cc", "ip", "gnn"), ("cc", "in", "gnp"), ("cs", "itp", "itn"), ("s2", "gip", "vss"), ("s2", "gin", "vss")],
-     ["ip", "in", "gnp", "gnn", "itp", "itn", "gip", "gin", "vss"]),
+     ["vss", "ip", "gnn", "vss", "in", "gnp", "vss", "itp", "itn", "vss", "gip", "vss", "gin"]),
     ([("cm", "qp", "aip"), ("cm", "qn", "ain")],
-     ["qp", "qn", "aip", "ain"]),
+     ["vss", "qp", "aip", "vss", "qn", "ain"]),
 ]
-LINKS = ["vss", "vdd", "vbn", "vbp", "vbc", "cms", "hold", "holdb", "ip", "in", "qp", "qn"]
+LINKS = ["vss", "ip", "vss", "in", "vss", "qp", "vss", "qn", "vss", "isp", "vss", "isn", "vss", "qsp", "vss", "qsn",
+         "vss", "vdd", "cms", "vbc", "vbn", "vbp", "hold", "holdb"]
+
+# Wires of one group are drawn to a common length and lanes to a common
+# height, so that both sides of a core and both cores see the same load.
+GROUPS = [("ip", "in", "qp", "qn"), ("isp", "isn", "qsp", "qsn"), ("gpp", "gpn"), ("gnp", "gnn"),
+          ("gip", "gin"), ("aip", "ain"), ("mip", "min"), ("itp", "itn")]
+
+
+def matched(spans):
+    """Give every [net, low, high, ...] of a group the group's common span."""
+    for group in GROUPS:
+        members = [one for one in spans if one[0] in group]
+        if members:
+            low, high = min(one[1] for one in members), max(one[2] for one in members)
+            for one in members:
+                one[1], one[2] = low, high
+    return spans
 
 
 def snap(value):
@@ -156,6 +181,7 @@ class Canvas:
     def __init__(self, cell):
         self.cell = cell
         self.lanes = {}
+        self.exits = []
 
     def rect(self, layer, x0, y0, x1, y1):
         (x0, x1), (y0, y1) = sorted((x0, x1)), sorted((y0, y1))
@@ -181,10 +207,14 @@ class Canvas:
         self.lanes.setdefault(key, []).append(y)
 
     def exit(self, net, x, y):
-        """Metal3 from x to the lane of net, at height y."""
-        target = lane_x(net)
-        self.rect("metal3", x, y - EXIT_W / 2, target + 0.3, y + EXIT_W / 2)
-        self.lane(target, y, net)
+        """Metal3 from x to the lane of net, at height y, drawn by flush."""
+        self.exits.append([net, x, lane_x(net) + 0.3, y])
+
+    def flush(self):
+        for net, low, high, y in matched(self.exits):
+            self.rect("metal3", low, y - EXIT_W / 2, high, y + EXIT_W / 2)
+            self.lane(lane_x(net), y, net)
+        self.exits = []
 
 
 def tap(canvas, y, net):
@@ -193,12 +223,13 @@ def tap(canvas, y, net):
     canvas.rect("activ", x0, y, x1, y + 0.8)
     if net == "vss":
         canvas.rect("psd", x0 - 0.1, y - 0.1, x1 + 0.1, y + 0.9)
-    count = int((x1 - x0 - 0.4) / 0.5)
+    count = int((x1 - x0 - 0.5) / 0.5)
     for index in range(count + 1):
         canvas.square("cont", x0 + 0.2 + index * 0.5 + 0.08, y + 0.4, 0.16)
     canvas.rect("metal1", x0 + 0.05, y + 0.15, x1 - 0.05, y + 0.65)
     canvas.stack(x1 - 0.3, y + 0.4, "metal1", "metal3")
     canvas.exit(net, x1 - 0.5, y + 0.4)
+    canvas.flush()
     return y + 0.8
 
 
@@ -261,6 +292,7 @@ def mos_row(canvas, y, key, devices, bars):
         canvas.exit(net, x_end - 0.4, height)
     if kind == "pmos":
         canvas.rect("psd", INNER - COLUMN, y - 0.3, x_end - 0.5, top + 0.3)
+    canvas.flush()
     return top + 0.52
 
 
@@ -300,8 +332,15 @@ def cap(canvas, mx, my, side, top_net, bottom_net, tracks, inward):
 
 
 def channel(y_row, nets):
-    """Track heights of the channel under a row of caps."""
-    return {net: y_row - 2.5 - index * TRACK_PITCH for index, net in enumerate(nets)}
+    """Tracks of the channel under a row of caps, as (net, height); a net's first track takes its plates."""
+    return [(net, y_row - 2.5 - index * TRACK_PITCH) for index, net in enumerate(nets)]
+
+
+def first(tracks):
+    heights = {}
+    for net, y in tracks:
+        heights.setdefault(net, y)
+    return heights
 
 
 def row_base(below, count):
@@ -327,30 +366,42 @@ def unit_side():
 
 def array(top):
     side = unit_side()
-    pitch_x = side + 1.2 + 1.0
+    pitch_x = side + 1.2 + 2.0
     pitch_y = side + 0.6 + max(3.0 + (len(ARRAY_TRACKS) - 1) * TRACK_PITCH, 4.5)
     rows = [["x"] * 8] + [["x", *line.split(), "x"] for line in PATTERN] + [["x"] * 8]
     inner = INNER - 0.6 - side
     for row, letters in enumerate(rows):
         my = pitch_y - side - 0.6 + row * pitch_y
-        tracks = channel(my, ARRAY_TRACKS)
-        stubs = {net: [] for net in ARRAY_TRACKS}
+        tracks = {"I": channel(my, ARRAY_TRACKS), "Q": channel(my, [MIRROR.get(net, net) for net in ARRAY_TRACKS])}
+        stubs = {}
         for column, letter in enumerate(letters):
             mx = inner - (3 - column) * pitch_x if column < 4 else -(inner - (column - 4) * pitch_x) - side
             top_net, bottom_net = UNIT_NETS[letter]
-            xt, xb = cap(top, mx, my, side, top_net, bottom_net, tracks, -1 if column < 4 else 1)
-            stubs[top_net].append(xt)
-            stubs[bottom_net].append(xb)
-        for net, places in stubs.items():
-            if not places:
-                continue
-            ends = [lane_x(net)] if net in ("ip", "in", "isp", "isn", "vss") else []
-            ends += [-lane_x(mirrored(net))] if net in ("qp", "qn", "qsp", "qsn", "vss") else []
-            for x in ends:
-                side_key = ("I", net) if x < 0 else ("Q", net)
-                top.lane(x, tracks[net], side_key)
-            span = places + ends
-            top.rect("metal3", min(span) - 0.3, tracks[net] - TRACK_W / 2, max(span) + 0.3, tracks[net] + TRACK_W / 2)
+            half = "I" if column < 4 else "Q"
+            xt, xb = cap(top, mx, my, side, top_net, bottom_net, first(tracks[half]), -1 if column < 4 else 1)
+            stubs.setdefault((half, top_net), []).append(xt)
+            stubs.setdefault((half, bottom_net), []).append(xb)
+
+        # each half's plates go to that half's lanes; vss tracks span both halves
+        outer = inner - 3 * pitch_x
+        for half in ("I", "Q"):
+            for net, y in tracks[half]:
+                if net == "vss":
+                    if half == "Q":
+                        continue
+                    places = [outer, -outer]
+                    ends = [lane_x(net), -lane_x(net)]
+                    for index in SHIELDS:
+                        for x in (-(LANE0 + index * LANE_PITCH), LANE0 + index * LANE_PITCH):
+                            top.lane(x, y, ("I" if x < 0 else "Q", f"shield{index}"))
+                else:
+                    places = stubs.get((half, net), [])
+                    ends = [lane_x(net) if half == "I" else -lane_x(mirrored(net))]
+                if not places:
+                    continue
+                for x in ends:
+                    top.lane(x, y, ("I" if x < 0 else "Q", net))
+                top.rect("metal3", min(places + ends) - 0.3, y - TRACK_W / 2, max(places + ends) + 0.3, y + TRACK_W / 2)
     return my + side + 0.6
 
 
@@ -363,19 +414,25 @@ def cap_rows(half, base):
     for caps, nets in CAP_ROWS:
         my = row_base(below, len(nets))
         tracks = channel(my, nets)
+        heights = first(tracks)
         stubs = {net: [] for net in nets}
         edge, tallest = INNER, 0.0
         for key, top_net, bottom_net in caps:
             side = CAP[key]
             mx = edge - 0.6 - side
-            xt, xb = cap(half, mx, my, side, top_net, bottom_net, tracks, -1)
+            xt, xb = cap(half, mx, my, side, top_net, bottom_net, heights, -1)
             stubs[top_net].append(xt)
             stubs[bottom_net].append(xb)
             edge = mx - 0.6 - 1.0
             tallest = max(tallest, side)
-        for net, places in stubs.items():
-            half.rect("metal3", min(places) - 0.3, tracks[net] - TRACK_W / 2, lane_x(net) + 0.3, tracks[net] + TRACK_W / 2)
-            half.lane(lane_x(net), tracks[net], net)
+        wires = []
+        for net, y in tracks:
+            plates = y == heights[net] and stubs[net]
+            places = stubs[net] if plates else [edge + 1.0]
+            wires.append([net if plates else "shield", min(places) - 0.3, lane_x(net) + 0.3, y])
+            half.lane(lane_x(net), y, net)
+        for net, low, high, y in matched(wires):
+            half.rect("metal3", low, y - TRACK_W / 2, high, y + TRACK_W / 2)
         below = my + tallest + 0.6
         rows.append((my, my + tallest))
     return rows[-1]
@@ -407,10 +464,13 @@ def column(half, y):
     half.rect("nwell", INNER - COLUMN - 0.6, well, INNER - 0.2, y)
     y += 2.0
 
-    for key, near, far in (("rp", "gpp", "vbp"), ("rp", "gpn", "vbp"), ("rn", "gnp", "vbn"), ("rn", "gnn", "vbn"),
-                           ("rs", "ip", "cms"), ("rs", "in", "cms"), ("rb", "gip", "vbc"), ("rb", "gin", "vbc"),
-                           ("r1", "mip", "aip"), ("r2", "gip", "mip"), ("r1", "min", "ain"), ("r2", "gin", "min")):
+    for index, (key, near, far) in enumerate((
+            ("rp", "gpp", "vbp"), ("rp", "gpn", "vbp"), ("rn", "gnp", "vbn"), ("rn", "gnn", "vbn"),
+            ("rs", "ip", "cms"), ("rs", "in", "cms"), ("rb", "gip", "vbc"), ("rb", "gin", "vbc"),
+            ("r1", "mip", "aip"), ("r1", "min", "ain"), ("r2", "gip", "mip"), ("r2", "gin", "min"))):
         y = resistor(half, y, key, near, far) + 0.8
+        if index % 2:
+            half.flush()
     return y
 
 
@@ -424,25 +484,44 @@ def main():
 
     array_top = array(top)
     link_bottom, link_top = cap_rows(half, array_top)
-    column(half, link_top + 2.0)
+    column(half, max(link_top + 2.0, link_bottom - 1.5 + len(LINKS) * TRACK_PITCH + 1.0))
 
     # shared nets and the cross-coupled tanks join the two halves here
-    labels = []
+    labels, wires = [], []
     for index, net in enumerate(LINKS):
-        y = link_bottom + 1.0 + index * TRACK_PITCH
+        y = link_bottom - 1.5 + index * TRACK_PITCH
         left, right = lane_x(net), -lane_x(mirrored(net))
-        top.rect("metal3", left - 0.3, y - TRACK_W / 2, right + 0.3, y + TRACK_W / 2)
+        wires.append([net, left - 0.3, right + 0.3, y])
         top.lane(left, y, ("I", net))
         top.lane(right, y, ("Q", net))
-        labels.append((net, "metal3", 0.0, y))
+        if net not in [label[0] for label in labels]:
+            labels.append((net, "metal3", 0.0, y))
+    matched(wires)
+    low, high = min(one[1] for one in wires), max(one[2] for one in wires)
+    for net, left, right, y in wires:
+        if net == "vss":
+            left, right = low, high
+        top.rect("metal3", left, y - TRACK_W / 2, right, y + TRACK_W / 2)
 
     # lanes reach every connection of either half
     reach = {net: list(ys) for net, ys in half.lanes.items()}
     for (side, net), ys in top.lanes.items():
         key = net if side == "I" else mirrored(net)
         reach.setdefault(key, []).extend(ys)
+    for group in GROUPS:
+        ys = [y for net in group for y in reach.get(net, [])]
+        for net in group:
+            if net in reach:
+                reach[net] = ys
     for net, ys in reach.items():
+        if net.startswith("shield"):
+            continue
         x = lane_x(net)
+        half.rect("metal4", x - LANE_W / 2, min(ys) - 0.4, x + LANE_W / 2, max(ys) + 0.4)
+    shielded = reach["ip"] + reach["isp"]
+    for index in SHIELDS:
+        x = -(LANE0 + index * LANE_PITCH)
+        ys = shielded + reach.get(f"shield{index}", [])
         half.rect("metal4", x - LANE_W / 2, min(ys) - 0.4, x + LANE_W / 2, max(ys) + 0.4)
     for net in ("itp", "itn"):
         y = sum(reach[net]) / len(reach[net])
