@@ -2,11 +2,13 @@
 # Makefile  Gumtank QVCO: benches, tables, tests
 # =============================================================================
 
-PYTHON  ?= python3
-CONFIG  := signoff/gumtank.toml
-CONFIGS := $(wildcard signoff/*.toml)
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+CONFIG   := signoff/gumtank.toml
+CONFIGS  := $(wildcard signoff/*.toml)
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gmid size sim blocks test pytest signoff clean
+.PHONY: all gmid size sim blocks layout plot test pytest signoff clean
 
 # whole circuit at typical, nominal codes (kick 0 leaves out the sense runs)
 all:
@@ -30,6 +32,14 @@ sim:
 # block benches at the three corners
 blocks:
 	signoff sim $(CONFIG) band_bank varactor buffer amp_detect --corner tt,slow,fast
+
+# drawn core pair: the kit's PCells from KLayout, wiring from the script
+layout:
+	$(PYTHON) layout/qvco_core.py
+
+# doc/layout.png, made from the drawn core
+plot: layout
+	klayout -zz -rd gds=build/layout/qvco_core.gds -rd out=doc/layout.png -r layout/plot.py
 
 test: pytest signoff
 
