@@ -348,7 +348,8 @@ is the open weakness of the layout as drawn.
      - DRC: Cnt.c and M1.c1 on the tap strips (14 each).
      - The contact count of a strip was rounded up, so the last contact sat
        0.04 um from the end of the Activ.
-     - One contact fewer: the count leaves 0.25 um at each end.
+     - The count now keeps every contact at least 0.14 um inside the end
+       of the strip.
    * - 4
      - DRC: M4.c1 at the array's lowest vss tracks (64 vias).
      - The shield lanes did not reach the vss tracks that tie them, so those

@@ -12,7 +12,7 @@ from pathlib import Path
 import gdstk
 
 # -----------------------------------------------------------------------------
-# Device sizes, as in circuits/colpitts_core.sp and circuits/qvco_core.sp
+# Device sizes of the colpitts_core and qvco_core schematics
 # -----------------------------------------------------------------------------
 #              PCell     w (um)   l (um)  fingers
 MOS = {
@@ -89,8 +89,9 @@ COLUMN = 33.0
 
 # CA and CB units of both cores, bottom row first: A to D are CA of ip, in,
 # qp, qn and a to d the CB of isp, isn, qsp, qsn. Every device has its centroid
-# at the centre, and the right half is the left half mirrored with the nets
-# renamed as the Q half is, so both tanks see the same array.
+# at the centre. The right half is the left half mirrored with the tank nets
+# renamed as in the Q half, so both tanks see the same array; the S nodes
+# follow a half turn of that renaming and see nearly the same.
 PATTERN = ["A C a c B C",
            "B D b d A D",
            "D B d b D A",
