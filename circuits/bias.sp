@@ -111,6 +111,21 @@ xmfm nfm vgm vss vss sg13_lv_nmos w=160u l=1u ng=16 ad=23.2p as=23.2p pd=180.6u 
 xmfn nfm hold nfn vss sg13_lv_nmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xmfp nfn en vgm vss sg13_lv_nmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 
+* replica boost while holding
+* Nine more replicas, fed 180 uA from the fast branch, keep VBC and VBN at
+* their own levels with a ninth of the impedance while the held gate nodes,
+* dragged down by the falling tank common mode, draw their charge.
+xmbc nbc vgf vdd vdd sg13_lv_pmos w=72u l=0.5u ng=8 ad=11.7p as=11.7p pd=92.6u ps=92.6u  $ 18x the fast diode
+xmbcs vbc holdb nbc vdd sg13_lv_pmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xmbcr vbc vbc nbcr vss sg13_lv_nmos w=60.7u l=0.13u ng=6 ad=10.6p as=10.6p pd=82.4u ps=82.4u
+xrbc nbcr nbcs vss rppd w=2u l=20u  $ 2.6 kohm, set by simulation against the plain replica
+xmbcx nbcs hold vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16u ps=41.16u
+xmbn nbn vgf vdd vdd sg13_lv_pmos w=72u l=0.5u ng=8 ad=11.7p as=11.7p pd=92.6u ps=92.6u
+xmbns vbn holdb nbn vdd sg13_lv_pmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xmbnr vbn vbn nbnr vss sg13_lv_nmos w=60.7u l=0.13u ng=6 ad=10.6p as=10.6p pd=82.4u ps=82.4u
+xrbn nbnr nbns vss rppd w=2u l=9.6u  $ 1.25 kohm
+xmbnx nbns hold vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16u ps=41.16u
+
 * -----------------------------------------------------------------------------
 * Tank common-mode loop
 * -----------------------------------------------------------------------------

@@ -24,14 +24,14 @@ xr1ip aip mip vss rppd w=1u l=4u    $ 1 kohm, first section
 xs1ip mip vss cap_cmim w=6u l=6u    $ 54 fF
 xr2ip mip gip vss rppd w=1u l=8u    $ 2 kohm, second section, with the MC gate and 40 fF
 xs2ip gip vss cap_cmim w=5u l=5u
-xbip gip vbc vss rhigh w=0.5u l=15u $ 50 kohm bias feed
+xbip gip vbc vss rhigh w=0.5u l=7.5u $ 25 kohm bias feed: 35 ns with the gate node
 xhip gip holdb vbc vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u  $ hold at EN, pmos for VBC near 0.9 V
 xcin qn ain cap_cmim w=28u l=28u
 xr1in ain min vss rppd w=1u l=4u
 xs1in min vss cap_cmim w=6u l=6u
 xr2in min gin vss rppd w=1u l=8u
 xs2in gin vss cap_cmim w=5u l=5u
-xbin gin vbc vss rhigh w=0.5u l=15u
+xbin gin vbc vss rhigh w=0.5u l=7.5u
 xhin gin holdb vbc vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * Q core MC gates from I, inverted
@@ -40,14 +40,14 @@ xr1qp aqp mqp vss rppd w=1u l=4u
 xs1qp mqp vss cap_cmim w=6u l=6u
 xr2qp mqp gqp vss rppd w=1u l=8u
 xs2qp gqp vss cap_cmim w=5u l=5u
-xbqp gqp vbc vss rhigh w=0.5u l=15u
+xbqp gqp vbc vss rhigh w=0.5u l=7.5u
 xhqp gqp holdb vbc vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xcqn ip aqn cap_cmim w=28u l=28u
 xr1qn aqn mqn vss rppd w=1u l=4u
 xs1qn mqn vss cap_cmim w=6u l=6u
 xr2qn mqn gqn vss rppd w=1u l=8u
 xs2qn gqn vss cap_cmim w=5u l=5u
-xbqn gqn vbc vss rhigh w=0.5u l=15u
+xbqn gqn vbc vss rhigh w=0.5u l=7.5u
 xhqn gqn holdb vbc vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * wire loads until drawn
