@@ -8,7 +8,7 @@ CONFIG   := signoff/gumtank.toml
 CONFIGS  := $(wildcard signoff/*.toml)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gmid size sim blocks layout plot test pytest signoff clean
+.PHONY: all gmid size sim power blocks layout plot test pytest signoff clean
 
 # whole circuit at typical, nominal codes (kick 0 leaves out the sense runs)
 all:
@@ -28,6 +28,11 @@ BENCH  ?= quadrature
 CORNER ?= tt
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# supply power by block, one transient at typical, nominal codes
+power:
+	@mkdir -p build
+	signoff sim $(CONFIG) power --corner tt --at band=8 --at bias=4 | tee build/power.log
 
 # block benches at the three corners
 blocks:

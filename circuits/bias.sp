@@ -118,13 +118,15 @@ xmfp nfn en vgm vss sg13_lv_nmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.5
 xmbc nbc vgf vdd vdd sg13_lv_pmos w=72u l=0.5u ng=8 ad=11.7p as=11.7p pd=92.6u ps=92.6u  $ 18x the fast diode
 xmbcs vbc holdb nbc vdd sg13_lv_pmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xmbcr vbc vbc nbcr vss sg13_lv_nmos w=60.7u l=0.13u ng=6 ad=10.6p as=10.6p pd=82.4u ps=82.4u
-xrbc nbcr nbcs vss rppd w=2u l=20u  $ 2.6 kohm, set by simulation against the plain replica
-xmbcx nbcs hold vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16u ps=41.16u
+xrbc nbcr nbcs vss rppd w=2u l=19u  $ 2.5 kohm with its two switches, set by simulation against the plain replica
+xmbcx nbcs hold nbcy vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16u ps=41.16u
+xmbcy nbcy en vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16u ps=41.16u  $ open with EN low, when VBC is parked at VDD
 xmbn nbn vgf vdd vdd sg13_lv_pmos w=72u l=0.5u ng=8 ad=11.7p as=11.7p pd=92.6u ps=92.6u
 xmbns vbn holdb nbn vdd sg13_lv_pmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xmbnr vbn vbn nbnr vss sg13_lv_nmos w=60.7u l=0.13u ng=6 ad=10.6p as=10.6p pd=82.4u ps=82.4u
-xrbn nbnr nbns vss rppd w=2u l=9.6u  $ 1.25 kohm
-xmbnx nbns hold vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16u ps=41.16u
+xrbn nbnr nbns vss rppd w=2u l=8.8u  $ 1.15 kohm with its two switches
+xmbnx nbns hold nbny vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16u ps=41.16u
+xmbny nbny en vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16u ps=41.16u
 
 * -----------------------------------------------------------------------------
 * Tank common-mode loop
