@@ -53,16 +53,16 @@ xmtin itn gitn vss vss sg13_lv_nmos w=184u l=1u ng=23 ad=27.55p as=27.55p pd=204
 xmtqp qtp gqtp vss vss sg13_lv_nmos w=184u l=1u ng=23 ad=27.55p as=27.55p pd=204.4u ps=204.4u
 xmtqn qtn gqtn vss vss sg13_lv_nmos w=184u l=1u ng=23 ad=27.55p as=27.55p pd=204.4u ps=204.4u
 
-* replica gate biases: VBN puts the tail node 0.2 V up, VBC the MN drain 0.4 V up
+* replica gate biases: VBN puts the tail node 0.17 V up, VBC the MN drain 0.45 V up
 * 20 uA each, for a line impedance near 15 kohm, so they recover within
 * 50 ns from the charge that the held gate nodes draw at EN
 xmpn vbn vgp vdd vdd sg13_lv_pmos w=40u l=1u ng=20 ad=6.67p as=6.67p pd=86.7u ps=86.7u
 xmnr vbn vbn nrt vss sg13_lv_nmos w=6.74u l=0.13u ad=1.955p as=1.955p pd=14.06u ps=14.06u  $ MN at 20/208 of its width
-xrt nrt nrx vss rppd w=0.5u l=19.2u  $ 10 kohm: 0.2 V at 20 uA
+xrt nrt nrx vss rppd w=0.5u l=16.3u  $ 8.5 kohm: 0.17 V at 20 uA
 xmrx nrx en vss vss sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u  $ opens the replica while VBN is parked
 xmpc vbc vgp vdd vdd sg13_lv_pmos w=40u l=1u ng=20 ad=6.67p as=6.67p pd=86.7u ps=86.7u
 xmcr vbc vbc nrs vss sg13_lv_nmos w=6.74u l=0.13u ad=1.955p as=1.955p pd=14.06u ps=14.06u  $ MC at 20/208 of its width
-xrs nrs nsx vss rppd w=0.5u l=38.4u  $ 20 kohm: 0.4 V at 20 uA
+xrs nrs nsx vss rppd w=0.5u l=43.2u  $ 22.5 kohm: 0.45 V at 20 uA
 xmsx nsx en vss vss sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 
 * varactor gate bias
@@ -118,13 +118,13 @@ xmfp nfn en vgm vss sg13_lv_nmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.5
 xmbc nbc vgf vdd vdd sg13_lv_pmos w=72u l=0.5u ng=8 ad=11.7p as=11.7p pd=92.6u ps=92.6u  $ 18x the fast diode
 xmbcs vbc holdb nbc vdd sg13_lv_pmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xmbcr vbc vbc nbcr vss sg13_lv_nmos w=60.7u l=0.13u ng=6 ad=10.6p as=10.6p pd=82.4u ps=82.4u
-xrbc nbcr nbcs vss rppd w=2u l=19u  $ 2.5 kohm with its two switches, set by simulation against the plain replica
+xrbc nbcr nbcs vss rppd w=2u l=21.4u  $ 2.8 kohm with its two switches, set by simulation against the plain replica
 xmbcx nbcs hold nbcy vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16u ps=41.16u
 xmbcy nbcy en vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16u ps=41.16u  $ open with EN low, when VBC is parked at VDD
 xmbn nbn vgf vdd vdd sg13_lv_pmos w=72u l=0.5u ng=8 ad=11.7p as=11.7p pd=92.6u ps=92.6u
 xmbns vbn holdb nbn vdd sg13_lv_pmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xmbnr vbn vbn nbnr vss sg13_lv_nmos w=60.7u l=0.13u ng=6 ad=10.6p as=10.6p pd=82.4u ps=82.4u
-xrbn nbnr nbns vss rppd w=2u l=8.8u  $ 1.15 kohm with its two switches
+xrbn nbnr nbns vss rppd w=2u l=7.5u  $ 0.98 kohm with its two switches
 xmbnx nbns hold nbny vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16u ps=41.16u
 xmbny nbny en vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16u ps=41.16u
 
@@ -137,7 +137,7 @@ xmbny nbny en vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16
 * balanced, because the swing on the MP gates raises their mean current above
 * the DC one. The pair steers the diode's current to hold the tank common mode
 * at VREF, 0.375 V below VDD.
-xrcm vdd vref vss rppd w=0.5u l=72u  $ 37.5 kohm at 10 uA
+xrcm vdd vref vss rppd w=0.5u l=63.4u  $ 37.5 kohm at 10 uA, length from simulation
 xmcm vref en ncm vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmcs ncm nref vss vss sg13_lv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u  $ 10 uA from the reference
 
@@ -145,10 +145,10 @@ xmcs ncm nref vss vss sg13_lv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58
 xmoti oti vgm vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=40.58u ps=40.58u  $ 20 uA at bias 4, band 8, tracks the tails
 xmo1i oai cmsi oti vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xmo2i vbpi vref oti vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-xmd1i oai oai nsi vdd sg13_lv_pmos w=18u l=0.13u ng=2 ad=3.48p as=3.48p pd=37.16u ps=37.16u
-xmd2i vbpi vbpi nsi vdd sg13_lv_pmos w=18u l=0.13u ng=2 ad=3.48p as=3.48p pd=37.16u ps=37.16u  $ with the cross pair, 0.4 uA/um balanced
-xmx1i oai vbpi nsi vdd sg13_lv_pmos w=9u l=0.13u ad=2.61p as=2.61p pd=18.58u ps=18.58u  $ cross pair at half the diodes doubles the gain
-xmx2i vbpi oai nsi vdd sg13_lv_pmos w=9u l=0.13u ad=2.61p as=2.61p pd=18.58u ps=18.58u
+xmd1i oai oai nsi vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.32p as=2.32p pd=25.16u ps=25.16u
+xmd2i vbpi vbpi nsi vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.32p as=2.32p pd=25.16u ps=25.16u  $ with the cross pair, 0.55 uA/um balanced
+xmx1i oai vbpi nsi vdd sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u  $ cross pair at half the diodes doubles the gain
+xmx2i vbpi oai nsi vdd sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 xmsi nsi enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16u ps=41.16u  $ opens the diodes while VBP is parked
 xmpki vbpi enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
@@ -156,10 +156,10 @@ xmpki vbpi enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2
 xmotq otq vgm vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=40.58u ps=40.58u
 xmo1q oaq cmsq otq vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xmo2q vbpq vref otq vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-xmd1q oaq oaq nsq vdd sg13_lv_pmos w=18u l=0.13u ng=2 ad=3.48p as=3.48p pd=37.16u ps=37.16u
-xmd2q vbpq vbpq nsq vdd sg13_lv_pmos w=18u l=0.13u ng=2 ad=3.48p as=3.48p pd=37.16u ps=37.16u
-xmx1q oaq vbpq nsq vdd sg13_lv_pmos w=9u l=0.13u ad=2.61p as=2.61p pd=18.58u ps=18.58u  $ cross pair at half the diodes doubles the gain
-xmx2q vbpq oaq nsq vdd sg13_lv_pmos w=9u l=0.13u ad=2.61p as=2.61p pd=18.58u ps=18.58u
+xmd1q oaq oaq nsq vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.32p as=2.32p pd=25.16u ps=25.16u
+xmd2q vbpq vbpq nsq vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.32p as=2.32p pd=25.16u ps=25.16u
+xmx1q oaq vbpq nsq vdd sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u  $ cross pair at half the diodes doubles the gain
+xmx2q vbpq oaq nsq vdd sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 xmsq nsq enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16u ps=41.16u
 xmpkq vbpq enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
