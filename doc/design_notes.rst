@@ -165,6 +165,77 @@ runs are schematic runs at typical unless a corner is named.
        step. The trim reads at 1.9 us after EN and every 600 ns after that,
        and the detector error fell to 2.78% (section 2).
 
+   * - 20
+     - With EN low the second cut drew 230 uA (startup bench, slow).
+     - VBP was parked at ground to hold the tanks at VDD, which turned on
+       the common-mode loop's VBP diode from VDD. VBC and VBN, parked at
+       VDD, drove their replica stacks into the replica resistors.
+     - Each loop's diodes sit behind a PMOS switch that EN opens, and each
+       replica stack behind an NMOS switch. The idle current is 2.5 uA at
+       slow, 105 C and 26 uA at fast, 105 C, where the four tail sinks alone
+       hold the stack off.
+   * - 21
+     - The tank common mode at typical fell from VDD to 0.89 V in 600 ns
+       and never reached the 0.825 V reference.
+     - The VBP diode was drawn at the MP pair's density, but the swing on
+       the AC-coupled MP gates raises their mean current above the DC one.
+       Even with no current in the diode, MP carried the whole tail.
+     - The diode carries the balanced current at a third of MP's density,
+       and a cross-coupled pair at half the diodes' width doubles the
+       loop's gain.
+   * - 22
+     - The Q tank common mode settled about 500 ns after the I tank's, and
+       the tank quadrature moved by 3 to 5 degrees across the window.
+     - One loop on the mean of all four tank nodes leaves the difference
+       between the cores to the MP gate networks alone, which settle
+       slowly.
+     - A common-mode loop for each core. The MP gate feeds were also cut
+       from 40 to 20 kohm, 1.6% of the tank's loss.
+   * - 23
+     - The tank quadrature still moved by 2 degrees between 300 and 500 ns
+       at typical, with every amplitude settled.
+     - The falling tank common mode drags the varactor gates down after the
+       hold is released. The I and Q gates recovered through 20 kohm on
+       different paths and differed by 7 mV at 300 ns.
+     - Varactor gate feeds of 10 kohm (2.6% of the tank's loss). The tank
+       quadrature settles to 0.29 degree within 500 ns.
+   * - 24
+     - The loopgain bench read the loop gain near 1.02 at every corner.
+     - Its passive reference was a run with EN low, where the parked MP
+       pair is a switch of about 25 ohm across the tank.
+     - The reference run keeps EN high and scales the twelve core devices
+       to nothing, so only the tanks and their loads remain.
+   * - 25
+     - At fast, band 0, bias 7, the forced Q-leading sense still stayed
+       after release (note 14), 180.0 degrees for both kicks.
+     - The leading mode keeps a loop gain near 1.8 there, and with 300 fF
+       of MC coupling the cores' own gain outweighs the coupling.
+     - Attempts in section 5. With 1.2 pF of MC coupling and a 2 kohm
+       second lag section the forced sense collapses about 100 ns after
+       release, and both sense rows are met at the three corners.
+   * - 26
+     - The Q-lagging loop gain at ss, 1.08 V, 105 C, band 15, bias 0 was
+       1.23 at VTUNE 0.6 V against the 1.3 aimed at, and the amplitude
+       spread across the band was 1.475 against 1.23 (tuning bench, tt).
+     - The tank's parallel resistance grows with frequency squared for a
+       fixed series loss, and the band slices added only three units at
+       band 15.
+     - Band slices of 2 (BAND[2]) and 5 units (BAND[3]) and 11.5 uA a
+       unit. The loop gain there is 1.30 at VTUNE 1.0 V.
+   * - 27
+     - At slow the amplitude still moved by 2.8% over the last 200 ns of a
+       600 ns run once the MC coupling was 1.2 pF.
+     - VBC, a 20 uA replica, could not recharge the larger MC gate
+       networks during the hold, and crept up by 60 mV for 300 ns after it.
+     - Nine more replicas fed with 180 uA hold VBC and VBN during the hold
+       only, and the MC gate feeds are 25 kohm.
+   * - 28
+     - The common-mode reference sat 0.43 V below VDD at typical instead of
+       0.375 V.
+     - The rppd resistor reads higher than its nominal sheet resistance
+       gives at 0.5 um width.
+     - Length set from simulation (63.4 um).
+
 2 Simulation cost
 -----------------
 
@@ -399,3 +470,90 @@ is the open weakness of the layout as drawn.
      - The shield lanes did not reach the vss tracks that tie them, so those
        Via3 cuts had no Metal4.
      - Each shield lane reaches every vss track that it is tied to.
+
+5 Attempts on the forced sense at fast
+--------------------------------------
+
+The sense_band0 row forces the Q-leading sense until 270 ns and then
+releases it. At fast (ff, 1.32 V, 105 C), band 0, bias 7, the first cut and
+the early second cut kept the leading sense. The attempts below were run in
+scratch copies of the second cut on 2026-12-23, each as the loopgain bench at
+that point and, where marked, the quadrature bench with kick +1.
+
+.. list-table:: Sense attempts at fast, band 0, bias 7
+   :header-rows: 1
+
+   * - Change
+     - Loop gain, lagging and leading
+     - Forced sense after release
+   * - 300 fF MC coupling, two 1 kohm lag sections
+     - 2.27 and 1.83
+     - stays leading
+   * - second section 3 or 4 kohm
+     - 2.15 and 1.78, 2.13 and 1.81
+     - not run
+   * - MP gate coupling 0.5 pF
+     - 1.96 and 1.54 (1.10 at slow, 105 C, band 15, bias 0)
+     - stays leading
+   * - MP gate coupling 0.25 pF
+     - 1.64 and 1.22 (0.93 at slow, 105 C: no start-up)
+     - not run
+   * - MC coupling 600 fF
+     - 2.16 and 1.68
+     - stays leading
+   * - MC coupling 1.2 pF
+     - 2.14 and 1.63
+     - lagging after about 210 ns
+   * - MC coupling 1.6 pF
+     - not run
+     - lagging after about 330 ns
+   * - MC coupling 1.2 pF, second section 2 kohm (chosen)
+     - 1.86 and 1.48
+     - lagging after about 100 ns
+
+The ratio of the two gains moved little. What removed the second stable mode
+was the share of the coupling in the cores' gain: with more MC coupling the
+leading mode decays once the forcing stops, and more lag speeds that decay.
+Weakening the MP pair did the same but cost the start-up margin.
+
+6 Attempts on the stack headroom
+--------------------------------
+
+The headroom rows hold MP, MC, MN and the tail sink 50 mV above the model's
+vdsat at the extreme of the swing, at slow (ss, 1.08 V), -40 and 105 C, bias
+0 and 7, band 0. The margins below are the worst of each device over the last
+100 ns of the headroom bench, at slow.
+
+.. list-table:: Headroom attempts, margin in mV (MP, MC, MN, sink)
+   :header-rows: 1
+
+   * - Attempt
+     - bias 0, -40 C
+     - bias 0, 105 C
+     - bias 7, -40 C
+     - bias 7, 105 C
+   * - first cut, DC cross-coupled MP gates (run D)
+     - not recorded
+     - not recorded
+     - up to 231, 19, -15, 119
+     - -83.6, -59.5, -107.1, 42.3
+   * - common-mode loop at VDD - 0.43 V, CA 2 CB (2026-12-23)
+     - 139, 132, -60, 110
+     - 187, 3, -83, 70
+     - -19, 73, -135, 84
+     - -18, -37, -162, 35
+   * - loop at VDD - 0.375 V, tail 0.17 V, MN drain 0.45 V (2026-12-23)
+     - 90, 150, 5, 89
+     - 118, 35, -10, 47
+     - -69, 87, -89, 65
+     - -80, -18, -114, 15
+
+The tank amplitude in those runs was 249 and 218 mV at bias 0 and 466 and
+477 mV at bias 7. At ss and 105 C the model's vdsat reads 0.141 to 0.161 V for
+MN, 0.141 to 0.159 V for MC and 0.152 V for the sink, even at 1.2 uA/um, near
+four thermal voltages. Three NMOS devices then need about 0.6 V with their
+margins, and MP another 0.2 V, so the trough of a 218 mV swing already leaves
+about 30 mV too little at 105 C, and bias 7 at band 0, with 477 mV, about 0.25
+V too little. The budget of the plan assumed about 0.11 V of vdsat. The rows
+stay listed as unmet with these figures. Note that the untrimmed run at band
+0, bias 7 is itself above the plan's amplitude window of 450 mV.
