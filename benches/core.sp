@@ -43,7 +43,8 @@ xcq qp qn cap_cmim w=29.1u l=29.1u
 xri ip in 0 rhigh w=0.5u l=1.5u
 xrq qp qn 0 rhigh w=0.5u l=1.5u
 
-.tran 10p 500n 0 20p
+* The slow corner (1.08 V) runs 100 ns longer, because its hold is released last.
+.tran 10p {vdd < 1.1 ? 600n : 500n} 0 20p
 
 .control
 set num_threads=1
