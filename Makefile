@@ -46,7 +46,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

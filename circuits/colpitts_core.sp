@@ -49,16 +49,4 @@ xcs tp tn cap_cmim w=25.8u l=25.8u  $ CS 1 pF between the tail halves
 xrsp outp cms vss rhigh w=0.5u l=30u  $ 100 kohm, 0.5% of the tank loss
 xrsn outn cms vss rhigh w=0.5u l=30u
 
-* wire and bottom-plate loads until drawn
-xwop outp vss cparasitic c=40f
-xwon outn vss cparasitic c=40f
-xwsp sp vss cparasitic c=60f
-xwsn sn vss cparasitic c=60f
-xwgp gnp vss cparasitic c=25f
-xwgn gnn vss cparasitic c=25f
-xwpp gpp vss cparasitic c=55f
-xwpn gpn vss cparasitic c=55f
-xwtp tp vss cparasitic c=60f
-xwtn tn vss cparasitic c=60f
-
 .ends colpitts_core

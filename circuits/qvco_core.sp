@@ -50,14 +50,4 @@ xs2qn gqn vss cap_cmim w=5u l=5u
 xbqn gqn vbc vss rhigh w=0.5u l=15u
 xhqn gqn holdb vbc vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
-* wire loads until drawn
-xwmip mip vss cparasitic c=5f
-xwmin min vss cparasitic c=5f
-xwmqp mqp vss cparasitic c=5f
-xwmqn mqn vss cparasitic c=5f
-xwip gip vss cparasitic c=15f
-xwin gin vss cparasitic c=15f
-xwqp gqp vss cparasitic c=15f
-xwqn gqn vss cparasitic c=15f
-
 .ends qvco_core
