@@ -22,4 +22,8 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image_with_options(out, 540, 960, 0, 0, 0, pya.DBox(), False)
+
+# 900 pixels along the longer side of the cell
+box = view.active_cellview().cell.dbbox()
+scale = 900 / max(box.width(), box.height())
+view.save_image_with_options(out, round(box.width() * scale), round(box.height() * scale), 0, 0, 0, box, False)

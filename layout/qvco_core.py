@@ -42,9 +42,10 @@ RES = {
     "r1":     ("rppd",     1.0,    4.0),
     "r2":     ("rppd",     1.0,    8.0),
 }
-# CA and CB are drawn as equal units
+# CA and CB are drawn as equal units, CS as four units of half its side
 CA_UNITS = 4
 CB_UNITS = 2
+CS_UNITS = 4
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
@@ -83,9 +84,9 @@ PAD = 0.40
 # line; the Q half is the mirror image of the I half with the nets renamed.
 SPINE = ["ip", "isp", "isn", "in"]
 SPINE_W = 4.8
-SPINE_GAPS = [2.5, 2.5, 2.5]
+SPINE_GAP = 2.5
 SPINE_EDGE = 1.2
-SPINE_HALF = (len(SPINE) * SPINE_W + sum(SPINE_GAPS)) / 2 + SPINE_EDGE
+SPINE_HALF = (len(SPINE) * SPINE_W + (len(SPINE) - 1) * SPINE_GAP) / 2 + SPINE_EDGE
 
 # CA and CB units of one core, bottom row first, in the columns left (0) and
 # right (1) of the spine: A and B are CA of ip and in, a and b the CB of isp
@@ -119,16 +120,19 @@ ROW_DEVICES = {
     "mc": {"A": ("ip", "gip", "isp", "top"), "B": ("in", "gin", "isn", "bottom")},
     "mp": {"A": ("ip", "gpp", "vdd", "top"), "B": ("in", "gpn", "vdd", "bottom")},
 }
+# height of a farm's Metal5 and TopMetal1 pads
 FARM_H = 3.9
 
 # tank-side caps beside the spine, bottom up: (key, top plate, bottom plate)
 STACKS = {
-    "left": [("cc", "ip", "gnn"), ("cp", "ip", "gpn"), ("cm", "ip", "xqn")],
-    "right": [("cc", "in", "gnp"), ("cp", "in", "gpp"), ("cm", "in", "xqp")],
+    "left": [("cp", "ip", "gpn"), ("cc", "ip", "gnn"), ("cm", "ip", "xqn")],
+    "right": [("cp", "in", "gpp"), ("cc", "in", "gnp"), ("cm", "in", "xqp")],
 }
 STACK_GAP = 2.5
-# drops from a stack cap's bottom plate to the gate bar of its MOS row
-DROPS = {"gnn": ("mn", -20.0), "gpn": ("mp", -29.0), "gnp": ("mn", 20.0), "gpp": ("mp", 29.0)}
+# Drops from a stack cap's bottom plate to its gate bar, as (x from the spine
+# centre, width): CP's beside the MP row, CC's through the gap between the
+# stacks and between the spine lanes to the MN row.
+DROPS = {"gpn": (-16.0, 3.0), "gpp": (16.0, 3.0), "gnn": (-7.3, 1.0), "gnp": (7.3, 1.0)}
 
 # Lanes of the bay, counted from the centre line; the nets of the p side of
 # the core come first, so that no pair of opposite nets lies side by side.
@@ -181,8 +185,7 @@ def lane_x(net):
 
 def spine_x(net):
     """Left and right edge of the spine lane of net."""
-    index = SPINE.index(net)
-    left = XS - SPINE_HALF + SPINE_EDGE + index * SPINE_W + sum(SPINE_GAPS[:index])
+    left = XS - SPINE_HALF + SPINE_EDGE + SPINE.index(net) * (SPINE_W + SPINE_GAP)
     return left, left + SPINE_W
 
 
@@ -239,7 +242,7 @@ class Canvas:
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def cuts(self, cut, x0, y0, x1, y1, margin=None):
-        """As many cuts as fit in the box, centred, within the larger enclosure; margin narrows it along x."""
+        """As many cuts as fit in the box, centred, inside the larger enclosure (or margin, if given, along x)."""
         size, space, lower, upper = CUT_RULE[cut]
         margins = [max(lower, upper)] * 2 if margin is None else [margin, max(lower, upper)]
         (x0, x1), (y0, y1) = sorted((x0, x1)), sorted((y0, y1))
@@ -338,15 +341,19 @@ def fingers_of(canvas, key, x, y, groups, devices):
         for strip in range(count + 1):
             strips.setdefault(source if strip % 2 == 0 else drain, []).append(x + 0.15 + 0.51 * strip)
 
-        # gate strap, contact and via over the group's middle
+        # gate strap with a contact for every 0.34 um of it, and vias to Metal2
         left, right = x + 0.34, x + 0.47 + 0.51 * (count - 1)
         middle = (left + right) / 2
         left, right = min(left, middle - 0.15), max(right, middle + 0.15)
         sign, edge = (1, top) if side == "top" else (-1, y)
         canvas.rect("gatpoly", left, edge + sign * 0.12, right, edge + sign * 0.48)
-        canvas.square("cont", middle, edge + sign * 0.33, 0.16)
-        canvas.rect("metal1", middle - 0.145, edge + sign * 0.20, middle + 0.145, edge + sign * 0.52)
-        canvas.square("via1", middle, edge + sign * 0.36, CUT)
+        contacts = max(1, int((right - left - 0.14 + 0.18 + 1e-6) // 0.34))
+        first = middle - (contacts - 1) * 0.17
+        for index in range(contacts):
+            canvas.square("cont", first + index * 0.34, edge + sign * 0.33, 0.16)
+        pad = (first - 0.145, first + (contacts - 1) * 0.34 + 0.145)
+        canvas.rect("metal1", pad[0], edge + sign * 0.20, pad[1], edge + sign * 0.52)
+        canvas.cuts("via1", pad[0], edge + sign * 0.20, pad[1], edge + sign * 0.52, margin=0.0)
         gates[side].setdefault(gate, []).append(middle)
         x += 0.3 + 0.51 * count + 0.5
     return strips, gates, x - 0.5
@@ -401,9 +408,8 @@ def resistor(canvas, y, key, near, far):
     return ty + 0.8
 
 
-def column_cap(canvas, y, key, top_net, bottom_net):
-    """A cap of the column, its top plate tied at the upper right and its bottom plate at the lower right."""
-    side = CAP[key]
+def column_cap(canvas, y, side, top_net, bottom_net):
+    """A cap beside the bay, its top plate tied at the upper right and its bottom plate at the lower right."""
     mx, my = INNER - 0.6 - 4.0 - side, y + 0.6
     canvas.place(pcell("cmim", w=microns(side), l=microns(side)), mx, my)
     right = mx + side
@@ -507,7 +513,7 @@ def array(half, spine):
                 if plate == "top":
                     half.rect("topmetal1", edge + outward * 0.5, y0, far, y1)
                 else:
-                    half.rect("metal5", edge + outward * 0.6 + outward * 0.5, y0, far, y1)
+                    half.rect("metal5", edge + outward * 1.1, y0, far, y1)
                     half.rect("topmetal1", left, y0, right, y1)
                     half.cuts("topvia1", left, y0, right, y1)
                 half.cuts("topvia2", left, y0, right, y1)
@@ -571,28 +577,38 @@ def spine_row(half, y, key, spine):
             for row in range(int((high - low - 0.4) // 0.6) + 1):
                 half.lane(lane_x(net), y0 + 0.3 + row * 0.6, net)
 
-    # gate bars: to the bay on the right, to a stack drop on the left
+    # gate bars on Metal2 and Metal3, to the bay on the right; a stack cap's
+    # drop lands on a block beside the row
     x_turn = XS + SPINE_HALF + 0.6
-    for side, height in (("top", top + 0.36), ("bottom", y - 0.36)):
+    landings = {}
+    for side, edge, sign in (("top", top, 1), ("bottom", y, -1)):
+        near, far = edge + sign * 0.21, edge + sign * 0.81
         for gate, middles in gates[side].items():
-            left = min(middles) - 0.2
-            for drop, (row, offset) in DROPS.items():
-                if drop == gate and offset < 0:
-                    left = XS + offset - 0.5
-                    half.stack(XS + offset, height, "metal2", "metal4")
-                    half.rect("metal4", XS + offset - 0.5, height - 0.3, XS + offset + 0.5, height + 0.3)
-            half.rect("metal2", left, height - 0.15, x_turn + 0.2, height + 0.15)
-            half.square("via2", x_turn, height, CUT)
-            half.exit(gate, x_turn - 0.2, height)
-            for drop, (row, offset) in DROPS.items():
-                if drop == gate and offset > 0:
-                    half.square("via3", XS + offset, height, CUT)
-                    half.rect("metal4", XS + offset - 0.5, height - 0.3, XS + offset + 0.5, height + 0.3)
+            left, right = min(middles) - 0.4, x_turn
+            device = (left, max(middles) + 0.4)
+            blocked = (right, right)
+            if gate in DROPS:
+                x, width = XS + DROPS[gate][0], DROPS[gate][1]
+                left, right = min(left, x - width / 2), max(right, x + width / 2)
+                half.block(x - width / 2, near, x + width / 2, near + sign * 1.2, "metal2", "metal4")
+                landings[gate] = near + sign * 0.6
+                blocked = (x - width / 2 - 0.3, x + width / 2 + 0.3)
+
+            # Metal3 only off the device, where it does not face the drain
+            # bars, and its vias clear of the landing block
+            half.rect("metal2", left, near, right, far)
+            for low, high in ((left, device[0]), (device[1], right)):
+                if high - low < 0.6:
+                    continue
+                half.rect("metal3", low, near, high, far)
+                for start, end in ((low, min(high, blocked[0])), (max(low, blocked[1]), high)):
+                    if end - start > 0.6:
+                        half.cuts("via2", start, near, end, far)
+            half.exit(gate, right - 0.2, (near + far) / 2)
     half.flush()
     if kind == "pmos":
         half.rect("psd", x_first - 0.18, y - 0.3, x_last + 0.18, top + 0.3)
-    return {net: y + (low + high) / 2 for net, (low, high) in ROW_BARS[key].items()}, \
-        {gate: (top + 0.36 if side == "top" else y - 0.36) for side in gates for gate in gates[side]}, top + 0.52
+    return {net: y + (low + high) / 2 for net, (low, high) in ROW_BARS[key].items()}, landings, top + 0.82
 
 
 def spine_tap(half, y, net):
@@ -603,7 +619,7 @@ def spine_tap(half, y, net):
 # Tank-side caps, sense resistors and drops above the MOS rows
 # -----------------------------------------------------------------------------
 def stacks(half, y, spine, gate_heights):
-    """Caps under the ip and in lanes, with their bottom plates to the gates and the bay; returns the top."""
+    """Caps under the ip and in lanes, their bottom plates dropped to the gates; returns the top caps' ties and the top."""
     tops = {}
     for name, caps in STACKS.items():
         my = y
@@ -616,14 +632,19 @@ def stacks(half, y, spine, gate_heights):
             half.cuts("topvia2", max(lane_left, mx + px0), my + py0, min(lane_right, mx + px1), my + py1)
             spine.setdefault(top_net, []).extend([my, my + side])
 
-            # bottom plate: a Metal5 tab below or above the cap, outside the narrower caps
-            if bottom_net in DROPS:
-                row, offset = DROPS[bottom_net]
-                x = XS + offset
-                drop_y = gate_heights[bottom_net]
-                half.rect("metal5", x - 1.0, my - 1.6, x + 1.0, my)
-                half.block(x - 1.0, my - 1.6, x + 1.0, my - 0.6, "metal4", "metal5")
-                half.rect("metal4", x - 0.5, drop_y - 0.3, x + 0.5, my - 0.6)
+            # bottom plate: below the lowest cap, into the gap beside the
+            # others, or above the top one
+            if bottom_net in DROPS and key == "cp":
+                x, width = XS + DROPS[bottom_net][0], DROPS[bottom_net][1]
+                half.rect("metal5", x - width / 2, my - 2.2, x + width / 2, my)
+                half.block(x - width / 2, my - 2.2, x + width / 2, my - 0.6, "metal4", "metal5")
+                half.rect("metal4", x - width / 2, gate_heights[bottom_net], x + width / 2, my - 0.6)
+            elif bottom_net in DROPS:
+                x, width = XS + DROPS[bottom_net][0], DROPS[bottom_net][1]
+                edge = mx + side if name == "left" else mx
+                half.rect("metal5", min(edge, x - width / 2), my + 1.0, max(edge, x + width / 2), my + 3.0)
+                half.block(x - width / 2, my + 1.0, x + width / 2, my + 3.0, "metal4", "metal5")
+                half.rect("metal4", x - width / 2, gate_heights[bottom_net], x + width / 2, my + 3.0)
             else:
                 x = mx + side / 2
                 half.rect("metal5", x - 1.0, my + side, x + 1.0, my + side + 1.6)
@@ -638,7 +659,7 @@ def sense(half, y, spine):
     """The two sense resistors between the stacks, fed from the tank lanes; returns the cms head."""
     kind, width, length = RES["rs"]
     heads = []
-    for net, centre in (("ip", XS - 4.0), ("in", XS + 4.0)):
+    for net, centre in (("ip", XS - 3.0), ("in", XS + 3.0)):
         lane_left, lane_right = spine_x(net)
         farm_y = y + 1.0
         half.rect("metal3", lane_left, farm_y - 0.5, lane_right, farm_y + 0.5)
@@ -662,14 +683,14 @@ def sense(half, y, spine):
 def column(half, y):
     y = tap(half, y, "vss") + 1.0
     y = small_row(half, y + 0.6, "hold_n", {"A": ("gpp", "hold", "vbp", "top"), "B": ("gpn", "hold", "vbp", "top")},
-                  {"vbp": 0.45, "gpp": 1.0, "gpn": 1.55}) + 1.0
+                  {"gpp": 0.45, "vbp": 1.0, "gpn": 1.55}) + 1.0
     y = tap(half, y, "vss") + 2.0
 
     well = y
     y = tap(half, y + 0.6, "vdd") + 1.0
     for first, second, source in (("gpp", "gpn", "vbp"), ("gnp", "gnn", "vbn"), ("gip", "gin", "vbc")):
         y = small_row(half, y + 0.6, "hold_p", {"A": (first, "holdb", source, "top"), "B": (second, "holdb", source, "top")},
-                      {source: 0.45, first: 1.0, second: 1.55}) + 1.0
+                      {first: 0.45, source: 1.0, second: 1.55}) + 1.0
     y = tap(half, y, "vdd") + 0.6
     half.rect("nwell", INNER - COLUMN - 0.6, well, INNER - 0.2, y)
     y += 2.0
@@ -683,9 +704,17 @@ def column(half, y):
             half.flush()
     y += 1.0
     for key, top_net, bottom_net in (("s1", "mip", "vss"), ("s1", "min", "vss"), ("s2", "gip", "vss"),
-                                     ("s2", "gin", "vss"), ("cs", "itp", "itn")):
-        y = column_cap(half, y, key, top_net, bottom_net) + 1.0
+                                     ("s2", "gin", "vss")):
+        y = column_cap(half, y, CAP[key], top_net, bottom_net) + 1.0
     return y
+
+
+def tail_cap(half, top):
+    """CS in units beside the array, below the MOS rows, ending under top."""
+    side = CAP["cs"] / math.sqrt(CS_UNITS)
+    y = top - CS_UNITS * (side + 2.2)
+    for index in range(CS_UNITS):
+        y = column_cap(half, y, side, "itp", "itn") + 1.0
 
 
 # -----------------------------------------------------------------------------
@@ -699,6 +728,7 @@ def main():
 
     # array, then the MOS rows on the spine, bottom up
     y = array(half, spine) + 1.0
+    tail_cap(half, y - 12.0)
     heights, gate_heights = {}, {}
     y = spine_tap(half, y, "vss") + 1.2
     for key in ("mn", "mc"):
