@@ -68,6 +68,7 @@ foreach target 0.2 0.31 0.66
   ac dec 40 1e4 1e10
   let ti = -i(v.xdut.vlp)/(1 + i(v.xdut.vlp))
   let tv = {$vplot}.tv
+  * Middlebrook's combination of the two injection ratios
   let tloop = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(tloop)
   let tph = 180/pi*cph(tloop)

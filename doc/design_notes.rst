@@ -164,6 +164,76 @@ runs are schematic runs at typical unless a corner is named.
      - Settling is judged against a value extrapolated from the end of each
        step. The trim reads at 1.9 us after EN and every 600 ns after that,
        and the detector error fell to 2.78% (section 2).
+   * - 20
+     - AMP rose with a time constant of 207 to 275 ns after EN or a code
+       step. The block bench at typical took 263 ns up and 265 ns down to
+       2% after a 10% step and 1197 ns after EN (``signoff sim`` run
+       h4/base_tt).
+     - The one-stage output amplifier drove the 11 pF of pin and tester
+       with its own transconductance behind a feedback factor of about 0.3,
+       a closed-loop time constant near 180 ns. In a hand run at typical the hold node
+       followed a 10% step within 40 ns while AMP took 500 ns, with 2.6 mV
+       at the amplifier input, so it was not slew. After EN the gate bias
+       divider (about 300 kohm) charged the four coupling networks with a
+       time constant near 250 ns.
+     - A two-stage amplifier whose output node is the dominant pole: a
+       PMOS pair into resistive loads at an output-device Vgs, then a
+       push-pull stage. The gate bias comes from a PMOS level shifter.
+   * - 21
+     - The same circuit missed the accuracy budget at the corners: 10.8%
+       at fast, 200 mV, and its supply current ran from 17 uA at slow to
+       60 uA at fast (runs h4/base_slow and h4/base_fast).
+     - The reference was a resistor from VDD, so every current followed
+       (VDD - Vgs)/R, and the replica offset was tuned at typical only.
+     - A constant-gm reference on rppd (flat temperature coefficient), the
+       detector sink at 0.5 uA, and the replica density and divider ratio
+       fitted over all three corners.
+   * - 22
+     - With the gate bias on a divider from a switched VDD, AMP took 418 ns
+       to settle after EN (hand run v1 at typical).
+     - The divider's 160 kohm Thevenin resistance charged the I gate
+       networks, and the Q dummy's gates through 500 kohm, near 40 ns at a
+       time.
+     - PMOS source followers give the gate bias (gate at VSS) and the
+       replica gate (gate on the divider tap), equal fingers at equal
+       current, so the difference is exactly beta times AMP.
+   * - 23
+     - Parked with EN low, the detector drew 280 to 306 uA (hand runs v2
+       and v3 at typical).
+     - The followers' sources were parked at VDD with their gates at VSS,
+       and the hold nodes were parked low under followers whose gates sat
+       at VDD.
+     - Series EN switches in the follower drains, the gate bias parked at
+       VSS, no park on the hold nodes.
+   * - 24
+     - Over the three corners the detector's gain ran from 1.13 (slow) to
+       0.99 (fast) and the amplifier's own offset from -10 to +3 mV (hand
+       level runs M1 and M2).
+     - The peak follower conducts only near the peak, so its Vgs rises with
+       amplitude as about 0.6 nUT ln(A), 18, 24 and 31 mV over 200 to
+       660 mV. The output PMOS at L = 0.13 um and a narrow level-shift
+       device unbalanced the push-pull stage as the drain voltage changed.
+     - Output devices at L = 0.5 um with the finger width of the
+       first-stage loads. The follower's compression is not compensated,
+       so the corners leave -4.9 to +4.4% (section 4).
+   * - 25
+     - At slow, a 10% step settled in 122 ns with a 1.2% overshoot (hand
+       run v8).
+     - Phase margin near 60 degrees there, with the first-stage load at
+       660 kohm of rhigh, 45% above typical.
+     - A 20 fF lead across the divider's upper resistor (72 to 75 degrees
+       at slow). 40 fF was worse, because the 17 ns closed-loop pole that
+       it adds (415 kohm times the lead) slows the tail.
+   * - 26
+     - After EN, AMP settled in 200 ns at slow (hand run v10).
+     - The gate-bias follower at 2 uA (1.2 uA at slow) charged four gate
+       networks of 55 fF behind 258 kohm with a time constant near 20 ns.
+     - The follower at 4 uA: 155 ns at slow (run h4/r3_slow).
+   * - 27
+     - With EN low, 222 nA flowed at fast (hand operating point).
+     - Drain leakage of the reference's K device and of the level-shift
+       device, each with the whole supply across it.
+     - A switch opens each of their paths while EN is low: 57 nA.
 
 2 Simulation cost
 -----------------
@@ -300,3 +370,80 @@ fell. That sample's tank quadrature is within 1.09 degrees, so its LO error
 comes from a buffer share that the larger gates did not reach; the next
 attempt is a mismatch run of the buffers alone on that sample's draw, device
 by device.
+
+4 Amplitude detector
+--------------------
+
+The detector follows the peaks of both I tank nodes with two NMOS source
+followers into a 0.1 pF hold node. A replica follower is driven from the
+tap of the AMP divider through a PMOS level shifter that matches the one
+biasing the follower gates. The output amplifier forces the replica's
+source onto the hold node, so AMP is the peak over the divider ratio of
+0.372. The Q tank carries an identical
+copy of the input network, followers and hold node. A constant-gm reference
+on rppd biases everything and starts from EN through its own start-up
+branch.
+
+The table gives the block figures of commit 86830d3 on the schematic
+(estimated wire and plate loads, no mismatch). Each comes from ``signoff sim
+signoff/gumtank.toml amp_detect`` or ``amp_detect_loop`` with ``--out`` set to
+the run named in the last row.
+
+.. list-table:: Detector figures into 1 Mohm and 10 pF
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Settling to 1% after EN, tanks at 300 mV
+     - 153 ns
+     - 155 ns
+     - 90 ns
+   * - Settling to 1% after a 10% step, longest of four
+     - 60 ns
+     - 98 ns
+     - 52 ns
+   * - Error against the differential peak, 200 to 660 mV
+     - -2.2 to +0.9%
+     - +0.5 to +4.4%
+     - -4.9 to +3.5%
+   * - Supply current at 300 mV
+     - 22.9 uA
+     - 10.8 uA
+     - 38.5 uA
+   * - Ripple, peak to peak over two periods
+     - 1 uV
+     - 46 uV
+     - 1 uV
+   * - Input load at each I and Q node, 900 MHz
+     - 8.9 fF, 272 kohm
+     - 9.3 fF, 379 kohm
+     - 8.6 fF, 177 kohm
+   * - Loop phase margin, AMP at 200 to 660 mV
+     - 75 to 77 degrees
+     - 72 to 75 degrees
+     - 78 to 80 degrees
+   * - Loop unity gain
+     - 6.1 to 6.9 MHz
+     - 4.1 to 4.8 MHz
+     - 6.5 to 7.3 MHz
+   * - Runs
+     - h4/r4_tt, h4/r3_loop_tt
+     - h4/r3_slow, h4/r3_loop_slow
+     - h4/r3_fast, h4/r3_loop_fast
+
+The first cut loaded each tank node with 10.6, 10.8 and 10.4 fF and 230,
+326 and 149 kohm at the same corners (hand operating points of its
+netlist). The reference settles within 1% 63 to 67 ns after EN and the gate
+bias 46 to 71 ns after it. With EN low the block draws 4 nA at typical and
+126 nA at fast. The supply current at typical is 2.9 uA above the 20 uA
+budget, because the gate-bias follower runs at 4 uA to bring the slow corner
+near 150 ns after EN (note 26).
+
+The loop-gain testbench holds the hold node, which is the loop's input and
+outside the loop, at the level that gives each AMP target, and injects at
+the 0 V source between the output stage and the pin (Middlebrook's double
+injection). The error budget of 5% is met with little margin at fast,
+because the follower's compression grows with temperature (note 24). Neither
+mismatch nor the whole circuit was run with this detector.
