@@ -31,11 +31,12 @@ FINE_ENDS     = (0.2, 1.0)
 # -----------------------------------------------------------------------------
 # Timing, from the EN edge; a read is the last READ_WINDOW of its step
 # -----------------------------------------------------------------------------
-# AMP rises with a time constant of 200 to 280 ns, which sets the trim
-# timing. The band reads wait only for the tanks.
+# AMP settles within about 100 ns of the tank amplitude, which itself takes
+# about 350 ns after EN at slow, so the first trim read ends 600 ns after EN.
+# The band reads wait only for the tanks.
 ENABLE_AT     = 20e-9
-TRIM_FIRST    = 1900e-9   # EN to the end of the bias 0 read
-TRIM_STEP     = 600e-9
+TRIM_FIRST    = 600e-9    # EN to the end of the bias 0 read
+TRIM_STEP     = 250e-9
 BAND_FIRST    = 450e-9    # EN to the end of the band 0 read
 BAND_STEP     = 120e-9
 READ_WINDOW   = 40e-9
