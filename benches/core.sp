@@ -18,11 +18,15 @@ ven enx 0 pulse(0 {vdd} 20n 200p 200p 1 2)
 ren enx en 1k
 
 * static codes through 1 kohm
+vk0 k0 0 {vdd*(floor(band/1)-2*floor(band/2))}
+vk1 k1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vk2 k2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 vk3 k3 0 {vdd*(floor(band/8)-2*floor(band/16))}
 vt0 t0 0 {vdd*(floor(bias/1)-2*floor(bias/2))}
 vt1 t1 0 {vdd*(floor(bias/2)-2*floor(bias/4))}
 vt2 t2 0 {vdd*(floor(bias/4)-2*floor(bias/8))}
+rk0 k0 band0 1k
+rk1 k1 band1 1k
 rk2 k2 band2 1k
 rk3 k3 band3 1k
 rt0 t0 bias0 1k
@@ -30,7 +34,7 @@ rt1 t1 bias1 1k
 rt2 t2 bias2 1k
 
 * bias block and the core pair
-xbias iref en bias0 bias1 bias2 band2 band3 itp itn qtp qtn vbc vbn vbv vbpi vbpq cmsi cmsq hold holdb vdd 0 tail_bias
+xbias iref en bias0 bias1 bias2 band0 band1 band2 band3 itp itn qtp qtn vbc vbn vbv vbpi vbpq cmsi cmsq hold holdb vdd 0 tail_bias
 xcore ip in qp qn itp itn qtp qtn vbc vbn vbpi vbpq cmsi cmsq hold holdb vdd 0 qvco_core
 
 * lumped tanks at band 8, VTUNE 0.6 V

@@ -2,7 +2,7 @@
 * bias.sp  Split-tail bias with 3-bit trim and replica gate biases
 * =============================================================================
 
-.subckt tail_bias iref en bias0 bias1 bias2 band2 band3 itp itn qtp qtn vbc vbn vbv vbpi vbpq cmsi cmsq hold holdb vdd vss
+.subckt tail_bias iref en bias0 bias1 bias2 band0 band1 band2 band3 itp itn qtp qtn vbc vbn vbv vbpi vbpq cmsi cmsq hold holdb vdd vss
 
 * junctions: 0.29 um diffusion, shared between finger pairs
 
@@ -22,21 +22,27 @@ xmre vgp en nrq vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58
 xmpd vgp vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=10 ad=3.48p as=3.48p pd=43.48u ps=43.48u  $ ten 1 uA units, L = 1 um: 1.3 pF on VGP settles in 60 ns
 xmpo vgp en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ holds the pmos array off while EN is low
 
-* programmable current, 1 uA units: 10 base, BIAS 1/2/4, BAND[2] 2, BAND[3] 5
+* programmable current, 1 uA units: 10 base, BIAS 1/2/4, BAND[3:0] 3/1.5/0.75/0.375
+* The band slices follow every band bit, so the tank amplitude falls
+* monotonically from band 15 to band 0 and band 15 stays the weakest.
 * base of ten units keeps every trim step at or under 10%
 xmpb  vgm vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=10 ad=3.48p as=3.48p pd=43.48u ps=43.48u
 xmp0  np0 vgp vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmp1  np1 vgp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=1.16p as=1.16p pd=9.16u ps=9.16u
 xmp2  np2 vgp vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.74p as=1.74p pd=17.74u ps=17.74u
-xmpk2 npk2 vgp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=1.16p as=1.16p pd=9.16u ps=9.16u  $ band slices hold the amplitude spread near 1.2
-xmpk3 npk3 vgp vdd vdd sg13_lv_pmos w=10u l=1u ng=5 ad=2.03p as=2.03p pd=21.74u ps=21.74u
+xmpk0 npk0 vgp vdd vdd sg13_lv_pmos w=0.75u l=1u ad=0.218p as=0.218p pd=2.08u ps=2.08u
+xmpk1 npk1 vgp vdd vdd sg13_lv_pmos w=1.5u l=1u ad=0.435p as=0.435p pd=3.58u ps=3.58u
+xmpk2 npk2 vgp vdd vdd sg13_lv_pmos w=3u l=1u ad=0.87p as=0.87p pd=6.58u ps=6.58u  $ spread near 1.25 across the band
+xmpk3 npk3 vgp vdd vdd sg13_lv_pmos w=6u l=1u ng=3 ad=1.16p as=1.16p pd=13.16u ps=13.16u
 xms0  np0  bias0 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ 0.5 V of drive at slow for 4 uA
 xms1  np1  bias1 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xms2  np2  bias2 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmsk0 npk0 band0 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmsk1 npk1 band1 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xmsk2 npk2 band2 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xmsk3 npk3 band3 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
-* master diode, 1/11.5 of a sink
+* master diode, 1/12.5 of a sink
 xmmd vgm vgm vss vss sg13_lv_nmos w=16u l=1u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u
 xmmo vgm enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
@@ -47,11 +53,11 @@ xrkj vgm gitn vss rhigh w=0.5u l=9u    $ 30 kohm: 60 ns
 xrkq vgm gqtp vss rhigh w=0.5u l=9u
 xrkr vgm gqtn vss rhigh w=0.5u l=9u
 
-* tail sinks, 11.5 uA a unit: 219 uA each at bias 4 and band 8
-xmtip itp gitp vss vss sg13_lv_nmos w=184u l=1u ng=23 ad=27.55p as=27.55p pd=204.4u ps=204.4u  $ 1.2 uA/um: vdsat near 0.1 V, L = 1 um for output resistance
-xmtin itn gitn vss vss sg13_lv_nmos w=184u l=1u ng=23 ad=27.55p as=27.55p pd=204.4u ps=204.4u
-xmtqp qtp gqtp vss vss sg13_lv_nmos w=184u l=1u ng=23 ad=27.55p as=27.55p pd=204.4u ps=204.4u
-xmtqn qtn gqtn vss vss sg13_lv_nmos w=184u l=1u ng=23 ad=27.55p as=27.55p pd=204.4u ps=204.4u
+* tail sinks, 12.5 uA a unit: 212 uA each at bias 4 and band 8
+xmtip itp gitp vss vss sg13_lv_nmos w=200u l=1u ng=25 ad=30.16p as=30.16p pd=222.6u ps=222.6u  $ 1.2 uA/um: vdsat near 0.1 V, L = 1 um for output resistance
+xmtin itn gitn vss vss sg13_lv_nmos w=200u l=1u ng=25 ad=30.16p as=30.16p pd=222.6u ps=222.6u
+xmtqp qtp gqtp vss vss sg13_lv_nmos w=200u l=1u ng=25 ad=30.16p as=30.16p pd=222.6u ps=222.6u
+xmtqn qtn gqtn vss vss sg13_lv_nmos w=200u l=1u ng=25 ad=30.16p as=30.16p pd=222.6u ps=222.6u
 
 * replica gate biases: VBN puts the tail node 0.17 V up, VBC the MN drain 0.45 V up
 * 20 uA each, for a line impedance near 15 kohm, so they recover within
