@@ -19,9 +19,10 @@ set num_threads=1
 
 * The mode admittance is the test current over the I tank's voltage. Its
 * real part where its imaginary part crosses zero, against the same with the
-* core devices removed (tanks and loads alone), gives the loop gain of that
-* mode. EN low is no reference, because the parked MP pair is then a switch
-* across the tank.
+* reference current removed (tanks and loads alone), gives the loop gain of that
+* mode. With no reference current every tail, replica and loop is off while
+* the MP gates sit near VDD. EN low is no reference, because the parked MP
+* pair is then a switch across the tank.
 ac lin 601 600meg 1200meg
 let g = real(1/(v(xdut.ip)-v(xdut.in)))
 let b = imag(1/(v(xdut.ip)-v(xdut.in)))
@@ -38,19 +39,8 @@ meas ac leading_hz when b=0 cross=1
 meas ac leading_g find g at=leading_hz
 set leading_at = "$&leading_hz"
 
-* passive reference: the twelve core devices scaled to nothing, EN still high
-alter @n.xdut.xcore.xi.xmpp.nsg13_lv_pmos[mult] = 1e-6
-alter @n.xdut.xcore.xi.xmpn.nsg13_lv_pmos[mult] = 1e-6
-alter @n.xdut.xcore.xi.xmcp.nsg13_lv_nmos[mult] = 1e-6
-alter @n.xdut.xcore.xi.xmcn.nsg13_lv_nmos[mult] = 1e-6
-alter @n.xdut.xcore.xi.xmnp.nsg13_lv_nmos[mult] = 1e-6
-alter @n.xdut.xcore.xi.xmnn.nsg13_lv_nmos[mult] = 1e-6
-alter @n.xdut.xcore.xq.xmpp.nsg13_lv_pmos[mult] = 1e-6
-alter @n.xdut.xcore.xq.xmpn.nsg13_lv_pmos[mult] = 1e-6
-alter @n.xdut.xcore.xq.xmcp.nsg13_lv_nmos[mult] = 1e-6
-alter @n.xdut.xcore.xq.xmcn.nsg13_lv_nmos[mult] = 1e-6
-alter @n.xdut.xcore.xq.xmnp.nsg13_lv_nmos[mult] = 1e-6
-alter @n.xdut.xcore.xq.xmnn.nsg13_lv_nmos[mult] = 1e-6
+* passive reference: no reference current, EN still high
+alter @iref[dc] = 0
 ac lin 601 600meg 1200meg
 let g = real(1/(v(xdut.ip)-v(xdut.in)))
 meas ac passive_lagging_g find g at=$lagging_at

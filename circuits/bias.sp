@@ -42,7 +42,7 @@ xmsk1 npk1 band1 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps
 xmsk2 npk2 band2 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xmsk3 npk3 band3 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
-* master diode, 1/12.5 of a sink
+* master diode, 1/13 of a sink
 xmmd vgm vgm vss vss sg13_lv_nmos w=16u l=1u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u
 xmmo vgm enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
@@ -53,11 +53,11 @@ xrkj vgm gitn vss rhigh w=0.5u l=9u    $ 30 kohm: 60 ns
 xrkq vgm gqtp vss rhigh w=0.5u l=9u
 xrkr vgm gqtn vss rhigh w=0.5u l=9u
 
-* tail sinks, 12.5 uA a unit: 212 uA each at bias 4 and band 8
-xmtip itp gitp vss vss sg13_lv_nmos w=200u l=1u ng=25 ad=30.16p as=30.16p pd=222.6u ps=222.6u  $ 1.2 uA/um: vdsat near 0.1 V, L = 1 um for output resistance
-xmtin itn gitn vss vss sg13_lv_nmos w=200u l=1u ng=25 ad=30.16p as=30.16p pd=222.6u ps=222.6u
-xmtqp qtp gqtp vss vss sg13_lv_nmos w=200u l=1u ng=25 ad=30.16p as=30.16p pd=222.6u ps=222.6u
-xmtqn qtn gqtn vss vss sg13_lv_nmos w=200u l=1u ng=25 ad=30.16p as=30.16p pd=222.6u ps=222.6u
+* tail sinks, 13 uA a unit: 221 uA each at bias 4 and band 8
+xmtip itp gitp vss vss sg13_lv_nmos w=208u l=1u ng=26 ad=32.48p as=32.48p pd=232.1u ps=232.1u  $ 1.2 uA/um: vdsat near 0.1 V, L = 1 um for output resistance
+xmtin itn gitn vss vss sg13_lv_nmos w=208u l=1u ng=26 ad=32.48p as=32.48p pd=232.1u ps=232.1u
+xmtqp qtp gqtp vss vss sg13_lv_nmos w=208u l=1u ng=26 ad=32.48p as=32.48p pd=232.1u ps=232.1u
+xmtqn qtn gqtn vss vss sg13_lv_nmos w=208u l=1u ng=26 ad=32.48p as=32.48p pd=232.1u ps=232.1u
 
 * replica gate biases: VBN puts the tail node 0.17 V up, VBC the MN drain 0.45 V up
 * 20 uA each, for a line impedance near 15 kohm, so they recover within
