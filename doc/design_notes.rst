@@ -835,3 +835,68 @@ the 0 V source between the output stage and the pin (Middlebrook's double
 injection). The error budget of 5% is met with little margin at fast,
 because the follower's compression grows with temperature (note 24). Neither
 mismatch nor the whole circuit was run with this detector.
+
+8 Mismatch sensitivity of the core pair
+---------------------------------------
+
+The table gives the share of each device group in the tank quadrature error
+of the core pair. Each line is a run of the core bench (core pair with lumped
+tanks at band 8, bias 4, and the bias block, schematic with estimated wire
+loads) over 10 fixed-seed mismatch samples at typical, in a scratch copy of
+the netlists where every kit device outside the group carries mm_ok=0; the
+bench's own lumped tank parts carry mm_ok=0 in every line. The runs were
+made on 2026-12-23 with the core as committed at "Boosted replicas hold VBC
+and VBN during the gate hold", before the band slices moved to every band bit.
+The figure is the root mean square of phase_error_deg over the samples, which
+stands for one sigma of a zero-mean error. Ten samples give each figure to
+about 25%.
+
+.. list-table:: Tank quadrature error by device group (core bench, tt)
+   :header-rows: 1
+
+   * - Group, mismatch on
+     - RMS over 10 samples
+     - Worst sample
+   * - every device
+     - 1.27 deg
+     - 1.98 deg
+   * - MP pairs
+     - 0.80 deg
+     - 1.24 deg
+   * - bias block but the sinks (replicas, mirrors, common-mode loops, hold)
+     - 0.19 deg
+     - 0.42 deg
+   * - MC coupling networks with their holds
+     - 0.16 deg
+     - 0.34 deg
+   * - MN pairs
+     - 0.16 deg
+     - 0.23 deg
+   * - CA, CB and CS
+     - 0.09 deg
+     - 0.14 deg
+   * - MC pairs
+     - 0.08 deg
+     - 0.11 deg
+   * - MP gate coupling and holds
+     - 0.06 deg
+     - 0.11 deg
+   * - tail sinks and their gate filters
+     - 0.02 deg
+     - 0.06 deg
+   * - MN gate coupling and holds
+     - 0.02 deg
+     - 0.05 deg
+   * - common-mode sense resistors
+     - 0.01 deg
+     - 0.01 deg
+
+The MP pairs carry the largest share, about 0.8 degree against the 0.6
+degree budgeted for the whole core pair. The kit draws 2 nm of gate length
+for each MP instance, 1.5% of 0.13 um, and the MP gate capacitance couples
+onto the tank through the 1 pF gate coupling, so each MP detunes its tank
+by roughly 3 fF. The groups do not add in quadrature to the first line
+(0.85 against 1.27 degrees), which ten samples cannot resolve. The band bank,
+varactor and buffer groups need the whole circuit and were not run. Narrower
+MP devices or a smaller MP gate coupling are the next step; both cost loop
+gain at the weak corner, which now sits at its 1.3 limit.
