@@ -11,8 +11,11 @@ Gumtank design review
 Reviewers who had no part in the plan read the specification and the plan and
 worked concrete cases through it by hand. The first review (R1 to R8) changed
 the architecture before any circuit was drawn. A second review (S1 to S4) read
-the revised plan. Every case is listed below with its fix and the test or run
-that covers it, and whether that run exists yet.
+the revised plan. A third reading (R9 to R13) followed the first whole-circuit
+run, and a review of the first cut's netlists and waveforms (F1 to F7) came
+with it. Every case is listed below with its fix and the test or run that
+covers it, and whether that run exists yet. Run E is the clean-clone run of
+``.ci/run`` named in the README.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -111,7 +114,7 @@ that covers it, and whether that run exists yet.
        leading sense from EN to 400 ns, when the bias has settled, and then
        release it. The lagging sense must come back at every corner.
      - ``sense_band0``, ``sense_band15``
-     - yes, unmet at fast, band 0, bias 7
+     - yes, met at every corner since the 1.2 pF MC coupling (run E)
    * - S3
      - The headroom budget leaves out the half of the swing that appears on
        S while that MN conducts, so MC, MN and the sink share 0.32 V at slow.
@@ -131,3 +134,108 @@ that covers it, and whether that run exists yet.
      - ``varactor`` block bench; ``tuning_sign`` row of the ``tuning``
        bench at every corner
      - yes, no figure at slow yet
+   * - R9
+     - The buffers' share of the quadrature budget needs about 350 uW a
+       single-ended buffer, and the I+ to I- spacing carries two independent
+       buffers' mismatch.
+     - blocker
+     - Buffer pair with the two chains of a tank tied by weak back-to-back
+       inverters. A first cut was built and sized on the buffer bench; it
+       is not yet in the whole circuit (see the README, section 3).
+     - ``buffer`` bench over 20 samples; ``quadrature_mismatch``
+     - no, the whole circuit still has the single-ended buffers
+   * - R10
+     - The varactor gates recover from the common-mode step at EN with about
+       300 ns, so a 100 ns bias is impossible without holding them.
+     - major
+     - Gate hold switches on the MP, MC, MN and varactor gate nodes,
+       released about 90 ns after EN, boosted replicas and a source-follower
+       VBV while holding, a fast master for the sink gates, and 10 kohm
+       varactor feeds.
+     - ``startup_time``; every quadrature and tuning run settled in its
+       window; CPU table of the README
+     - yes (run E)
+   * - R11
+     - The trim had no guard band for its own detector, and code 7 at ss,
+       1.08 V, 105 C reached only about 289 mV.
+     - major
+     - Detector error printed at every trim read (``detector_error`` row),
+       amplitude spread row (``amp_spread``), and the reach row
+       (``trim_reach``) at slow, 105 C.
+     - tuning and tuning_reach benches
+     - yes (run E); the spread is unmet
+   * - R12
+     - Half an LSB of margin is less than the 1% model error.
+     - major
+     - Fine range of at least 2.6 LSB at every corner and band code,
+       printed by the tuning bench (``fine_range_lsb`` row).
+     - tuning bench at three corners
+     - yes (run E), unmet
+   * - R13
+     - With DC cross-coupled MP gates the tank common mode is 0.53 V at ss,
+       1.08 V, -40 C, and the stack cannot fit.
+     - blocker
+     - AC-coupled MP gates under one common-mode loop per core, holding
+       the tank 0.375 V below VDD. The loop's gain is that of the core's own
+       plant, and its phase is shown by the settling of every run from EN;
+       no separate loop-gain run of it exists yet.
+     - ``headroom`` rows at slow, both temperature ends, bias 0 and 7
+     - yes (run E), unmet: analysis and three attempts in the design
+       notes, section 6
+   * - F1
+     - The tanks showed no growth until 380 ns after EN at typical, and the
+       core did not start at ss, 1.08 V, 105 C, band 15, bias 0.
+     - major
+     - As R10, with 18 nH tanks, band slices on every band bit and 13 uA a
+       unit. t90 is under 350 ns at typical and under 600 ns at every
+       corner; the loop gain at the weak point is a project row.
+     - ``startup_time``; ``loop_gain_weak`` and ``loop_gain_strong``
+     - yes (run E)
+   * - F2
+     - The tank was not used as the lever for power and start-up.
+     - major
+     - L raised from 14 to 18 nH (Rp up by 29%), CA 1.6 pF and CB 0.8 pF,
+       band bank and varactor scaled by 14/18, 0.3 pF of fixed tank cap
+       kept for wiring. Supply power at typical, bias 4, is in the README's
+       table by block.
+     - ``supply_power``; ``power`` bench (make power)
+     - yes (run E); 1.6 mW not reached with the first-cut buffers
+   * - F3
+     - Quadrature over mismatch was about twice its budget from both halves.
+     - major
+     - Sensitivity table of the core pair (design notes, section 8): the
+       MP pairs dominate. The buffer pair of R9 is built on its bench.
+     - ``quadrature_mismatch``
+     - yes (run E), unmet
+   * - F4
+     - At fast, band 0, bias 7, the forced Q-leading sense stayed.
+     - major
+     - 1.2 pF MC coupling and a 2 kohm second lag section; the attempts are
+       in the design notes, section 5. Loop gains of both modes are in the
+       README.
+     - ``sense_band0``, ``sense_band15``
+     - yes (run E)
+   * - F5
+     - The stack does not fit at 1.08 V.
+     - blocker
+     - As R13; bias points reallocated. The model's vdsat of about 0.15 V
+       at 105 C for each NMOS of the stack leaves the rows out of reach
+       (design notes, section 6).
+     - ``headroom`` rows
+     - yes (run E), unmet
+   * - F6
+     - The tuning rows had no figure at slow, and a band step that stopped
+       the oscillator or flipped the sense could still give one.
+     - major
+     - Faster bias (R10); the tuning bench reads both tanks and their sense
+       at every point and prints the fine range in LSB.
+     - tuning bench at three corners
+     - yes (run E)
+   * - F7
+     - CI took about 430 CPU minutes, too long for a two-core machine.
+     - major
+     - Runs shortened to 0.5 us (0.6 us at slow) and 0.7 us for the forced
+       sense, now that the bias settles within 100 ns; ``.ci/run`` prints
+       the CPU time of ``make test``.
+     - CPU table of the README
+     - yes (run E)
