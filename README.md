@@ -2,7 +2,7 @@
 
 Gumtank is a hard-macro quadrature VCO on IHP SG13G2 for the sub-GHz radio of
 a coin-cell sensor node. It delivers I and Q local-oscillator edges from 840 to
-940 MHz at about 1.75 mW, buffers included. Two differential Colpitts cores run
+940 MHz at about 1.9 mW, buffers included. Two differential Colpitts cores run
 in anti-phase injection lock. Each core stacks a PMOS cross-coupled pair, the
 Colpitts devices MC and an NMOS current-switching pair MN over a split tail.
 The MN gates are driven from the core's own tank, which raises the loop gain by
@@ -20,9 +20,9 @@ from the I core and that coupling inverted.
 ```
  VDD ──┬──────────────┬─────────┐        EN  IREF  BIAS[2:0]  BAND[3:2]
    MP cross pair      │         │                  │
-       ├── I+ ── L 14 nH, Q 10 ── I- ──┤    ┌──────┴─────────┐
+       ├── I+ ── L 18 nH, Q 10 ── I- ──┤    ┌──────┴─────────┐
   band bank, varactors, 4 LO buffers, AMP │    │ tail_bias:     │
-  MC gates ◄── 1 kohm lag ◄── Q±         │    │ VBC, VBN, VBV, │
+  MC gates ◄── 2-section lag ◄── Q±       │    │ VBC, VBN, VBV, │
        CA ├─ S+                S- ─┤ CA  │    │ four sinks     │
        CB ┴  MN cross pair (AC)    ┴ CB  │    └──────┬─────────┘
                 T+ ──── CS ──── T-  ◄────────── split-tail sinks
@@ -45,35 +45,36 @@ The top level, gumtank, has the ports below. Note the sign of the fine tune.
 
 ## 3 Results
 
-The table lists the first-cut figures. Every figure is from the schematic
-(estimated junction areas and wire loads, no layout yet) and comes from run D,
-the `signoff run signoff/gumtank.toml` that `.ci/run` made in a clean clone
-of the committed design on 2026-12-23. The limits are the specification's.
-Rows marked unmet are listed in signoff/pending.
+The table lists the second-cut figures. They come from `signoff sim` runs in
+the working tree on 2026-12-23 (runs named W below), on the extracted core pair
+(C-only extraction of the drawn qvco_core) unless marked schematic; the other
+blocks are schematics with estimated wire loads. Run E, the clean-clone run of
+`.ci/run` for this design, had not finished when this table was written, so no
+figure here is from run E yet. The limits are the specification's. Rows marked
+unmet are listed in signoff/pending.
 
 | Figure | Condition | Limit | Value | Source, run |
 |---|---|---|---|---|
-| Frequency | tt, band 8, bias 4, VTUNE 0.6 V | 840 to 940 MHz | 872.6 MHz | schematic, D |
-| Frequency, band 0 and 15 | tt, bias 4, VTUNE 0.6 V | | 991.1 and 798.3 MHz | schematic, D |
-| Phase error | bands 0, 8, 15, bias 4, tt, slow, fast | 2 deg | 0.127 deg worst (slow, band 15) | schematic, D |
-| Phase error, mismatch | 20 samples, tt, band 8, bias 4 | 4 deg | 6.90 deg worst (sample 11), unmet | schematic, D |
-| Tank quadrature, same samples | 20 samples, tt, band 8, bias 4 | | 3.31 deg worst | schematic, D |
-| Sense after a forced Q lead | band 15, bias 0, kick +1 and -1, three corners | 2 deg | 0.028 deg worst | schematic, D |
-| Sense after a forced Q lead | band 0, bias 7, kick +1 and -1 | 2 deg | 0.002 (tt), 0.007 (slow), 180.0 deg (fast), unmet | schematic, D |
-| LO swing | bands 0, 8, 15, three corners | 90% or more | 101.8% worst | schematic, D |
-| Supply power | tt, 1.2 V, 27 C, bias 4, band 8 | 2.0 mW | 1.748 mW | schematic, D |
-| Tank amplitude, untrimmed | tt, band 8, bias 4 | | 352.4 mV | schematic, D |
-| Start-up t90 | band 15, bias 0, -40 and 105 C | 1000 ns | 530 and 708 ns (tt), 648 ns and no start (slow), 403 and 512 ns (fast), unmet | schematic, D |
-| Current with EN low | band 15, bias 0 | | 1.69 uA worst (fast, 105 C) | schematic, D |
-| Trimmed bias code | band 15, VTUNE 1.0 V, AMP at 310 mV | code 7 at most | 6 (tt), 7 (slow), 5 (fast) | schematic, D |
-| Tuning cover margin | 840 to 940 MHz, VTUNE 0.2 to 1.0 V | 0 MHz or more | 9.84 (tt), 9.94 MHz (fast), no figure at slow, unmet | schematic, D |
-| Tank amplitude after trim | every band, both VTUNE ends | 300 to 600 mV | 342.7 to 502.5 (tt), 351.6 to 465.1 mV (fast), no figure at slow, unmet | schematic, D |
-| Fine-tune fall, smallest band | VTUNE 0.2 to 1.0 V | above 0 | 27.2 (tt), 28.9 MHz (fast), no figure at slow, unmet | schematic, D |
-| Loop gain, Q lagging and leading | tt, band 8, bias 4 | lagging above 1 | 1.750 and 1.470 | schematic, D |
-| Stack margin above vdsat, worst | slow, 1.08 V, bias 7 | 50 mV | MP -83.6, MC -59.5, MN -107.1, sink 42.3 mV, unmet | schematic, D |
+| Frequency | tt, band 8, bias 4, VTUNE 0.6 V | 840 to 940 MHz | 866.5 MHz | extracted, W |
+| Phase error | tt, band 8, bias 4 | 2 deg | 0.47 deg | extracted, W |
+| Supply power | tt, 1.2 V, 27 C, bias 4, band 8 | 2.0 mW | 1.881 mW | extracted, W |
+| Tank amplitude, untrimmed | tt, band 8, bias 4 | | 446 mV | extracted, W |
+| Phase error, mismatch | 20 samples, tt, band 8, bias 4 | 4 deg | 7.19 deg worst, unmet | extracted, W |
+| Core pair alone, tank quadrature | tt, slow, fast, band 8 | 2 deg | 0.136 to 0.157 deg | extracted, W |
+| Phase error and sense, corners | bands 0, 8, 15 at bias 4; forced sense at band 0, bias 7 and band 15, bias 0 | 2 deg | 0.305 deg worst, every sense returns | schematic, W |
+| Start-up t90 | band 15, bias 0, -40 and 105 C, three corners | 1000 ns | 147 to 318 ns (tt 204 and 228 ns) | schematic, W |
+| Current with EN low | band 15, bias 0 | | 26 uA worst (fast, 105 C) | schematic, W |
+| Loop gain, Q lagging and leading | ss, 1.08 V, 105 C, band 15, bias 0, VTUNE 1.0 V | lagging 1.3 | 1.303 and 1.089 | extracted, W |
+| Loop gain, Q lagging and leading | ff, 1.32 V, 105 C, band 0, bias 7 | lagging 1.3 | 1.917 and 1.591 | extracted, W |
+| Loop gain, Q lagging and leading | tt, band 8, bias 4 | | 1.796 and 1.499 | extracted, W |
+| Tuning at fast | trimmed, both VTUNE ends | | cover 9.89 MHz, fine range 2.52 LSB (unmet), spread 1.266 (unmet), detector error 4.62% | extracted, W |
+| Trim reach | ss, 1.08 V, 105 C, code 7, band 15, VTUNE 1.0 V | 315 mV | 445 mV | extracted, W |
+| Stack margin above vdsat, worst | slow, 105 C, bias 7 | 50 mV | MP -122, MC -31, MN -133, sink 7 mV, unmet | extracted, W |
 
-Run D took 52 minutes of wall time on eight cores, from `.ci/run` to its
-last line.
+The supply current by block comes from `make power` (benches/power.py, one
+transient at typical, band 8, bias 4); that table was not yet recorded for this
+design. The CPU time of `make test` is printed by `.ci/run`; the run-by-run CPU
+table of the plan is still to be filled from run E.
 
 ## 4 Use
 
@@ -89,6 +90,9 @@ off; `SIGNOFF OPEN` means that what failed is listed in signoff/pending.
 | `make test` | the measurement tests, then `signoff run` on every configuration in signoff/ |
 | `make size` | the gm/ID tables of sg13_lv devices at each corner, the first-cut sizes and the slow-corner stack |
 | `make blocks` | the block benches (band bank, varactor, buffer, detector) at tt, slow and fast |
+| `make power` | supply power by block, one transient at typical |
+| `make layout` | draws build/layout/qvco_core.gds from layout/qvco_core.py |
+| `make plot` | doc/layout.png from the drawn core |
 
 ## 5 Files
 
