@@ -18,7 +18,7 @@ The diagram shows the I core. The Q core is the same, with its MC gates driven
 from the I core and that coupling inverted.
 
 ```
- VDD ──┬──────────────┬─────────┐        EN  IREF  BIAS[2:0]  BAND[3:2]
+ VDD ──┬──────────────┬─────────┐        EN  IREF  BIAS[2:0]  BAND[3:0]
    MP cross pair      │         │                  │
        ├── I+ ── L 18 nH, Q 10 ── I- ──┤    ┌──────┴─────────┐
   band bank, varactors, 4 LO buffers, AMP │    │ tail_bias:     │
