@@ -5,11 +5,13 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from gumtank import spice  # noqa: E402
 
 STOP     = 500e-9
 WINDOW   = 100e-9    # the settled swing at the end of the run
@@ -72,8 +74,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     probes = names(os.environ["SIGNOFF_NETLIST"])
     probes["sink"] = "@n.xdut.xbias.xmtip.nsg13_lv_nmos"
-    top = "\n".join(line for line in (ROOT / "circuits/gumtank.sp").read_text().splitlines()
-                    if not line.lower().startswith(".include"))
+    top = spice.top_level()
     rig = (ROOT / "benches/rig.inc").read_text()
     band, bias = os.environ.get("SIGNOFF_BAND", "0"), os.environ.get("SIGNOFF_BIAS", "0")
     start = STOP - WINDOW
@@ -92,15 +93,12 @@ def main():
     deck = "\n".join(["Gumtank stack headroom", f".include {os.environ['SIGNOFF_HEADER']}",
                       f".include {os.environ['SIGNOFF_NETLIST']}", top,
                       f".param band={band} bias={bias} vtune=0.6 en_static=0", rig, *control]) + "\n"
-    (folder / "headroom.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "headroom.log").write_text(result.stdout + result.stderr)
-    failed = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.I) or "aborted" in line]
-    if result.returncode != 0 or failed:
-        raise SystemExit(f"headroom: ngspice failed: {failed[:1] or result.returncode}")
+    try:
+        log = spice.run(folder, "headroom", deck)
+    except spice.SpiceError as error:
+        raise SystemExit(f"headroom: {error}")
 
-    figures = dict(re.findall(r"^(margin_\w+_mv|amp_mv)\s*=\s*(\S+)", result.stdout, re.M))
+    figures = dict(re.findall(r"^(margin_\w+_mv|amp_mv)\s*=\s*(\S+)", log, re.M))
     expected = ["margin_mp_mv", "margin_mc_mv", "margin_mn_mv", "margin_sink_mv", "amp_mv"]
     missing = [name for name in expected if name not in figures]
     if missing:

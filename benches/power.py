@@ -4,15 +4,13 @@
 # =============================================================================
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gumtank import measure  # noqa: E402
+from gumtank import measure, spice  # noqa: E402
 from gumtank.waves import WaveformError, read_waves  # noqa: E402
 
 STOP      = 500e-9
@@ -25,8 +23,6 @@ def split_supply(text):
     """The top level with each block's VDD pin on a 0 V source of its own."""
     lines, sources = [], []
     for line in text.splitlines():
-        if line.lower().startswith(".include"):
-            continue
         fields = line.split()
         if fields and fields[0].lower().startswith("x") and "vdd" in fields[1:-1]:
             name = fields[0].lower()
@@ -44,7 +40,7 @@ def split_supply(text):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    top, sources = split_supply((ROOT / "circuits/gumtank.sp").read_text())
+    top, sources = split_supply(spice.top_level())
     rig = (ROOT / "benches/rig.inc").read_text()
     probes = " ".join(f"i(v.xdut.{source})" for source in sources)
     names = [source[3:] for source in sources]
@@ -62,25 +58,24 @@ def main():
         *[f"let {name} = i(v.xdut.vs_{name})" for name in names],
         "set wr_singlescale", "set wr_vecnames",
         f"wrdata waves.txt ip in total {' '.join(names)}", ".endc", ".end"]) + "\n"
-    (folder / "power.sp").write_text(deck)
-    with open(folder / "power.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "power.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    failed = [line for line in (folder / "power.log").read_text().splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.I) or "aborted" in line]
-    if result.returncode != 0 or failed:
-        raise SystemExit(f"power: ngspice failed: {failed[:1] or result.returncode}")
+    try:
+        spice.run(folder, "power", deck)
+    except spice.SpiceError as error:
+        raise SystemExit(f"power: {error}")
 
     try:
         waves = read_waves(folder / "waves.txt", ["ip", "in", "total", *names])
         period = 1e-6 / measure.frequency(waves["time"], waves["ip"], waves["in"])
         total = measure.supply_power(waves["time"], waves["total"], vdd, period)
-        shares = {name: measure.supply_power(waves["time"], waves[name], vdd, period) for name in names}
+        shares = {name: vdd * measure.mean_current(waves["time"], waves[name], period) * 1e3 for name in names}
     except (measure.MeasureError, WaveformError) as error:
         raise SystemExit(f"power: {error}")
 
     print(f"{'block':<8} {'function':<32} {'uA':>7} {'mW':>7}")
     for name, power in shares.items():
-        print(f"{name:<8} {BLOCKS.get(name, 'LO buffers'):<32} {power / vdd * 1e3:7.1f} {power:7.4f}")
+        # round first, so that a block drawing nothing prints 0.0 rather than -0.0
+        print(f"{name:<8} {BLOCKS.get(name, 'LO buffers'):<32} {round(power / vdd * 1e3, 1) + 0.0:7.1f} "
+              f"{round(power, 4) + 0.0:7.4f}")
     rest = total - sum(shares.values())
     print(f"{'':<8} {'total':<32} {total / vdd * 1e3:7.1f} {total:7.4f}")
     print(f"power_mw = {total:.4f}")

@@ -5,16 +5,14 @@
 
 import argparse
 import os
-import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gumtank import measure  # noqa: E402
+from gumtank import measure, spice  # noqa: E402
 from gumtank.waves import WaveformError, read_waves  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -32,12 +30,14 @@ FINE_ENDS     = (0.2, 1.0)
 # Timing, from the EN edge; a read is the last READ_WINDOW of its step
 # -----------------------------------------------------------------------------
 # AMP settles within about 100 ns of the tank amplitude, which itself takes
-# about 350 ns after EN at slow, so the first trim read ends 600 ns after EN.
-# The band reads wait only for the tanks.
+# about 350 ns after EN at slow (the Q tank 455 ns at the trim point, band 15,
+# bias 0), so the first trim read ends 600 ns after EN. The band reads wait
+# only for the tanks, which start from band 0 in 370 ns at slow, so the first
+# band read ends 480 ns after EN (read window opening 70 ns after that).
 ENABLE_AT     = 20e-9
 TRIM_FIRST    = 600e-9    # EN to the end of the bias 0 read
 TRIM_STEP     = 250e-9
-BAND_FIRST    = 600e-9    # EN to the end of the band 0 read
+BAND_FIRST    = 480e-9    # EN to the end of the band 0 read
 BAND_STEP     = 140e-9
 READ_WINDOW   = 40e-9
 EDGE          = 200e-12
@@ -90,8 +90,7 @@ def pwl(levels, run):
 # -----------------------------------------------------------------------------
 def deck(run, bias_codes, band_codes, vtunes, vdd, stop_at_target=False):
     """One transient with the codes and VTUNE stepped as a tester would."""
-    gumtank = "\n".join(line for line in (ROOT / "circuits/gumtank.sp").read_text().splitlines()
-                        if not line.lower().startswith(".include"))
+    gumtank = spice.top_level()
     lines = [
         "Gumtank tuning run",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -169,22 +168,12 @@ def trim_control(run, lines, saved):
 # -----------------------------------------------------------------------------
 def start(name, text):
     """One ngspice run in a folder of its own under the bench's folder."""
-    folder = Path(os.environ["SIGNOFF_DIR"]) / name
-    folder.mkdir(exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    log = open(folder / f"{name}.log", "w")
-    return name, folder, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                          stderr=subprocess.STDOUT, text=True)
+    return spice.start(Path(os.environ["SIGNOFF_DIR"]) / name, name, text)
 
 
 def finish(run):
-    name, folder, process = run
-    process.wait()
-    failed = [line for line in (folder / f"{name}.log").read_text().splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.I) or "aborted" in line]
-    if process.returncode != 0 or failed:
-        raise SystemExit(f"tuning: ngspice failed in {name}: {failed[:1] or process.returncode}")
-    return read_waves(folder / "waves.txt", ["time", "ip", "in", "qp", "qn", "amp"])
+    spice.finish(run)
+    return read_waves(run[1] / "waves.txt", ["time", "ip", "in", "qp", "qn", "amp"])
 
 
 def simulate(name, text):
@@ -408,7 +397,7 @@ def main():
             reach(vdd)
         else:
             sweep(vdd)
-    except (measure.MeasureError, WaveformError) as error:
+    except (measure.MeasureError, WaveformError, spice.SpiceError) as error:
         raise SystemExit(f"tuning: {error}")
 
 

@@ -23,8 +23,9 @@ xmpd vgp vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=10 ad=3.48p as=3.48p pd=43.48u p
 xmpo vgp en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ holds the pmos array off while EN is low
 
 * programmable current, 1 uA units: 10 base, BIAS 1/2/4, BAND[3:0] 3/1.5/0.75/0.375
-* The band slices follow every band bit, so the tank amplitude falls
-* monotonically from band 15 to band 0 and band 15 stays the weakest.
+* The band slices follow every band bit and set the loop gain at band 15,
+* bias 0. The trimmed amplitude still rises from band 0 to band 15 at tt and
+* fast and falls at slow, so band 15 is the weakest band at slow only.
 * base of ten units keeps every trim step at or under 10%
 xmpb  vgm vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=10 ad=3.48p as=3.48p pd=43.48u ps=43.48u
 xmp0  np0 vgp vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u

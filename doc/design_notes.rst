@@ -305,6 +305,24 @@ runs are schematic runs at typical unless a corner is named.
      - The rppd resistor reads higher than its nominal sheet resistance
        gives at 0.5 um width.
      - Length set from simulation (63.4 um).
+   * - 37
+     - The planted coupling fault was not caught in the landing CI of
+       2026-12-23: quadrature_typical still read 0.47 degrees with the
+       fault in place.
+     - The patch inverted the coupling in the schematic of qvco_core only,
+       but every bench simulates the extraction of the drawn core, whose
+       links across the centre line were untouched.
+     - The patch now makes the same slip in the drawn links as well (LVS
+       of the patched copy matches), and the fault rebuilds the layout
+       before its runs. The patched copy reads 180.45 degrees at typical.
+   * - 38
+     - The power bench stopped on its first run with a mean supply current
+       of -0.00 uA.
+     - The band banks draw no DC current from their VDD pin, and the
+       supply power measurement rejects a mean that is not positive as a
+       swapped sign.
+     - Block currents are read as plain means of either sign; only the
+       total goes through the sign check.
 
 2 Simulation cost
 -----------------
@@ -900,3 +918,51 @@ by roughly 3 fF. The groups do not add in quadrature to the first line
 varactor and buffer groups need the whole circuit and were not run. Narrower
 MP devices or a smaller MP gate coupling are the next step; both cost loop
 gain at the weak corner, which now sits at its 1.3 limit.
+
+9 Amplitude across the band
+---------------------------
+
+The trim reads AMP at band 15, VTUNE 1.0 V, on the assumption that this is
+the weakest point of the band. The tuning bench (working-tree runs of
+2026-12-23, extracted core) shows that it holds only at slow. With the
+trimmed code, the I tank amplitude at the two ends of the band was as
+follows.
+
+.. list-table:: Trimmed I tank amplitude at the band ends
+   :header-rows: 1
+
+   * - Corner, code
+     - Band 0, 0.2 V
+     - Band 0, 1.0 V
+     - Band 15, 0.2 V
+     - Band 15, 1.0 V
+   * - tt, 0
+     - 324.7 mV
+     - 292.2 mV
+     - 347.3 mV
+     - 322.7 mV
+   * - slow, 2
+     - 374.2 mV
+     - 341.1 mV
+     - 352.5 mV
+     - 330.5 mV
+   * - fast, 0
+     - 336.5 mV
+     - 303.9 mV
+     - 384.7 mV
+     - 358.7 mV
+
+VTUNE alone moves the amplitude by about 10% at every corner. The band
+slices add 5.625 units to a base of ten at band 15, which overcompensates the
+falling tank resistance at tt and fast and undercompensates it at slow. So
+tank_amplitude fails at tt (band 0 under 300 mV while band 15 already meets
+the trim target at code 0) and amp_spread fails at fast.
+
+A reweighting was worked out on paper and not simulated. The loop_gain_weak
+row holds band 15, bias 0 at its 1.3 limit, so the current there must stay at
+15.625 units. A base of 10.5 units with slices of 5.125 keeps it and, with the
+amplitude taken as proportional to the tail current, gives a smallest
+amplitude of about 307 mV at tt and spreads of 1.13 (tt), 1.18 (slow) and
+1.21 (fast), each a few percent from its limit. A trim read at the weaker of
+band 0 and band 15 would remove the band trend from the budget, and belongs
+to the trim procedure of the next issue.

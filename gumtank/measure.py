@@ -250,14 +250,9 @@ def lo_swing(time, outputs, vdd, window=WINDOW):
     return min(swing(time, signal, vdd, window) for signal in outputs)
 
 
-def supply_power(time, current, vdd, period, window=WINDOW):
-    """Mean supply power in mW over the whole periods that end the record.
-
-    The current is the one drawn from the supply, so it must be positive.
-    """
+def mean_current(time, current, period, window=WINDOW):
+    """Mean current in A over the whole periods that end the record, of either sign."""
     time, (current,) = _arrays(time, current)
-    if vdd <= 0:
-        raise MeasureError(f"supply of {vdd} V")
     if not period > 0:
         raise MeasureError(f"period of {period} s")
 
@@ -275,7 +270,17 @@ def supply_power(time, current, vdd, period, window=WINDOW):
     span_time = np.concatenate(([start], time[inside]))
     span_current = np.concatenate(([np.interp(start, time, current)], current[inside]))
     charge = np.sum(0.5 * (span_current[1:] + span_current[:-1]) * np.diff(span_time))
-    mean = charge / (end - start)
+    return float(charge / (end - start))
+
+
+def supply_power(time, current, vdd, period, window=WINDOW):
+    """Mean supply power in mW over the whole periods that end the record.
+
+    The current is the one drawn from the supply, so it must be positive.
+    """
+    if vdd <= 0:
+        raise MeasureError(f"supply of {vdd} V")
+    mean = mean_current(time, current, period, window)
     if mean <= 0:
         raise SupplySignError(f"mean supply current {mean * 1e6:.2f} uA is not positive (swapped sign?)")
     return float(vdd * mean) * 1e3

@@ -254,6 +254,16 @@ def test_power_wrong_sign(time, mean):
         measure.supply_power(time, np.full_like(time, mean), VDD, PERIOD)
 
 
+def test_mean_current_either_sign(time):
+    assert measure.mean_current(time, ripple(time), PERIOD) == pytest.approx(1e-3, rel=1e-4)
+    assert measure.mean_current(time, -ripple(time, 2e-6), PERIOD) == pytest.approx(-2e-6, rel=1e-4)
+
+
+def test_mean_current_short_record(time):
+    with pytest.raises(measure.NoFigure):
+        measure.mean_current(time, ripple(time), PERIOD, window=0.5 * PERIOD)
+
+
 # -----------------------------------------------------------------------------
 # Tuning cover margin
 # -----------------------------------------------------------------------------
