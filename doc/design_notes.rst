@@ -966,3 +966,64 @@ amplitude of about 307 mV at tt and spreads of 1.13 (tt), 1.18 (slow) and
 1.21 (fast), each a few percent from its limit. A trim read at the weaker of
 band 0 and band 15 would remove the band trend from the budget, and belongs
 to the trim procedure of the next issue.
+10 Common-mode loop stability
+-----------------------------
+
+Each core holds its tank common mode at the reference, 0.375 V below VDD, with
+its own loop. The OTA in the bias block compares the common-mode sense node
+with the reference and drives the MP gates through their 20 kohm feeds. The
+loop gain is found by Middlebrook's double injection at the 0 V source
+between the OTA output and the core's VBP port (``cm_loop`` bench, core pair
+with its bias block and lumped tanks at band 8). AC analysis linearises the
+loop at the DC operating point with EN high and the gate hold released,
+where the core pair does not oscillate. In oscillation the large signal on
+the MP gates sets the tank common mode, so the figures describe the loop
+about that point and not the settled oscillator.
+
+The table gives the loop with the smaller phase margin of the two cores
+(the I and Q loops differ by under 0.2 degree). The figures come from
+helper run H6, 2026-12-23 (``signoff sim signoff/gumtank.toml cm_loop
+--corner tt,slow,fast --at band=8 --at bias=0,4,7``, extracted core pair,
+schematic bias block).
+
+.. list-table:: Common-mode loop, band 8
+   :header-rows: 1
+
+   * - Corner
+     - Bias code
+     - Loop gain
+     - Unity gain
+     - Phase margin
+     - Tank common mode below the reference
+   * - tt
+     - 0, 4, 7
+     - 20.1, 19.5, 19.1 dB
+     - 2.40, 2.43, 2.43 MHz
+     - 90.5, 91.0, 91.3 deg
+     - 36, 39, 41 mV
+   * - slow
+     - 0, 4, 7
+     - 10.1, 10.0, 9.9 dB
+     - 0.56, 0.60, 0.61 MHz
+     - 106.3, 106.3, 106.4 deg
+     - 56, 60, 62 mV
+   * - fast
+     - 0, 4, 7
+     - 22.1, 21.5, 21.2 dB
+     - 4.01, 4.16, 4.22 MHz
+     - 88.8, 89.2, 89.4 deg
+     - 33, 36, 38 mV
+
+The loop has one dominant pole, so the ``cm_loop_pm`` row holds with about 44
+degrees to spare. At typical, bias 4, the phase reaches -180 degrees near 100
+MHz, where the gain is about -41 dB. The low-frequency gain is small, only 10
+dB at slow, and leaves a static error of 33 to 62 mV between the tank common
+mode and the reference at this operating point. If the same error held in
+oscillation, it would take as much from the headroom of the NMOS stack
+(section 6). At typical, bias 4, the double injection was compared with a
+plain voltage injection at the OTA's input gate, where the driving impedance
+is 50 kohm, in a scratch deck. The two agree within 0.1 dB up to 1 MHz, and
+give 2.44 against 2.35 MHz and 91 against 95 degrees at unity gain. The
+extraction of gain, unity gain and margin is tested on two ideal two-pole
+loops in ``tests/test_cm_loop.py``. The run took 15 s of wall time and 26 s of
+CPU time for nine points on two cores.

@@ -177,8 +177,8 @@ covers it, and whether that run exists yet. Run E is the clean-clone run of
      - blocker
      - AC-coupled MP gates under one common-mode loop per core, holding
        the tank 0.375 V below VDD. The loop's gain is that of the core's own
-       plant, and its phase is shown by the settling of every run from EN;
-       no separate loop-gain run of it exists yet.
+       plant. Its phase margin by double injection is 89 to 106 degrees
+       at three corners (``cm_loop_pm``, design notes, section 9).
      - ``headroom`` rows at slow, both temperature ends, bias 0 and 7
      - yes (run E), unmet: analysis and three attempts in the design
        notes, section 6
