@@ -178,7 +178,7 @@ covers it, and whether that run exists yet. Run E is the clean-clone run of
      - AC-coupled MP gates under one common-mode loop per core, holding
        the tank 0.375 V below VDD. The loop's gain is that of the core's own
        plant. Its phase margin by double injection is 89 to 106 degrees
-       at three corners (``cm_loop_pm``, design notes, section 9).
+       at three corners (``cm_loop_pm``, design notes, section 10).
      - ``headroom`` rows at slow, both temperature ends, bias 0 and 7
      - yes (run E), unmet: analysis and three attempts in the design
        notes, section 6
