@@ -22,19 +22,19 @@ xmre vgp en nrq vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58
 xmpd vgp vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=10 ad=3.48p as=3.48p pd=43.48u ps=43.48u  $ ten 1 uA units, L = 1 um: 1.3 pF on VGP settles in 60 ns
 xmpo vgp en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ holds the pmos array off while EN is low
 
-* programmable current, 1 uA units: 10 base, BIAS 1/2/4, BAND[3:0] 3/1.5/0.75/0.375
-* The band slices follow every band bit and set the loop gain at band 15,
-* bias 0. The trimmed amplitude still rises from band 0 to band 15 at tt and
-* fast and falls at slow, so band 15 is the weakest band at slow only.
-* base of ten units keeps every trim step at or under 10%
-xmpb  vgm vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=10 ad=3.48p as=3.48p pd=43.48u ps=43.48u
+* programmable current, 1 uA units: 10.5 base, BIAS 1/2/4, BAND[3:0] 2.733/1.367/0.683/0.342
+* The band slices follow every band bit. Base and slices together hold 15.625
+* units at band 15, bias 0, for the loop gain there, and the half unit moved
+* into the base levels the trimmed amplitude across the band at tt and fast.
+* a base of ten and a half units keeps every trim step under 10%
+xmpb  vgm vgp vdd vdd sg13_lv_pmos w=21u l=1u ng=10 ad=3.65p as=3.65p pd=45.58u ps=45.58u
 xmp0  np0 vgp vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmp1  np1 vgp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=1.16p as=1.16p pd=9.16u ps=9.16u
 xmp2  np2 vgp vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.74p as=1.74p pd=17.74u ps=17.74u
-xmpk0 npk0 vgp vdd vdd sg13_lv_pmos w=0.75u l=1u ad=0.218p as=0.218p pd=2.08u ps=2.08u
-xmpk1 npk1 vgp vdd vdd sg13_lv_pmos w=1.5u l=1u ad=0.435p as=0.435p pd=3.58u ps=3.58u
-xmpk2 npk2 vgp vdd vdd sg13_lv_pmos w=3u l=1u ad=0.87p as=0.87p pd=6.58u ps=6.58u  $ spread near 1.25 across the band
-xmpk3 npk3 vgp vdd vdd sg13_lv_pmos w=6u l=1u ng=3 ad=1.16p as=1.16p pd=13.16u ps=13.16u
+xmpk0 npk0 vgp vdd vdd sg13_lv_pmos w=0.683u l=1u ad=0.198p as=0.198p pd=1.95u ps=1.95u
+xmpk1 npk1 vgp vdd vdd sg13_lv_pmos w=1.367u l=1u ad=0.396p as=0.396p pd=3.31u ps=3.31u
+xmpk2 npk2 vgp vdd vdd sg13_lv_pmos w=2.733u l=1u ad=0.793p as=0.793p pd=6.05u ps=6.05u  $ spread 1.12 to 1.18 across the band, three corners
+xmpk3 npk3 vgp vdd vdd sg13_lv_pmos w=5.467u l=1u ng=3 ad=1.06p as=1.06p pd=12.09u ps=12.09u
 xms0  np0  bias0 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ 0.5 V of drive at slow for 4 uA
 xms1  np1  bias1 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xms2  np2  bias2 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u

@@ -323,6 +323,14 @@ runs are schematic runs at typical unless a corner is named.
        swapped sign.
      - Block currents are read as plain means of either sign; only the
        total goes through the sign check.
+   * - 39
+     - The trimmed tank amplitude fell to 292 mV at tt (band 0, VTUNE
+       1.0 V), and the spread across the band was 1.266 at fast.
+     - The band slices (5.625 units on a base of ten) overcompensated the
+       falling tank resistance at tt and fast, so band 15, where the trim
+       reads, was the strongest band there.
+     - Half a unit moved from the slices into the base, band 15, bias 0
+       unchanged (section 9).
 
 2 Simulation cost
 -----------------
@@ -923,7 +931,7 @@ gain at the weak corner, which now sits at its 1.3 limit.
 ---------------------------
 
 The trim reads AMP at band 15, VTUNE 1.0 V, on the assumption that this is
-the weakest point of the band. The tuning bench (working-tree runs of
+the weakest point of the band. The tuning bench (working-tree runs W of
 2026-12-23, extracted core) shows that it holds only at slow. With the
 trimmed code, the I tank amplitude at the two ends of the band was as
 follows.
@@ -953,19 +961,46 @@ follows.
      - 358.7 mV
 
 VTUNE alone moves the amplitude by about 10% at every corner. The band
-slices add 5.625 units to a base of ten at band 15, which overcompensates the
-falling tank resistance at tt and fast and undercompensates it at slow. So
-tank_amplitude fails at tt (band 0 under 300 mV while band 15 already meets
-the trim target at code 0) and amp_spread fails at fast.
+slices added 5.625 units to a base of ten at band 15, which overcompensated the
+falling tank resistance at tt and fast and undercompensated it at slow. So
+tank_amplitude failed at tt (band 0 under 300 mV while band 15 already met the
+trim target at code 0) and amp_spread failed at fast.
 
-A reweighting was worked out on paper and not simulated. The loop_gain_weak
-row holds band 15, bias 0 at its 1.3 limit, so the current there must stay at
-15.625 units. A base of 10.5 units with slices of 5.125 keeps it and, with the
-amplitude taken as proportional to the tail current, gives a smallest
-amplitude of about 307 mV at tt and spreads of 1.13 (tt), 1.18 (slow) and
-1.21 (fast), each a few percent from its limit. A trim read at the weaker of
-band 0 and band 15 would remove the band trend from the budget, and belongs
-to the trim procedure of the next issue.
+The loop_gain_weak row holds band 15, bias 0 at its 1.3 limit, so the current
+there must stay at 15.625 units. Half a unit was moved from the slices into
+the base (10.5 units of base and 5.125 of slices, in the same binary ratio).
+With the amplitude taken as proportional to the tail current this gives a
+smallest amplitude near 307 mV at tt and spreads near 1.13 (tt), 1.18 (slow)
+and 1.21 (fast). The tuning bench on a scratch copy with this change (run W2,
+2026-12-23, extracted core) gave the following, with unchanged trim codes
+and the loop gain at the weak point at 1.3025.
+
+.. list-table:: Tuning with 10.5 units of base
+   :header-rows: 1
+
+   * - Corner, code
+     - Smallest amplitude
+     - Largest amplitude
+     - Spread
+   * - tt, 0
+     - 311.5 mV (band 0, 1.0 V)
+     - 348.5 mV
+     - 1.119
+   * - slow, 2
+     - 330.5 mV (band 15, 1.0 V)
+     - 390.3 mV
+     - 1.181
+   * - fast, 0
+     - 326.1 mV (band 0, 1.0 V)
+     - 385.0 mV
+     - 1.180
+
+Both rows are now met at the three corners. The band trend still reverses
+between slow and the other corners, so the margin is set by band 0 at tt
+and fast and by band 15 at slow. A trim read at the weaker of band 0 and
+band 15 would remove the band trend from the budget, and belongs to the trim
+procedure of the next issue.
+
 10 Common-mode loop stability
 -----------------------------
 
