@@ -79,7 +79,7 @@ def main():
     rest = total - sum(shares.values())
     print(f"{'':<8} {'total':<32} {total / vdd * 1e3:7.1f} {total:7.4f}")
     print(f"power_mw = {total:.4f}")
-    print(f"unassigned_uw = {rest * 1e3:.2f}")
+    print(f"unassigned_uw = {round(rest * 1e3, 2) + 0.0:.2f}")
 
 
 if __name__ == "__main__":

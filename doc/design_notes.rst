@@ -426,6 +426,26 @@ needs first reads near 400 ns after EN and steps near 50 ns, a 20 ns read and
 30 ns of settling, against the 525 ns that AMP and the 77 ns that the tanks
 take after a step now.
 
+Two changes came before run E. The sparse solver was replaced by KLU, which
+gave the same frequency and phase error to the last printed digit on the
+quadrature run at typical, band 8, bias 4 (866.464 MHz, 0.465 degree) and
+12% less CPU time (125 against 142 s of wall time for 0.5 us alone). The first
+band read of the tuning bench moved from 600 to 480 ns after EN, 110 ns after
+the tanks settle at slow, and gave the same figures at the three corners.
+
+Run E, ``.ci/run`` in a clean clone of commit 6375084 on eight cores, took
+2242 s of wall time and 247 CPU minutes (14754 s user and 63 s system) for
+48.7 us of whole-circuit transient, about 5 CPU minutes a microsecond. The
+first cut's whole circuit cost 2.9 CPU minutes a microsecond alone. The
+extracted core holds 128 transistor fingers where the schematic has 32
+devices, and the bias block grew to 87 transistors; device evaluation takes
+80% of the analysis time (27 of 34 s in a 150 ns run). The tuning bench takes
+17.8 us of the 48.7. A band step moves the tail current through the band
+slices and the 60 ns filters of the sink gates, so the tanks need about
+95 ns to settle within 1% and a read of 40 ns follows. Bringing the band
+step near 60 ns needs a faster path for the slice current, which would halve
+the tuning bench.
+
 3 Attempts on the mismatch row
 ------------------------------
 

@@ -60,8 +60,8 @@ covers it, and whether that run exists yet. Run E is the clean-clone run of
      - Amplitude spread across the band of 1.54 to 1.69 and 17% trim steps
        put band 0 over 600 mV, and no pin showed the amplitude.
      - major
-     - BAND[3:2] tail slices, switch Q of 60 or more, trim steps of 10% or
-       less (a base of ten units), trim target 310 mV, AMP pin.
+     - Tail slices on every band bit, switch Q of 60 or more, trim steps
+       under 10% (a base of 10.5 units), trim target 310 mV, AMP pin.
      - ``tank_amplitude`` from the tuning bench
      - yes
    * - R5
@@ -163,7 +163,7 @@ covers it, and whether that run exists yet. Run E is the clean-clone run of
        amplitude spread row (``amp_spread``), and the reach row
        (``trim_reach``) at slow, 105 C.
      - tuning and tuning_reach benches
-     - yes (run E); the spread is unmet
+     - yes (run E), all three rows met
    * - R12
      - Half an LSB of margin is less than the 1% model error.
      - major
@@ -199,7 +199,8 @@ covers it, and whether that run exists yet. Run E is the clean-clone run of
        kept for wiring. Supply power at typical, bias 4, is in the README's
        table by block.
      - ``supply_power``; ``power`` bench (make power)
-     - yes (run E); 1.6 mW not reached with the first-cut buffers
+     - yes (run E, and run P for the table by block); 1.894 mW, the
+       1.6 mW aim not reached with the first-cut buffers
    * - F3
      - Quadrature over mismatch was about twice its budget from both halves.
      - major
@@ -236,6 +237,8 @@ covers it, and whether that run exists yet. Run E is the clean-clone run of
      - major
      - Runs shortened to 0.5 us (0.6 us at slow) and 0.7 us for the forced
        sense, now that the bias settles within 100 ns; ``.ci/run`` prints
-       the CPU time of ``make test``.
+       the CPU time of ``make test``. KLU and a shorter first band read
+       followed.
      - CPU table of the README
-     - yes (run E)
+     - yes (run E), unmet: 247 CPU minutes and 48.7 us against 200 and
+       45
