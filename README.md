@@ -110,6 +110,12 @@ up to the measured total, so they are estimates.
 | core bench, loop gains, layout checks, tests | | | | about 5 min |
 | `make test` in all | | | | 247 min (2242 s wall) |
 
+A repeat of `.ci/run` in a clean clone of the final commit of this issue's
+session (run E2, commit 227f728, which changed only documents and the pending
+list) gave the same figure on every row and took 2656 s of wall time and 300
+CPU minutes. The tuning benches' own ngspice counts rose by the same 23%
+(6422 against 5235 s), so the machine ran slower, not the design.
+
 Run E is over the plan on both counts: 48.7 us of whole-circuit transient
 against 45 us and 247 CPU minutes against 200. The tuning bench takes twice
 its 9 us, because a band step needs 140 ns for the tanks to settle within 1%
@@ -141,9 +147,9 @@ off; `SIGNOFF OPEN` means that what failed is listed in signoff/pending.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level gumtank.sp |
-| benches/ | ngspice decks and the tuning command bench |
+| benches/ | ngspice decks and the command benches (tuning, headroom, power) |
 | design/ | gm/ID sweep and sizing scripts |
-| gumtank/ | measurements that the benches' post scripts use |
+| gumtank/ | measurements and the ngspice runner that the benches use |
 | signoff/ | the configuration, the locked rows and the pending list |
-| tests/ | measurement tests, their cases, and the planted fault |
+| tests/ | measurement tests, their cases, and the planted faults |
 | doc/ | design review and design notes |
