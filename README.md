@@ -111,8 +111,8 @@ up to the measured total, so they are estimates.
 | `make test` in all | | | | 247 min (2242 s wall) |
 
 A repeat of `.ci/run` in a clean clone of commit 227f728 (run E2), which
-changed only documents and the pending list after run E, gave the same figure on every row and took 2656 s of wall time and 300
-CPU minutes. The tuning benches' own ngspice counts rose by the same 23%
+changed only documents and the pending list after run E, gave the same
+figure on every row and took 2656 s of wall time and 300 CPU minutes. The tuning benches' own ngspice counts rose by the same 23%
 (6422 against 5235 s), so the machine ran slower, not the design.
 
 Run E is over the plan on both counts: 48.7 us of whole-circuit transient
