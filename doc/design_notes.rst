@@ -446,6 +446,51 @@ slices and the 60 ns filters of the sink gates, so the tanks need about
 step near 60 ns needs a faster path for the slice current, which would halve
 the tuning bench.
 
+Two more attempts on the budget were made on 2026-12-23 after run E, each
+with the tuning bench (``signoff sim`` at one corner, two runs side by side)
+on the run E design. Neither is kept.
+
+.. list-table:: Attempts on the tuning bench's band step
+   :header-rows: 1
+
+   * - Change
+     - Settling after a band step, within 1%
+     - Result
+   * - Sink gate filters cut to a third (3.3 and 10 kohm, 7 and 20 ns)
+     - tt: 35 to 39 ns for a step of bit 0, 84 to 87 ns into band 8, as
+       before; slow: up to 142 ns (band 10, VTUNE 1.0 V, a 77 ns tail)
+     - The tanks settle 30 to 80 ns sooner after EN at tt, but a band step
+       does not, and slow is slower. Reverted.
+   * - Step length set by the highest band bit that the step changes
+       (100, 110, 130 and 150 ns), 140 ns kept at slow
+     - tt: every read settled (38, 58, 74 and 92 ns for bits 0 to 3);
+       fast: bands 1 and 3 at VTUNE 0.2 V missed by 2 and 19 ns, on a
+       111 ns tail left from EN
+     - 0.45 us less a band run at tt and fast, 1.8 us in CI, before the
+       longer first read that fast needs. Reverted.
+
+The sink current itself follows a band step within 1% in 24 to 30 ns
+(bias block alone, sinks held at 0.2 V), so the tail current path does not
+set the band step. The band bank's pull-ups recharge the middle nodes of
+every bit that turns off with a 35 ns time constant, which fits the 85 to
+92 ns after the carry into band 8, where three bits turn off; no run isolated
+them. At slow the tanks also follow the tank common-mode loop, which has only
+10 dB of gain there (section 10). The plan's 50 ns steps need both near 10 ns:
+pull-ups of a third of their resistance, which triples their loss at the
+low band codes, and a common-mode loop of more gain at slow, which is inside
+the drawn core's bias network. The budget is therefore still missed, with
+48.7 us of whole-circuit transient and 247 to 300 CPU minutes (runs E and
+E2), and three attempts recorded here.
+
+The quadrature runs cannot be shortened either. After start-up the tank
+quadrature at tt, band 8, bias 4 still settles with a time constant of about
+50 ns. In the quadrature run at that point (run E design, 2026-12-23) the Q+
+edge spacing read -0.02 degree over 300 to 350 ns, -0.29 over 350 to 400 ns
+and -0.40 over 425 to 475 ns. The row's window, 300 to 500 ns, reads 0.462
+degree where the settled error is near 0.6 degree, and a 150 ns window ending
+at 450 ns read 0.414 degree. The shorter run would read a less settled value,
+so it was not taken.
+
 3 Attempts on the mismatch row
 ------------------------------
 
