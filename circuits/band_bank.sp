@@ -9,22 +9,26 @@
 * -----------------------------------------------------------------------------
 * Bit k is 2^k unit caps a side, top plate on the tank. The unit is sized for
 * a 67 fF step at tt, which allows for the 15% that an off bit keeps.
-xcp0a p mid_p0 cap_cmim w=8.97u l=8.97u
-xcn0a n mid_n0 cap_cmim w=8.97u l=8.97u
+* The middle-node wire and the pull-up body do not scale with the bit, so an
+* off bit 0 keeps more of its unit than bit 3 does. The units of bits 0 to 2
+* are enlarged until every bit steps by the same amount per unit as bit 3;
+* with equal units the 7 to 8 step was 8% above the mean.
+xcp0a p mid_p0 cap_cmim w=9.14u l=9.14u  $ 3.8% above the unit
+xcn0a n mid_n0 cap_cmim w=9.14u l=9.14u
 
-xcp1a p mid_p1 cap_cmim w=8.97u l=8.97u
-xcp1b p mid_p1 cap_cmim w=8.97u l=8.97u
-xcn1a n mid_n1 cap_cmim w=8.97u l=8.97u
-xcn1b n mid_n1 cap_cmim w=8.97u l=8.97u
+xcp1a p mid_p1 cap_cmim w=9.02u l=9.02u  $ 1.1% above
+xcp1b p mid_p1 cap_cmim w=9.02u l=9.02u
+xcn1a n mid_n1 cap_cmim w=9.02u l=9.02u
+xcn1b n mid_n1 cap_cmim w=9.02u l=9.02u
 
-xcp2a p mid_p2 cap_cmim w=8.97u l=8.97u
-xcp2b p mid_p2 cap_cmim w=8.97u l=8.97u
-xcp2c p mid_p2 cap_cmim w=8.97u l=8.97u
-xcp2d p mid_p2 cap_cmim w=8.97u l=8.97u
-xcn2a n mid_n2 cap_cmim w=8.97u l=8.97u
-xcn2b n mid_n2 cap_cmim w=8.97u l=8.97u
-xcn2c n mid_n2 cap_cmim w=8.97u l=8.97u
-xcn2d n mid_n2 cap_cmim w=8.97u l=8.97u
+xcp2a p mid_p2 cap_cmim w=8.985u l=8.985u  $ 0.3% above
+xcp2b p mid_p2 cap_cmim w=8.985u l=8.985u
+xcp2c p mid_p2 cap_cmim w=8.985u l=8.985u
+xcp2d p mid_p2 cap_cmim w=8.985u l=8.985u
+xcn2a n mid_n2 cap_cmim w=8.985u l=8.985u
+xcn2b n mid_n2 cap_cmim w=8.985u l=8.985u
+xcn2c n mid_n2 cap_cmim w=8.985u l=8.985u
+xcn2d n mid_n2 cap_cmim w=8.985u l=8.985u
 
 xcp3a p mid_p3 cap_cmim w=8.97u l=8.97u
 xcp3b p mid_p3 cap_cmim w=8.97u l=8.97u
@@ -86,12 +90,12 @@ xrn3 mid_n3 band_bar3 vss rhigh w=0.5u l=8.5u
 * Estimated parasitics until drawn
 * -----------------------------------------------------------------------------
 * bottom plates, 5% of the MIM
-xbp0 mid_p0 vss cparasitic c=6.1f
-xbn0 mid_n0 vss cparasitic c=6.1f
-xbp1 mid_p1 vss cparasitic c=12.2f
-xbn1 mid_n1 vss cparasitic c=12.2f
-xbp2 mid_p2 vss cparasitic c=24.4f
-xbn2 mid_n2 vss cparasitic c=24.4f
+xbp0 mid_p0 vss cparasitic c=6.3f
+xbn0 mid_n0 vss cparasitic c=6.3f
+xbp1 mid_p1 vss cparasitic c=12.3f
+xbn1 mid_n1 vss cparasitic c=12.3f
+xbp2 mid_p2 vss cparasitic c=24.5f
+xbn2 mid_n2 vss cparasitic c=24.5f
 xbp3 mid_p3 vss cparasitic c=48.8f
 xbn3 mid_n3 vss cparasitic c=48.8f
 

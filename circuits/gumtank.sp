@@ -23,8 +23,8 @@ xki ip in band0 band1 band2 band3 vdd vss band_bank
 xkq qp qn band0 band1 band2 band3 vdd vss band_bank
 xvi ip in vtune vbv hold vss varactor
 xvq qp qn vtune vbv hold vss varactor
-xfi ip in cap_cmim w=14.7u l=14.7u  $ fixed tank cap, 0.3 pF kept for extracted wiring
-xfq qp qn cap_cmim w=14.7u l=14.7u
+xfi ip in cap_cmim w=12u l=12u  $ fixed tank cap, 0.22 pF, cut by the capacitance the larger varactor adds at band 15
+xfq qp qn cap_cmim w=12u l=12u
 
 * amplitude detector
 xamp ip in qp qn amp en vdd vss amp_detect

@@ -8,8 +8,8 @@
 * Coupling capacitors
 * -----------------------------------------------------------------------------
 * Top plate on the tank, so the bottom plate loads the gate side.
-xcp p gate_p cap_cmim w=48.6u l=48.6u  $ 3.55 pF, 4x the varactor maximum
-xcn n gate_n cap_cmim w=48.6u l=48.6u
+xcp p gate_p cap_cmim w=54.34u l=54.34u  $ 4.44 pF, 4x the varactor maximum
+xcn n gate_n cap_cmim w=54.34u l=54.34u
 
 * -----------------------------------------------------------------------------
 * Varactors
@@ -22,25 +22,25 @@ xcn n gate_n cap_cmim w=48.6u l=48.6u
 * The kit's mismatch scales with m*w*l, so the draw is that of the whole area.
 * junctions: 0.38u strips shared between fingers, so ad = as = 0.19u*W
 * and pd = ps = W + 0.38u*ng
-xvp vtune gate_p vtune vtune sg13_lv_pmos w=20u l=0.2u ng=10 ad=3.8p as=3.8p pd=23.8u ps=23.8u rfmode=1 m=16  $ L 0.2u for Q above 75 (0.26u gives Q near 30)
-xvn vtune gate_n vtune vtune sg13_lv_pmos w=20u l=0.2u ng=10 ad=3.8p as=3.8p pd=23.8u ps=23.8u rfmode=1 m=16
+xvp vtune gate_p vtune vtune sg13_lv_pmos w=20u l=0.2u ng=10 ad=3.8p as=3.8p pd=23.8u ps=23.8u rfmode=1 m=20  $ L 0.2u for Q above 75 (0.26u gives Q near 30); m 20 for 2.8 LSB at slow
+xvn vtune gate_n vtune vtune sg13_lv_pmos w=20u l=0.2u ng=10 ad=3.8p as=3.8p pd=23.8u ps=23.8u rfmode=1 m=20
 
 * -----------------------------------------------------------------------------
 * Gate bias
 * -----------------------------------------------------------------------------
-xrp gate_p vbv vss rhigh w=0.5u l=3.4u  $ about 10 kohm: 45 ns with the gate node, 2.6% of the tank loss
+xrp gate_p vbv vss rhigh w=0.5u l=3.4u  $ about 10 kohm: 57 ns with the gate node, 2.6% of the tank loss
 xrn gate_n vbv vss rhigh w=0.5u l=3.4u
 
 * gate hold while the tank common mode falls after EN
-xhp gate_p hold vbv vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u  $ 0.5 kohm: 2 ns with the gate node
+xhp gate_p hold vbv vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u  $ 0.5 kohm: 3 ns with the gate node
 xhn gate_n hold vbv vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 
 * -----------------------------------------------------------------------------
 * Estimated parasitics until drawn
 * -----------------------------------------------------------------------------
 * bottom plates, 5% of the MIM
-xbp gate_p vss cparasitic c=177.6f
-xbn gate_n vss cparasitic c=177.6f
+xbp gate_p vss cparasitic c=222.0f
+xbn gate_n vss cparasitic c=222.0f
 
 * gate and tank wires
 xwgp gate_p vss cparasitic c=3f

@@ -134,5 +134,88 @@ def stack(width_p, width_n, width_sink, replica):
     print(f"  worst margin {worst:.3f} V against {MARGIN_V} V required")
 
 
+# -----------------------------------------------------------------------------
+# Tank capacitors, from block-bench figures at slow
+# -----------------------------------------------------------------------------
+UNIT_SIDE      = 8.97      # um, band bank unit MIM
+PLATE_SHARE    = 0.05      # bottom plate of a MIM, of its capacitance
+MIM_GRID       = 0.005     # um
+# unit MIM (fF) and step per unit of each bit (fF, differential) with equal
+# units, from the band_bank bench
+UNIT_STEPS = {
+    "slow": (134.0, (55.82, 57.39, 57.88, 58.08)),
+    "tt":   (122.1, (50.43, 51.93, 52.39, 52.57)),
+    "fast": (109.3, (45.03, 46.46, 46.90, 47.07)),
+}
+
+FINE_TARGET    = 2.8       # LSB at slow: the 2.6 row with 0.2 to spare
+FINE_BEFORE    = 2.176     # LSB at slow with 16 varactor units and equal bank units (run E)
+STEP_BEFORE    = 62.47     # fF, the 7 to 8 step then, the largest (band_bank bench, slow)
+VARACTOR_UNITS = 16
+COUPLING_SIDE  = 48.6      # um, coupling MIM for 16 units, 4x the varactor maximum
+VARACTOR_MAX   = 411.3     # fF, 16 units at VTUNE 1.0 V, slow, 105 C (varactor bench)
+VARACTOR_Q     = 64        # at VTUNE 1.0 V, slow, 105 C, 20 units
+FIXED_SIDE     = 14.7      # um, fixed tank MIM before
+MIM_DENSITY    = 1.5       # fF/um2 at typical
+MIM_EDGE       = 0.04      # fF/um at typical
+CAP_SLOW       = 1.098     # MIM at slow against typical
+FREQ_BAND_15   = 756e6     # Hz, slow, 105 C, band 15, VTUNE 1.0 V (loopgain deck)
+
+
+def mim(side):
+    return MIM_DENSITY * side * side + 4 * MIM_EDGE * side
+
+
+def bit_sides():
+    """Unit side of each bit, so every bit steps by as much per unit as bit 3.
+
+    A side's step is Cm^2 / (2 (Cm + Cx)), with Cx the off-state load of the
+    middle node, read back from the bit's step with equal units. The area is
+    the mean of the three corners.
+    """
+    sides = []
+    for bit in range(4):
+        areas = []
+        for unit, steps in UNIT_STEPS.values():
+            load = unit ** 2 / (2 * steps[bit]) - unit
+            low, high = 1.0, 1.2
+            for _ in range(60):
+                area = (low + high) / 2
+                mim_cap = area * unit
+                plate = PLATE_SHARE * (area - 1) * unit
+                if mim_cap ** 2 / (2 * (mim_cap + load + plate)) > steps[3]:
+                    high = area
+                else:
+                    low = area
+            areas.append(low)
+        sides.append(round(UNIT_SIDE * math.sqrt(sum(areas) / len(areas)) / MIM_GRID) * MIM_GRID)
+    return sides
+
+
+def tank_capacitors():
+    print("\nTank capacitors (slow)")
+    sides = bit_sides()
+    steps = UNIT_STEPS["slow"][1]
+    for bit, side in enumerate(sides):
+        print(f"  bit {bit} unit  {side:7.3f} um  step {steps[bit]:.2f} fF a unit with equal units")
+
+    # fine range scales with the varactor and falls with the largest band step
+    mean_step = steps[3]
+    units = math.ceil(VARACTOR_UNITS * FINE_TARGET / FINE_BEFORE * mean_step / STEP_BEFORE)
+    coupling = COUPLING_SIDE * math.sqrt(units / VARACTOR_UNITS)
+    print(f"  varactor  m={units} a side, coupling {coupling:.2f} um, for {FINE_TARGET} LSB")
+
+    # band 15 must not grow, and the added varactor loss is paid for in frequency
+    added = VARACTOR_MAX * (units / VARACTOR_UNITS - 1)
+    coil_q = Q_COIL * FREQ_BAND_15 / F_CENTRE
+    loss = added * coil_q / VARACTOR_Q
+    bank = sum(2 ** bit * (mim(side) / mim(UNIT_SIDE) - 1) * steps[3] for bit, side in enumerate(sides))
+    cut = (added + loss + bank) / CAP_SLOW
+    fixed = math.floor(math.sqrt((mim(FIXED_SIDE) - cut) / MIM_DENSITY) * 10) / 10
+    print(f"  fixed cap {fixed:.1f} um ({mim(fixed):.0f} fF at tt), cut {cut:.0f} fF: varactor {added:.0f}, "
+          f"its loss {loss:.0f}, bank {bank:.0f} fF at slow")
+
+
 if __name__ == "__main__":
     stack(*size())
+    tank_capacitors()
