@@ -331,6 +331,25 @@ runs are schematic runs at typical unless a corner is named.
        reads, was the strongest band there.
      - Half a unit moved from the slices into the base, band 15, bias 0
        unchanged (section 9).
+   * - 40
+     - The band step from code 7 to 8 was 8.1% above the mean LSB at slow
+       (8.5% at tt, 9.0% at fast), and the fine range was smallest at
+       band 8 (2.176 LSB at slow, run E).
+     - The middle-node wire estimate and the body capacitance of the
+       pull-up do not scale with the bit, so an off bit 0 keeps more of its
+       unit than bit 3. With equal units bit 0 stepped 55.8 fF a unit and
+       bit 3 58.1 fF at slow.
+     - Units of bits 0, 1 and 2 enlarged by 3.8, 1.1 and 0.3% of area, from
+       the off-state load of each bit (section 11). The largest step error
+       is now 0.5% at slow.
+   * - 41
+     - With equal steps the fine range was still 2.30 LSB at slow.
+     - The varactor range is a MOS capacitance and nearly the same at the
+       three corners (148, 145 and 140 fF), while the LSB is a MIM
+       capacitance and 10% larger at slow.
+     - Varactor at 20 in place of 16 units a side with its coupling caps,
+       fixed tank cap cut from 0.33 to 0.22 pF, so band 15 keeps its
+       loop gain.
 
 2 Simulation cost
 -----------------
@@ -1082,3 +1101,129 @@ give 2.44 against 2.35 MHz and 91 against 95 degrees at unity gain. The
 extraction of gain, unity gain and margin is tested on two ideal two-pole
 loops in ``tests/test_cm_loop.py``. The run took 15 s of wall time and 26 s of
 CPU time for nine points on two cores.
+
+11 Attempts on the fine range
+-----------------------------
+
+The fine range of every band (VTUNE 0.2 to 1.0 V) must cover at least 2.6 of
+the larger band steps next to it, at the same VTUNE end, at every corner. Run
+E read 2.176 LSB at slow, 2.356 at tt and 2.519 at fast. A repeat of the
+tuning bench at slow on commit cbc8893 (helper run hB0, 2026-12-23) gave the
+same 2.176, worst at band 8. Its band table shows the cause. The step from
+band 7 to 8 was 14.49 MHz at VTUNE 0.2 V against 12.21 MHz from 8 to 9, and
+the other carries (1 to 2, 3 to 4, 11 to 12) were high as well (note 40).
+
+The attempts are listed in the table below. A figure marked estimate comes
+from a fit of 1/ω² against the bank and varactor capacitances of the block
+benches, made on the 32 frequencies of run hB0 (18.14 nH, and 1022 fF beside
+the bank and varactor). The fit gives that run's fine range within 0.003 LSB
+and was made in a scratch folder, so it is no part of the project. At tt and
+fast its fixed capacitance was set to give the run E figures. The block
+benches (band_bank, varactor) ran on both commits at three corners. The VBV
+and 19-unit rows are varactor bench runs with that change made in a scratch
+copy.
+
+.. list-table:: Fine range attempts
+   :header-rows: 1
+
+   * - Change
+     - Bench
+     - Corner
+     - Figure
+   * - none (run hB0, commit cbc8893)
+     - tuning
+     - slow
+     - 2.176 LSB at band 8, cover margin 9.30 MHz
+   * - units of bits 0, 1, 2 at 9.14, 9.02, 8.985 um
+     - band_bank
+     - slow, tt, fast
+     - largest step error 0.5, 0.1, 0.3% of the LSB, from 8.1, 8.5, 9.0%
+   * - the same
+     - estimate
+     - slow, tt, fast
+     - 2.30, 2.50, 2.69 LSB, worst at band 1
+   * - VBV 0.05 and 0.10 V in place of 0.15 V
+     - varactor
+     - slow
+     - range 148.6 and 148.3 fF against 147.6 fF, since both ends of the
+       C-V curve are already flat
+   * - varactor at 19 units, coupling caps scaled, bank as above
+     - varactor, estimate
+     - slow
+     - range 175.4 fF, 2.69 LSB
+   * - varactor at 20 units, fixed tank cap at 12 um, bank as above
+       (run hB1, commit 4d3bc94)
+     - varactor, estimate
+     - slow, tt, fast
+     - range 184.7, 181.4, 175.2 fF; 2.81, 3.06, 3.29 LSB
+   * - the same
+     - loopgain, 105 C, band 15, bias 0, VTUNE 1.0 V
+     - slow
+     - 1.3053 at 758.2 MHz, from 1.3025 at 756.1 MHz
+   * - the same
+     - tuning
+     - slow
+     - 2.822 LSB at band 1, cover margin 13.63 MHz
+   * - the same
+     - tuning
+     - tt
+     - 3.064 LSB at band 1, cover margin 13.96 MHz
+   * - the same
+     - tuning
+     - fast
+     - 3.294 LSB at band 2, cover margin 13.56 MHz
+
+The unit sides come from ``design/size.py``. A side of a bit steps the tank
+by Cm²/(2(Cm + Cx)), where Cm is its MIM and Cx the off-state load of its
+middle node. Cx is read back from each bit's step with equal units, and each
+small bit's MIM is raised until its step per unit equals that of bit 3. The
+mean area of the three corners is used. The varactor was scaled by the fine
+range needed at slow, 2.8 LSB, over run E's figure, with the largest step
+brought down to the mean. The coupling caps stay four times the varactor
+maximum. The fixed tank cap was cut by what the larger varactor adds at band
+15, VTUNE 1.0 V, slow, 105 C (103 fF), by the capacitance whose removal pays
+for the varactor's added loss there in tank resistance (13 fF at a varactor Q
+of 64), and by the 4 fF that the bank units add. The fixed cap had been kept
+for tank wiring before the core was extracted.
+
+The other rows of run hB1 are listed below. The band-8 frequency and power
+come from the quadrature bench at tt, band 8, bias 4, VTUNE 0.6 V.
+
+.. list-table:: Other rows, run hB1 against run E
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - tt
+     - fast
+   * - Fine range
+     - 2.822 LSB (2.176)
+     - 3.064 LSB (2.356)
+     - 3.294 LSB (2.519)
+   * - Tuning cover margin
+     - 13.63 MHz (9.30)
+     - 13.96 MHz
+     - 13.56 MHz
+   * - Amplitude spread
+     - 1.212 (1.181)
+     - 1.142 (1.119)
+     - 1.206 (1.180)
+   * - Tank amplitude after trim
+     - 331.2 to 404.9 mV, code 2
+     - 311.0 to 358.1 mV, code 0
+     - 323.2 to 392.2 mV, code 0
+   * - Loop gain, Q lagging
+     - 1.3053 at 105 C, band 15, bias 0 (1.3025)
+     - 1.8705 at band 8, bias 4 (1.863)
+     - 2.0016 at band 0, bias 7 (2.006)
+   * - Band 8, bias 4, VTUNE 0.6 V
+     -
+     - 871.49 MHz (866.5), 0.278 deg, 1.898 mW
+     -
+
+The band steps now differ by less than the fine range compresses with
+frequency, so the worst band is among the smallest tanks (band 1 at slow and
+tt, band 2 at fast). The amplitude spread rose because band 0 at VTUNE 0.2 V
+moved up in frequency (1004.1 against 985.3 MHz at slow), where the tank
+resistance is highest. The startup, headroom, tuning_reach and mismatch
+benches were not run on this change.

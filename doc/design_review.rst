@@ -170,7 +170,8 @@ covers it, and whether that run exists yet. Run E is the clean-clone run of
      - Fine range of at least 2.6 LSB at every corner and band code,
        printed by the tuning bench (``fine_range_lsb`` row).
      - tuning bench at three corners
-     - yes (run E), unmet
+     - yes (helper run hB1), met at three corners, 2.822 LSB smallest
+       (design notes, section 11)
    * - R13
      - With DC cross-coupled MP gates the tank common mode is 0.53 V at ss,
        1.08 V, -40 C, and the stack cannot fit.
