@@ -7,7 +7,7 @@
 .include band_bank.sp
 .include varactor.sp
 .include amp_detect.sp
-.include buffer.sp
+.include buffer_pair.sp
 .include tank_inductor.sp
 
 .subckt gumtank vdd vss en iref vtune band3 band2 band1 band0 bias2 bias1 bias0 amp lo_ip lo_in lo_qp lo_qn
@@ -29,11 +29,9 @@ xfq qp qn cap_cmim w=14.7u l=14.7u
 * amplitude detector
 xamp ip in qp qn amp en vdd vss amp_detect
 
-* LO buffers
-xbip ip lo_ip en vdd vss buffer
-xbin in lo_in en vdd vss buffer
-xbqp qp lo_qp en vdd vss buffer
-xbqn qn lo_qn en vdd vss buffer
+* LO buffer pairs
+xbi ip in lo_ip lo_in en vdd vss buffer_pair
+xbq qp qn lo_qp lo_qn en vdd vss buffer_pair
 
 * wire loads until drawn
 xwvt vtune vss cparasitic c=50f
