@@ -36,7 +36,7 @@ power:
 
 # block benches at the three corners
 blocks:
-	signoff sim $(CONFIG) band_bank varactor buffer amp_detect --corner tt,slow,fast
+	signoff sim $(CONFIG) band_bank varactor buffer buffer_pair amp_detect --corner tt,slow,fast
 
 # drawn core pair: the kit's PCells from KLayout, wiring from the script
 layout:
