@@ -331,6 +331,37 @@ runs are schematic runs at typical unless a corner is named.
        reads, was the strongest band there.
      - Half a unit moved from the slices into the base, band 15, bias 0
        unchanged (section 9).
+   * - 40
+     - With back-to-back inverters tying the first-stage outputs of the
+       buffer pair, at half and at a quarter of stage 1, the outputs stopped
+       toggling (runs v2 and v3, the delay read 6 to 13 ns).
+     - The first-stage output is the self-biased, high-gain node. At
+       900 MHz its conductance is only the channel conductance of two
+       0.3 um devices, which even the quarter-size tie exceeds, so the two
+       nodes latch and the 150 mV input cannot flip them.
+     - No tie on a self-biased node. A tie can only sit where both nodes
+       already swing from rail to rail.
+   * - 41
+     - Ties at the second-stage, third-stage or output nodes, from half to
+       the full strength of the stage tied, left the spread of the I+ to I-
+       spacing at 1.05 to 1.22 degree of sigma and cost 55 to 115 uW a pair
+       (section 3).
+     - With a tie each I- edge is the complement of an I+ edge, so the
+       rising-edge spacing cancels the chains' delay mismatch but keeps
+       their trip offsets, which carry most of the spread. A tie strong
+       enough to move the edges adds hysteresis, which turns strength
+       mismatch into more offset: a stage-3 NMOS 20% wider in one chain gave
+       1.22 degree of spacing without a tie and 4.16 degree with a tie at
+       the third stage as strong as that stage (runs k1 and k3).
+     - The offsets are removed where they arise: stage 2 is AC-coupled and
+       self-biased, and the pair carries no tie. The offset of stages 3 and 4
+       is still open (section 3).
+   * - 42
+     - Self-biasing stage 3 as well raised the spacing spread from 1.27 to
+       1.95 degree rms (run a7).
+     - The coupling divider and the footer slowed the chain to 624 ps, and
+       the delay part of the spacing doubled.
+     - Not taken.
 
 2 Simulation cost
 -----------------
@@ -487,6 +518,192 @@ fell. That sample's tank quadrature is within 1.09 degrees, so its LO error
 comes from a buffer share that the larger gates did not reach; the next
 attempt is a mismatch run of the buffers alone on that sample's draw, device
 by device.
+
+The buffer pair of the design review places the two chains of one tank in
+one cell, so the I+ to I- spacing is set by the difference between two
+chains drawn alike. Its bench (``buffer_pair``) drives both inputs in
+anti-phase at 900 MHz, 150 mV per node, from 400 ohm each, loads each output
+with one mixer gate load, and prints the spacing error of the I- rising edge
+after the I+ rising edge against half a period (``spacing_deg``), the delay,
+power, swing, duty and input capacitance over a 100 ns window from 150 ns.
+Every line of the table below is a ``signoff sim signoff/gumtank.toml
+buffer_pair --corner tt --samples 10`` run of 2026-12-23 on a scratch copy of
+the tree with that variant (helper runs named in the first column). The
+spread is given as the root mean square over the samples, which counts a
+common shift as well, and as the standard deviation. The first line is two
+first-cut chains side by side, which gives 1.07 degree of standard deviation,
+close to the 1.15 degree of the earlier tied attempt. That attempt therefore
+gained nothing from its tie.
+
+.. list-table:: Buffer pair attempts, pair bench at typical, 900 MHz, 150 mV
+   :header-rows: 1
+   :widths: 8 52 20 20
+
+   * - Run
+     - Change
+     - Spacing, rms and sigma
+     - Pair power
+   * - v0
+     - two first-cut chains, no tie
+     - 1.71 and 1.07 deg
+     - 384 uW
+   * - v1
+     - tie at the third-stage outputs, half of stage 3 (1.6 and 1.0 um, L 0.26 um)
+     - 1.73 and 1.05 deg
+     - 439 uW
+   * - v2, v3
+     - tie at the first-stage outputs, half and a quarter of stage 1
+     - no figure, the outputs stop toggling (note 40)
+     - 
+   * - c1
+     - tie at the second-stage outputs (1.5 and 0.5 um, L 0.13 um)
+     - 1.77 and 1.22 deg
+     - 439 uW
+   * - c1x
+     - as c1 with mm_ok=0 on the tie
+     - 1.69 and 1.11 deg
+     - 439 uW
+   * - a1
+     - stage 2 AC-coupled (54 fF) and self-biased (300 kohm), no tie
+     - 1.13 and 1.10 deg
+     - 403 uW
+   * - a3
+     - a1 with a tie at the third-stage outputs as strong as stage 3
+     - 1.08 and 1.05 deg
+     - 519 uW
+   * - a5
+     - a1 with stage 2 at 0.75 of its width (chosen)
+     - 1.19 and 1.15 deg
+     - 385 uW
+   * - a6
+     - a1 with stage 2 at half its width
+     - 1.27 and 1.25 deg
+     - 368 uW
+   * - a7
+     - a6 with stage 3 AC-coupled and self-biased as well
+     - 1.95 and 1.49 deg
+     - 386 uW
+   * - a8
+     - a7 with a tie at the outputs, half of the output stage
+     - 1.28 and 1.10 deg
+     - 445 uW
+   * - f1
+     - a5 with stage 3 at 4.5 and 2.8 um, L 0.36 um
+     - 1.07 and 1.06 deg
+     - 414 uW
+   * - f2
+     - f1 with a tie at the third-stage outputs (1.6 and 1.0 um, L 0.36 um)
+     - 1.11 and 1.08 deg
+     - 474 uW
+
+The spacing splits into two parts. A delay mismatch moves the rising and the
+falling edge of a chain together, and a trip offset moves them apart, which
+shows in its duty. With the chain offsets o taken as half the duty error in
+time, the offset part of the spacing is (duty_p - duty_n)/2 in degrees of a
+period, and the delay part is the rest. The parts below were computed from
+the printed spacing_deg, duty_p_pct and duty_n_pct of the same runs, outside
+the project's code. The
+lines m1 to m3 are a1 with mismatch on in one group only (mm_ok=0 on every
+other device of the pair).
+
+.. list-table:: Offset and delay parts of the spacing, rms over 10 samples
+   :header-rows: 1
+
+   * - Run
+     - Offset part
+     - Delay part
+   * - v0, no tie
+     - 1.40 deg
+     - 1.43 deg
+   * - v1, tie at the third stage
+     - 1.38 deg
+     - 0.89 deg
+   * - a1, stage 2 self-biased
+     - 0.63 deg
+     - 0.99 deg
+   * - a3, a1 with a strong tie
+     - 0.85 deg
+     - 0.53 deg
+   * - m1, a1 with stage 1 and its input network only
+     - 0.06 deg
+     - 0.70 deg
+   * - m2, a1 with stage 2 and its coupling only
+     - 0.36 deg
+     - 0.62 deg
+   * - m3, a1 with stages 3 and 4 only
+     - 0.82 deg
+     - 0.51 deg
+
+Every tie lowered the delay part and none lowered the offset part, so the
+total did not move (note 41). Self-biasing stage 2 removed the offset
+between the first two stages and with it a common shift of about -1.3
+degree that every sample of v0 carried. The first stage's own offset is
+cancelled by its self-bias (m1). What remains is the offset of stages 3 and
+4 against the self-biased second-stage output and the delay mismatch of the
+first two stages.
+
+The pair a5 is placed for both tanks in the top level. On the pair bench it
+gives a delay of 557.9 ps, 385.1 uW for the pair, 102.8% swing, 55.6% duty on
+both outputs and 22.2 fF of input capacitance at typical (run final_nom), and
+2.7 nA with EN low (operating point, scratch copy of the bench with EN held
+low). Over 20 samples of the committed pair (helper run pair20, the same
+command with ``--samples 20``) the spacing has 1.54 degree rms and 1.53
+degree of sigma, from -2.84 to 4.07 degree, with 0.93 degree rms in the
+offset part and 1.29 in the delay part, and the delay has 3.8 ps of sigma.
+Its first ten samples repeat a5 within 0.13 degree, so the ten-sample lines
+above understate the spread. The pair misses the 0.6 degree aimed at by
+more than a factor of two.
+
+With the pair a5 in the top level for both tanks, the whole circuit was run
+at typical, band 8, bias 4 (helper run mm, ``signoff sim
+signoff/gumtank.toml quadrature --corner tt --at band=8 --at bias=4 --at
+kick=0 --samples 20 -j 2`` of 2026-12-23, extracted core). The table gives
+it next to run E, the four single-ended buffers. The sigma is the one that
+``signoff sim`` prints over the 20 samples, and the spacing lines come from
+each run's measure.txt.
+
+.. list-table:: Whole circuit with the buffer pairs, tt, band 8, bias 4
+   :header-rows: 1
+
+   * - Figure
+     - Run E, four single-ended buffers
+     - Run mm, two buffer pairs
+   * - phase_error_deg, worst of 20 samples
+     - 7.20 deg (sample 7)
+     - 9.50 deg (sample 7), 6 samples above 4
+   * - phase_error_deg, sigma
+     - 1.63 deg
+     - 2.03 deg
+   * - spacing_lo_in_deg, mean and sigma
+     - not read
+     - 0.14 and 1.17 deg
+   * - tank_phase_error_deg, rms and worst
+     - not read
+     - 3.38 and 7.54 deg (sample 7), 5 samples above 4
+   * - phase_error_deg, no mismatch
+     - 0.46 deg
+     - 0.52 deg
+   * - freq_mhz, no mismatch
+     - 866.5 MHz
+     - 866.43 MHz
+   * - power_mw, no mismatch
+     - 1.894 mW
+     - 1.897 mW
+   * - lo_swing_pct, no mismatch
+     - 102.0% smallest of three corners
+     - 103.01%
+
+The row is missed by more than before. The buffers are not the cause of the
+largest samples: the tank quadrature, which no buffer sets, reaches 7.54
+degree in sample 7 and passes 4 degree in five samples, against 1.27
+degree rms on the core bench (section 8). That bench leaves out the band
+banks, varactors, detector and buffer inputs, whose mismatch only the whole
+circuit carries, so the next step is the sensitivity table of section 8
+extended to those groups on the whole circuit. The I+ to I- spacing, which
+only the pair sets, has 1.17 degree of sigma in the whole circuit, close to
+the pair bench. The supply power rose by 3 uW against run E and stays
+within the 2.0 mW limit. Interpolating between a5 and a6, stage 2 at 0.7 of
+its width would save about 3 uW a pair, which was not run.
 
 4 Layout of the core pair
 -------------------------
