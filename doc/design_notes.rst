@@ -637,7 +637,7 @@ other device of the pair).
 Every tie lowered the delay part and none lowered the offset part, so the
 total did not move (note 41). Self-biasing stage 2 removed the offset
 between the first two stages and with it a common shift of about -1.3
-degree that every sample of v0 carried. The first stage's own offset is
+degree that every one of the first ten samples of v0 carried. The first stage's own offset is
 cancelled by its self-bias (m1). What remains is the offset of stages 3 and
 4 against the self-biased second-stage output and the delay mismatch of the
 first two stages.
@@ -651,8 +651,13 @@ command with ``--samples 20``) the spacing has 1.54 degree rms and 1.53
 degree of sigma, from -2.84 to 4.07 degree, with 0.93 degree rms in the
 offset part and 1.29 in the delay part, and the delay has 3.8 ps of sigma.
 Its first ten samples repeat a5 within 0.13 degree, so the ten-sample lines
-above understate the spread. The pair misses the 0.6 degree aimed at by
-more than a factor of two.
+above understate the spread. Two first-cut chains over the same 20 samples
+(helper run v0_20) give 1.82 degree rms and 1.74 degree of sigma, with 1.48
+degree rms in the offset part and 1.25 in the delay part. The self-biased
+second stage thus removes a third of the offset part and leaves the delay
+part, and the pair misses the 0.6 degree aimed at by more than a factor of
+two. The common shift that v0 showed over its first ten samples is mostly
+absent over twenty.
 
 With the pair a5 in the top level for both tanks, the whole circuit was run
 at typical, band 8, bias 4 (helper run mm, ``signoff sim
