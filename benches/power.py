@@ -16,7 +16,8 @@ from gumtank.waves import WaveformError, read_waves  # noqa: E402
 STOP      = 500e-9
 MAX_STEP  = "20p"
 BLOCKS    = {"xbias": "bias, common-mode loops, hold", "xcore": "core pair",
-             "xki": "band bank, I", "xkq": "band bank, Q", "xamp": "amplitude detector"}
+             "xki": "band bank, I", "xkq": "band bank, Q", "xamp": "amplitude detector",
+             "xbi": "LO buffer pair, I", "xbq": "LO buffer pair, Q"}
 
 
 def split_supply(text):

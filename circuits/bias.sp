@@ -22,12 +22,12 @@ xmre vgp en nrq vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58
 xmpd vgp vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=10 ad=3.48p as=3.48p pd=43.48u ps=43.48u  $ ten 1 uA units, L = 1 um: 1.3 pF on VGP settles in 60 ns
 xmpo vgp en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ holds the pmos array off while EN is low
 
-* programmable current, 1 uA units: 10.5 base, BIAS 1/2/4, BAND[3:0] 2.733/1.367/0.683/0.342
-* The band slices follow every band bit. Base and slices together hold 15.625
-* units at band 15, bias 0, for the loop gain there, and the half unit moved
-* into the base levels the trimmed amplitude across the band at tt and fast.
-* a base of ten and a half units keeps every trim step under 10%
-xmpb  vgm vgp vdd vdd sg13_lv_pmos w=21u l=1u ng=10 ad=3.65p as=3.65p pd=45.58u ps=45.58u
+* programmable current, 1 uA units: 11 base, BIAS 1/2/4, BAND[3:0] 2.733/1.367/0.683/0.342
+* The band slices follow every band bit. Base and slices together hold 16.125
+* units at band 15, bias 0, for the loop gain there with the faster varactor
+* bias, and the slices level the trimmed amplitude across the band.
+* a base of eleven units keeps every trim step under 10%
+xmpb  vgm vgp vdd vdd sg13_lv_pmos w=22u l=1u ng=10 ad=3.83p as=3.83p pd=47.76u ps=47.76u
 xmp0  np0 vgp vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmp1  np1 vgp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=1.16p as=1.16p pd=9.16u ps=9.16u
 xmp2  np2 vgp vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.74p as=1.74p pd=17.74u ps=17.74u

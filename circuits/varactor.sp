@@ -19,7 +19,10 @@ xcn n gate_n cap_cmim w=54.34u l=54.34u
 * RF mode is used because the plain model has no channel loss and reads a Q in
 * the thousands at 900 MHz. Its gate-resistance offset is added once per
 * instance and divided only by m, so the device is split with m rather than ng.
-* The kit's mismatch scales with m*w*l, so the draw is that of the whole area.
+* The threshold and mobility draws scale with m*w*l, but the kit draws the
+* 2 nm length offset once per instance, so all 200 fingers share one length,
+* 1% of the varactor's capacitance. Twenty repeated instances would draw
+* twenty, at 62% more CPU time in a whole-circuit run.
 * junctions: 0.38u strips shared between fingers, so ad = as = 0.19u*W
 * and pd = ps = W + 0.38u*ng
 xvp vtune gate_p vtune vtune sg13_lv_pmos w=20u l=0.2u ng=10 ad=3.8p as=3.8p pd=23.8u ps=23.8u rfmode=1 m=20  $ L 0.2u for Q above 75 (0.26u gives Q near 30); m 20 for 2.8 LSB at slow
@@ -28,8 +31,8 @@ xvn vtune gate_n vtune vtune sg13_lv_pmos w=20u l=0.2u ng=10 ad=3.8p as=3.8p pd=
 * -----------------------------------------------------------------------------
 * Gate bias
 * -----------------------------------------------------------------------------
-xrp gate_p vbv vss rhigh w=0.5u l=3.4u  $ about 10 kohm: 57 ns with the gate node, 2.6% of the tank loss
-xrn gate_n vbv vss rhigh w=0.5u l=3.4u
+xrp gate_p vbv vss rhigh w=0.5u l=1.7u  $ about 5 kohm: 28 ns with the gate node, 5% of the tank loss
+xrn gate_n vbv vss rhigh w=0.5u l=1.7u
 
 * gate hold while the tank common mode falls after EN
 xhp gate_p hold vbv vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u  $ 0.5 kohm: 3 ns with the gate node

@@ -381,6 +381,17 @@ runs are schematic runs at typical unless a corner is named.
      - The coupling divider and the footer slowed the chain to 624 ps, and
        the delay part of the spacing doubled.
      - Not taken.
+   * - 45
+     - With the larger varactor of note 41 the quadrature run at tt, band 0,
+       bias 4 gave no figure: the Q+ spacing of the tanks moved by 1.10
+       degree across the window, and 16 of 20 mismatch samples failed the
+       same way (2026-12-23, runs qc and k20).
+     - The varactor gate nodes settle through their 10 kohm bias resistors
+       with the 4.4 pF coupling caps, 57 ns, after the hold releases them,
+       so the tank quadrature still moved 300 ns after EN.
+     - Bias resistors halved to 5 kohm (28 ns). The loss this adds took the
+       loop gain at slow, 105 C, band 15, bias 0 to 1.284, so the tail base
+       went from 10.5 to 11 units (1.311).
 
 2 Simulation cost
 -----------------
@@ -773,6 +784,63 @@ only the pair sets, has 1.17 degree of sigma in the whole circuit, close to
 the pair bench. The supply power rose by 3 uW against run E and stays
 within the 2.0 mW limit. Interpolating between a5 and a6, stage 2 at 0.7 of
 its width would save about 3 uW a pair, which was not run.
+
+The whole-circuit groups were then compared on the merged tree of
+2026-12-23 (the buffer pairs, and the varactor of section 11 with 20 units a
+side as one instance of m=20). Each line is a ``signoff sim`` quadrature run
+at tt, band 8, bias 4, over 20 samples, in a scratch copy with the change
+named. The first three runs were ended once 5 to 11 samples had given a
+figure; the rms is over those samples.
+
+.. list-table:: Whole-circuit mismatch by group, tt, band 8, bias 4
+   :header-rows: 1
+
+   * - Run
+     - Mismatch on
+     - Tank quadrature, rms and worst
+     - Phase error, worst
+   * - s_base
+     - every device
+     - 5.30 and 9.57 deg (8 samples)
+     - 11.53 deg (6 samples)
+   * - s_novar
+     - every device but the varactors (mm_ok=0)
+     - 0.76 and 1.25 deg (11 samples)
+     - 3.55 deg (8 samples)
+   * - s_split
+     - every device, each varactor as four instances of m=5
+     - 2.74 and 4.19 deg (5 samples)
+     - 5.24 deg (5 samples)
+   * - k20
+     - every device, each varactor as 20 instances of one unit
+     - 1.44 and 2.66 deg (9 samples)
+     - 3.43 deg (7 samples)
+
+The varactors set most of the tank quadrature error. The kit draws its 2 nm
+length offset once for each instance, whatever its m, so one instance of
+m=20 gives all 200 fingers one length, 1% of the varactor's capacitance, and
+the two tanks detune against each other by several femtofarads. Four
+instances halved the error and twenty cut it by four, as one over the root
+of the count predicts. The drawn core is extracted finger by finger, so each
+of its fingers draws its own offset; a drawn varactor would do the same.
+Twenty instances cost 62% more CPU time in a whole-circuit run (4 min 3 s
+against 2 min 30 s for the nominal quadrature run at tt, one run alone), and
+CI is over its CPU budget already, so the varactor stays one instance of
+m=20 and the row is judged on that single draw.
+
+The runs also showed that most samples of k20 (16 of 20) and of s_base give
+no phase error at all: the tank quadrature still moves by more than the
+1 degree that the edge spacing may drift across the 300 to 500 ns window.
+The varactor gate nodes settle through their 10 kohm bias resistors with
+the 4.4 pF coupling caps of section 11, a 57 ns time constant, after the
+hold releases them while the tank common mode is still moving. In the
+nominal run of k20 the tank quadrature moved from 1.46 degree over 250 to
+300 ns to -0.21 degree over 425 to 475 ns. With the bias resistors halved
+(run tm_vr, scratch copy) it settled by 400 ns, at -0.31 degree, and the
+row read 0.636 degree against 0.337 degree with the moving tail, but the
+loop gain at slow, 105 C, band 15, bias 0 fell from 1.305 to 1.284, below
+the 1.3 of ``loop_gain_weak``. The halved resistors are kept, with half a
+unit more in the tail base (note 45).
 
 4 Layout of the core pair
 -------------------------

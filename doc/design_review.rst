@@ -139,11 +139,18 @@ covers it, and whether that run exists yet. Run E is the clean-clone run of
        single-ended buffer, and the I+ to I- spacing carries two independent
        buffers' mismatch.
      - blocker
-     - Buffer pair with the two chains of a tank tied by weak back-to-back
-       inverters. A first cut was built and sized on the buffer bench; it
-       is not yet in the whole circuit (see the README, section 3).
-     - ``buffer`` bench over 20 samples; ``quadrature_mismatch``
-     - no, the whole circuit still has the single-ended buffers
+     - Buffer pair, the two chains of a tank in one cell (``buffer_pair``),
+       placed for both tanks. Ties of back-to-back inverters were tried at
+       every stage and are not built: on the self-biased first stage they
+       latch the chains, and elsewhere they cancel the delay part of the
+       spacing but not the trip offsets, which carry most of it (design
+       notes, section 3, notes 42 to 44). The second stage is AC-coupled and
+       self-biased instead, which removes a third of the offset part at the
+       same power.
+     - ``buffer_pair`` bench over 20 samples; ``quadrature_mismatch``
+     - yes (helper run pair20): 1.53 degree of sigma of the I+ to I-
+       spacing against 1.74 for two first-cut chains; the 0.6 degree aimed
+       at is not reached
    * - R10
      - The varactor gates recover from the common-mode step at EN with about
        300 ns, so a 100 ns bias is impossible without holding them.
@@ -205,10 +212,15 @@ covers it, and whether that run exists yet. Run E is the clean-clone run of
    * - F3
      - Quadrature over mismatch was about twice its budget from both halves.
      - major
-     - Sensitivity table of the core pair (design notes, section 8): the
-       MP pairs dominate. The buffer pair of R9 is built on its bench.
+     - Sensitivity table of the core pair (design notes, section 8), where
+       the MP pairs dominate, and whole-circuit runs by group (section 3):
+       the varactors set most of the tank quadrature error, because the kit
+       draws one length offset for the 200 fingers of an m=20 instance.
+       Twenty repeated instances cut the tank error by four but cost 62%
+       more CPU time, so the single instance is kept. The buffer pair of R9
+       is in the whole circuit.
      - ``quadrature_mismatch``
-     - yes (run E), unmet
+     - yes (run F), unmet
    * - F4
      - At fast, band 0, bias 7, the forced Q-leading sense stayed.
      - major

@@ -21,7 +21,7 @@ from the I core and that coupling inverted.
  VDD ──┬──────────────┬─────────┐        EN  IREF  BIAS[2:0]  BAND[3:0]
    MP cross pair      │         │                  │
        ├── I+ ── L 18 nH, Q 10 ── I- ──┤    ┌──────┴─────────┐
-  band bank, varactors, 4 LO buffers, AMP │    │ tail_bias:     │
+  band bank, varactors, buffer pair, AMP  │    │ tail_bias:     │
   MC gates ◄── 2-section lag ◄── Q±       │    │ VBC, VBN, VBV, │
        CA ├─ S+                S- ─┤ CA  │    │ four sinks     │
        CB ┴  MN cross pair (AC)    ┴ CB  │    └──────┬─────────┘
@@ -136,7 +136,7 @@ off; `SIGNOFF OPEN` means that what failed is listed in signoff/pending.
 | `make` | the whole circuit at typical, nominal codes; prints frequency, phase error, amplitude, LO swing and power |
 | `make test` | the measurement tests, then `signoff run` on every configuration in signoff/ |
 | `make size` | the gm/ID tables of sg13_lv devices at each corner, the first-cut sizes and the slow-corner stack |
-| `make blocks` | the block benches (band bank, varactor, buffer, detector) at tt, slow and fast |
+| `make blocks` | the block benches (band bank, varactor, buffer, buffer pair, detector) at tt, slow and fast |
 | `make power` | supply power by block, one transient at typical |
 | `make layout` | draws build/layout/qvco_core.gds from layout/qvco_core.py |
 | `make plot` | doc/layout.png from the drawn core |
