@@ -551,6 +551,13 @@ and -0.40 over 425 to 475 ns. The row's window, 300 to 500 ns, reads 0.462
 degree where the settled error is near 0.6 degree, and a 150 ns window ending
 at 450 ns read 0.414 degree. The shorter run would read a less settled value,
 so it was not taken.
+The slow settling was later traced to the varactor gate feeds and cut to
+28 ns (note 45); the row then reads 0.624 degree at tt, band 8, bias 4.
+
+Run F, ``.ci/run`` in a clean clone of commit 5ac2232 on eight cores (buffer
+pairs, the fine-range varactor and note 45 since run E), took 2359 s of wall
+time and 261 CPU minutes (15590 s user and 62 s system) for 48.5 us of
+whole-circuit transient. The tuning benches' own ngspice time was 96 minutes.
 
 3 Attempts on the mismatch row
 ------------------------------
@@ -1562,3 +1569,10 @@ tt, band 2 at fast). The amplitude spread rose because band 0 at VTUNE 0.2 V
 moved up in frequency (1004.1 against 985.3 MHz at slow), where the tank
 resistance is highest. The startup, headroom, tuning_reach and mismatch
 benches were not run on this change.
+
+The varactor feeds were then halved and the tail base raised to 11 units
+(note 45). The tuning bench on that tree (commit 5ac2232, ``signoff sim``
+at one corner each, 2026-12-23) gave a fine range of 2.822, 3.061 and
+3.292 LSB, a cover margin of 13.63, 13.96 and 13.57 MHz and an amplitude
+spread of 1.185, 1.127 and 1.189 at slow, tt and fast, with trimmed codes 1,
+0 and 0.

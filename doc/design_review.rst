@@ -14,8 +14,8 @@ the architecture before any circuit was drawn. A second review (S1 to S4) read
 the revised plan. A third reading (R9 to R13) followed the first whole-circuit
 run, and a review of the first cut's netlists and waveforms (F1 to F7) came
 with it. Every case is listed below with its fix and the test or run that
-covers it, and whether that run exists yet. Run E is the clean-clone run of
-``.ci/run`` named in the README.
+covers it, and whether that run exists yet. Runs E and F are clean-clone runs
+of ``.ci/run``; the README gives run F.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -114,7 +114,7 @@ covers it, and whether that run exists yet. Run E is the clean-clone run of
        leading sense from EN to 400 ns, when the bias has settled, and then
        release it. The lagging sense must come back at every corner.
      - ``sense_band0``, ``sense_band15``
-     - yes, met at every corner since the 1.2 pF MC coupling (run E)
+     - yes, met at every corner since the 1.2 pF MC coupling (runs E and F)
    * - S3
      - The headroom budget leaves out the half of the swing that appears on
        S while that MN conducts, so MC, MN and the sink share 0.32 V at slow.
@@ -157,11 +157,12 @@ covers it, and whether that run exists yet. Run E is the clean-clone run of
      - major
      - Gate hold switches on the MP, MC, MN and varactor gate nodes,
        released about 90 ns after EN, boosted replicas and a source-follower
-       VBV while holding, a fast master for the sink gates, and 10 kohm
-       varactor feeds.
+       VBV while holding, a fast master for the sink gates, and 5 kohm
+       varactor feeds, so the tank quadrature settles within the run
+       (design notes, note 45).
      - ``startup_time``; every quadrature and tuning run settled in its
        window; CPU table of the README
-     - yes (run E)
+     - yes (runs E and F)
    * - R11
      - The trim had no guard band for its own detector, and code 7 at ss,
        1.08 V, 105 C reached only about 289 mV.
@@ -170,14 +171,14 @@ covers it, and whether that run exists yet. Run E is the clean-clone run of
        amplitude spread row (``amp_spread``), and the reach row
        (``trim_reach``) at slow, 105 C.
      - tuning and tuning_reach benches
-     - yes (run E), all three rows met
+     - yes (runs E and F), all three rows met
    * - R12
      - Half an LSB of margin is less than the 1% model error.
      - major
      - Fine range of at least 2.6 LSB at every corner and band code,
        printed by the tuning bench (``fine_range_lsb`` row).
      - tuning bench at three corners
-     - yes (helper run hB1), met at three corners, 2.822 LSB smallest
+     - yes (helper run hB1 and run F), met at three corners, 2.822 LSB smallest
        (design notes, section 11)
    * - R13
      - With DC cross-coupled MP gates the tank common mode is 0.53 V at ss,
@@ -188,7 +189,7 @@ covers it, and whether that run exists yet. Run E is the clean-clone run of
        plant. Its phase margin by double injection is 89 to 106 degrees
        at three corners (``cm_loop_pm``, design notes, section 10).
      - ``headroom`` rows at slow, both temperature ends, bias 0 and 7
-     - yes (run E), unmet: analysis and three attempts in the design
+     - yes (runs E and F), unmet: analysis and three attempts in the design
        notes, section 6
    * - F1
      - The tanks showed no growth until 380 ns after EN at typical, and the
@@ -198,17 +199,18 @@ covers it, and whether that run exists yet. Run E is the clean-clone run of
        unit. t90 is under 350 ns at typical and under 600 ns at every
        corner; the loop gain at the weak point is a project row.
      - ``startup_time``; ``loop_gain_weak`` and ``loop_gain_strong``
-     - yes (run E)
+     - yes (runs E and F)
    * - F2
      - The tank was not used as the lever for power and start-up.
      - major
      - L raised from 14 to 18 nH (Rp up by 29%), CA 1.6 pF and CB 0.8 pF,
-       band bank and varactor scaled by 14/18, 0.3 pF of fixed tank cap
-       kept for wiring. Supply power at typical, bias 4, is in the README's
-       table by block.
+       band bank and varactor scaled by 14/18, then the varactor raised to
+       20 units a side for the fine range and the fixed tank cap cut to
+       0.22 pF. Supply power at typical, bias 4, is in the README's table by
+       block.
      - ``supply_power``; ``power`` bench (make power)
-     - yes (run E, and run P for the table by block); 1.894 mW, the
-       1.6 mW aim not reached with the first-cut buffers
+     - yes (run F, and run P2 for the table by block); 1.927 mW, the
+       1.6 mW aim not reached with the buffer pairs
    * - F3
      - Quadrature over mismatch was about twice its budget from both halves.
      - major
@@ -228,7 +230,7 @@ covers it, and whether that run exists yet. Run E is the clean-clone run of
        in the design notes, section 5. Loop gains of both modes are in the
        README.
      - ``sense_band0``, ``sense_band15``
-     - yes (run E)
+     - yes (runs E and F)
    * - F5
      - The stack does not fit at 1.08 V.
      - blocker
@@ -236,7 +238,7 @@ covers it, and whether that run exists yet. Run E is the clean-clone run of
        at 105 C for each NMOS of the stack leaves the rows out of reach
        (design notes, section 6).
      - ``headroom`` rows
-     - yes (run E), unmet
+     - yes (runs E and F), unmet
    * - F6
      - The tuning rows had no figure at slow, and a band step that stopped
        the oscillator or flipped the sense could still give one.
@@ -244,14 +246,16 @@ covers it, and whether that run exists yet. Run E is the clean-clone run of
      - Faster bias (R10); the tuning bench reads both tanks and their sense
        at every point and prints the fine range in LSB.
      - tuning bench at three corners
-     - yes (run E)
+     - yes (runs E and F)
    * - F7
      - CI took about 430 CPU minutes, too long for a two-core machine.
      - major
      - Runs shortened to 0.5 us (0.6 us at slow) and 0.7 us for the forced
        sense, now that the bias settles within 100 ns; ``.ci/run`` prints
        the CPU time of ``make test``. KLU and a shorter first band read
-       followed.
+       followed. Two more attempts on the band step, faster sink gate
+       filters and step lengths by band bit, were run and not kept (design
+       notes, section 2).
      - CPU table of the README
-     - yes (run E), unmet: 247 CPU minutes and 48.7 us against 200 and
-       45
+     - yes (runs E and F), unmet: 261 CPU minutes and 48.5 us against 200
+       and 45 in run F
