@@ -7,8 +7,8 @@
 * -----------------------------------------------------------------------------
 * Bit capacitors
 * -----------------------------------------------------------------------------
-* Bit k is 2^k unit caps a side, top plate on the tank. The unit is sized for
-* a 67 fF step at tt, which allows for the 15% that an off bit keeps.
+* Bit k is 2^k unit caps a side, top plate on the tank. A unit steps the tank
+* by about 52.6 fF at tt (band_bank bench), after what an off bit keeps.
 * The middle-node wire and the pull-up body do not scale with the bit, so an
 * off bit 0 keeps more of its unit than bit 3 does. The units of bits 0 to 2
 * are enlarged until every bit steps by the same amount per unit as bit 3;
