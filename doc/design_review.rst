@@ -69,8 +69,10 @@ of ``.ci/run``; the README gives run F.
      - major
      - Fine range of at least 2 LSB, and the procedure measures the
        neighbouring band too.
-     - ``trim_target`` and ``trim_confirmed``
-     - no, the model and trim are not built
+     - ``trim_target`` and ``trim_confirmed``; the band-edge case of the
+       trim procedure's tests, where the neighbour band must be kept
+     - the procedure's tests only; the model and the trim benches are not
+       built
    * - R6
      - A dead or wrong-mode oscillator could pass: a decaying kick gives a
        short t90, Q leading spaces edges 90 degrees the wrong way.

@@ -150,7 +150,7 @@ off; `SIGNOFF OPEN` means that what failed is listed in signoff/pending.
 | circuits/ | one SPICE subcircuit a block, and the top level gumtank.sp |
 | benches/ | ngspice decks and the command benches (tuning, headroom, power) |
 | design/ | gm/ID sweep and sizing scripts |
-| gumtank/ | measurements and the ngspice runner that the benches use |
+| gumtank/ | measurements, the production trim procedure and the ngspice runner that the benches use |
 | signoff/ | the configuration, the locked rows and the pending list |
 | tests/ | measurement tests, their cases, and the planted faults |
 | doc/ | design review and design notes |
