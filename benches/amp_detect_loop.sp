@@ -30,8 +30,9 @@ iinj  0 amp dc 0 ac 0
 set num_threads=1
 save all
 
-* AMP targets: the lowest accuracy level, the trim target and the highest
-foreach target 0.2 0.31 0.66
+* AMP targets in mV: the lowest accuracy level, the trim target and the highest
+set runs = ( )
+foreach target 200 310 660
 
   * hold level for the target, by secant steps from two guesses
   set h0 = 0.25
@@ -45,7 +46,7 @@ foreach target 0.2 0.31 0.66
   let amp_now = v(amp)
   set a1 = "$&amp_now"
   repeat 10
-    let next = $h1 + ($target - $a1)*($h1 - $h0)/($a1 - $a0 + 1e-12)
+    let next = $h1 + ($target/1000 - $a1)*($h1 - $h0)/($a1 - $a0 + 1e-12)
     set h0 = $h1
     set a0 = $a1
     set h1 = "$&next"
@@ -68,17 +69,23 @@ foreach target 0.2 0.31 0.66
   ac dec 40 1e4 1e10
   let ti = -i(v.xdut.vlp)/(1 + i(v.xdut.vlp))
   let tv = {$vplot}.tv
-  * Middlebrook's combination of the two injection ratios
-  let tloop = (tv*ti - 1)/(tv + ti + 2)
-  let tdb = db(tloop)
-  let tph = 180/pi*cph(tloop)
-  meas ac ugf when tdb=0 fall=1
-  meas ac phase_at find tph at=ugf
-  let unity_gain_mhz = ugf/1e6
-  let phase_margin_deg = 180 + phase_at
-  let dc_gain_db = tdb[0]
-  print unity_gain_mhz phase_margin_deg dc_gain_db
+  set runs = ( $runs $curplot )
 end
+
+* Both injection ratios of every target go to waves.txt, and gumtank.blocks
+* combines them and finds the margins.
+set index = 1
+foreach target 200 310 660
+  let tv_re_$target = real({$runs[$index]}.tv)
+  let tv_im_$target = imag({$runs[$index]}.tv)
+  let ti_re_$target = real({$runs[$index]}.ti)
+  let ti_im_$target = imag({$runs[$index]}.ti)
+  let next = $index + 1
+  set index = "$&next"
+end
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt tv_re_200 tv_im_200 ti_re_200 ti_im_200 tv_re_310 tv_im_310 ti_re_310 ti_im_310 tv_re_660 tv_im_660 ti_re_660 ti_im_660
 .endc
 
 .end

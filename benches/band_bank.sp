@@ -73,31 +73,34 @@ print q_min_on rp_kohm_code0
 * -----------------------------------------------------------------------------
 * Large signal, 600 mV differential peak
 * -----------------------------------------------------------------------------
-* The fundamentals of pin voltage and current are taken over eight whole
-* cycles after four, on a uniform 2 ps grid.
+* Pin voltage and current go to waves.txt on a uniform 2 ps grid from four
+* cycles to twelve, each code's small-signal capacitance beside them, and
+* gumtank.blocks takes the fundamentals.
 alterparam amp = 0.3
+set runs = ( )
 foreach k 0 8 15
   alterparam code = $k
   reset
   tran 2p 13.3333n 4.4444n
   linearize v(p) v(n) vdrivep#branch
-  let phase = omega*time
-  let vdiff = v(p) - v(n)
-  let ipin = -vdrivep#branch
-  let vc = 2*mean(vdiff*cos(phase))
-  let vs = 2*mean(vdiff*sin(phase))
-  let ic = 2*mean(ipin*cos(phase))
-  let is = 2*mean(ipin*sin(phase))
-  let magnitude = vc*vc + vs*vs
-  let susceptance = (ic*vs - is*vc)/magnitude
-  let loss = (ic*vc + is*vs)/magnitude
-  let cap_out = susceptance/omega*1e15
-  let q_out = susceptance/loss
-  let cap_shift_pct = 100*(cap_out/cap[$k] - 1)
-  echo "cap_large_ff_code$k = $&cap_out"
-  echo "q_large_code$k = $&q_out"
-  echo "cap_large_shift_pct_code$k = $&cap_shift_pct"
+  let vdiff_code$k = v(p) - v(n)
+  let ipin_code$k = -vdrivep#branch
+  let cap_small_code$k = cap[$k] + 0*time
+  set runs = ( $runs $curplot )
 end
+
+* every run's columns into the last plot, which shares their time grid
+set index = 1
+foreach k 0 8 15
+  let vdiff_code$k = {$runs[$index]}.vdiff_code$k
+  let ipin_code$k = {$runs[$index]}.ipin_code$k
+  let cap_small_code$k = {$runs[$index]}.cap_small_code$k
+  let next = $index + 1
+  set index = "$&next"
+end
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt vdiff_code0 ipin_code0 cap_small_code0 vdiff_code8 ipin_code8 cap_small_code8 vdiff_code15 ipin_code15 cap_small_code15
 .endc
 
 .end

@@ -45,41 +45,14 @@ print cin_ff
 * 150 mV per node, 100 ns window after the self-bias has settled
 * ---------------------------------------------------------------------------
 tran 2p 262n 0 5p
-let vdd_v = v(vdd)[0]
-let half = vdd_v/2
-let cm_v = v(cmnode)[0]
-set vsupply = $&vdd_v
-set half = $&half
-set cm = $&cm_v
-set tstart = 150n
-set tstop = 250n
-meas tran run_avg avg i(vsup) from=$tstart to=$tstop
-meas tran outp_max max v(outp) from=$tstart to=$tstop
-meas tran outp_min min v(outp) from=$tstart to=$tstop
-meas tran outn_max max v(outn) from=$tstart to=$tstop
-meas tran outn_min min v(outn) from=$tstart to=$tstop
 
-* edges: input, I+ rise and fall, I- rise and fall, next I+ rise
-meas tran t_in when v(inp)=$cm rise=1 from=$tstart
-set mark = $&t_in
-meas tran t_prise when v(outp)=$half rise=1 from=$mark
-set mark = $&t_prise
-meas tran t_pfall when v(outp)=$half fall=1 from=$mark
-meas tran t_nrise when v(outn)=$half rise=1 from=$mark
-set mark = $&t_nrise
-meas tran t_nfall when v(outn)=$half fall=1 from=$mark
-set mark = $&t_pfall
-meas tran t_pnext when v(outp)=$half rise=1 from=$mark
-
-let period = t_pnext - t_prise
-let supply_ua = -run_avg*1e6
-let power_mw = -run_avg*$vsupply*1e3
-let swing_pct = (min(outp_max, outn_max) - max(outp_min, outn_min))/$vsupply*100
-let delay_ps = (t_prise - t_in)*1e12
-let spacing_deg = ((t_nrise - t_prise)/period - 0.5)*360
-let duty_p_pct = (t_pfall - t_prise)/period*100
-let duty_n_pct = (t_nfall - t_nrise)/period*100
-print supply_ua power_mw swing_pct delay_ps spacing_deg duty_p_pct duty_n_pct
+* Inputs, outputs and supply current go to waves.txt, and gumtank.blocks
+* takes the edges, swing and power over 150 to 250 ns.
+let supply = -i(vsup)
+let cm = v(cmnode)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt inp outp outn cm supply
 .endc
 
 .end

@@ -32,8 +32,6 @@ set num_threads=1
 let omega = 2*pi*900e6
 let cap = vector(17)
 let quality = vector(17)
-let large_cap = vector(18)
-let large_quality = vector(18)
 
 * -----------------------------------------------------------------------------
 * Small signal, VTUNE from 0.2 to 1.0 V in 50 mV steps
@@ -65,46 +63,39 @@ print cap_step_min_ff
 * -----------------------------------------------------------------------------
 * Large signal, 300 and 600 mV differential peak, VTUNE in 100 mV steps
 * -----------------------------------------------------------------------------
-* The fundamentals of pin voltage and current are taken over eight whole
-* cycles after four, on a uniform 2 ps grid.
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
-  let swing = 0.15*(1 + floor($k/9))
-  let vt = 0.2 + 0.1*($k - 9*floor($k/9))
-  alterparam amp = $&swing
-  reset
-  alter vtunesrc dc = $&vt
-  tran 2p 13.3333n 4.4444n
-  linearize v(p) v(n) vdrivep#branch
-  let phase = omega*time
-  let vdiff = v(p) - v(n)
-  let ipin = -vdrivep#branch
-  let vc = 2*mean(vdiff*cos(phase))
-  let vs = 2*mean(vdiff*sin(phase))
-  let ic = 2*mean(ipin*cos(phase))
-  let is = 2*mean(ipin*sin(phase))
-  let magnitude = vc*vc + vs*vs
-  let susceptance = (ic*vs - is*vc)/magnitude
-  let loss = (ic*vc + is*vs)/magnitude
-  let large_cap[$k] = susceptance/omega*1e15
-  let large_quality[$k] = susceptance/loss
+* Pin voltage and current go to waves.txt on a uniform 2 ps grid from four
+* cycles to twelve, and gumtank.blocks takes the fundamentals.
+set runs = ( )
+foreach swing 300 600
+  let node_peak = $swing/2000
+  alterparam amp = $&node_peak
+  foreach tune 200 300 400 500 600 700 800 900 1000
+    let vt = $tune/1000
+    reset
+    alter vtunesrc dc = $&vt
+    tran 2p 13.3333n 4.4444n
+    linearize v(p) v(n) vdrivep#branch
+    let vdiff_{$swing}_$tune = v(p) - v(n)
+    let ipin_{$swing}_$tune = -vdrivep#branch
+    set runs = ( $runs $curplot )
+  end
 end
 
-let cap_300mv_ff_vtune_0v2 = large_cap[0]
-let cap_300mv_ff_vtune_0v6 = large_cap[4]
-let cap_300mv_ff_vtune_1v0 = large_cap[8]
-let cap_300mv_range_ff = large_cap[8] - large_cap[0]
-let cap_300mv_step_min_ff = vecmin(large_cap[1,8] - large_cap[0,7])
-let q_300mv_min = vecmin(large_quality[0,8])
-let cap_600mv_ff_vtune_0v2 = large_cap[9]
-let cap_600mv_ff_vtune_0v6 = large_cap[13]
-let cap_600mv_ff_vtune_1v0 = large_cap[17]
-let cap_600mv_range_ff = large_cap[17] - large_cap[9]
-let cap_600mv_step_min_ff = vecmin(large_cap[10,17] - large_cap[9,16])
-let q_600mv_min = vecmin(large_quality[9,17])
-print cap_300mv_ff_vtune_0v2 cap_300mv_ff_vtune_0v6 cap_300mv_ff_vtune_1v0 cap_300mv_range_ff
-print cap_300mv_step_min_ff q_300mv_min
-print cap_600mv_ff_vtune_0v2 cap_600mv_ff_vtune_0v6 cap_600mv_ff_vtune_1v0 cap_600mv_range_ff
-print cap_600mv_step_min_ff q_600mv_min
+* every run's columns into the last plot, which shares their time grid
+set index = 1
+set columns = ( )
+foreach swing 300 600
+  foreach tune 200 300 400 500 600 700 800 900 1000
+    let vdiff_{$swing}_$tune = {$runs[$index]}.vdiff_{$swing}_$tune
+    let ipin_{$swing}_$tune = {$runs[$index]}.ipin_{$swing}_$tune
+    set columns = ( $columns vdiff_{$swing}_$tune ipin_{$swing}_$tune )
+    let next = $index + 1
+    set index = "$&next"
+  end
+end
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt $columns
 .endc
 
 .end
