@@ -40,18 +40,23 @@ ctest amp 0 10p
 set num_threads=1
 save v(amp) i(vsup) v(ip) v(qp) i(vaci) i(vacq) v(xdut.nb) v(xdut.vbias)
 
-* input load of each tank with EN high
+* Input load of each tank with EN high. Both admittances go to load.txt,
+* and gumtank.blocks gives the capacitance and resistance.
 op
 ac lin 1 900e6 900e6
-let cin_ff = imag(i(vaci)/v(ip))/(2*pi*900e6)*1e15
-let rin_kohm = 1/real(i(vaci)/v(ip))/1e3
-print cin_ff rin_kohm
+let load_i = i(vaci)/v(ip)
+set iplot = $curplot
 alter vaci acmag = 0
 alter vacq acmag = 1
 ac lin 1 900e6 900e6
-let cin_q_ff = imag(i(vacq)/v(qp))/(2*pi*900e6)*1e15
-let rin_q_kohm = 1/real(i(vacq)/v(qp))/1e3
-print cin_q_ff rin_q_kohm
+let load_q = i(vacq)/v(qp)
+let conductance_i = real({$iplot}.load_i)
+let susceptance_i = imag({$iplot}.load_i)
+let conductance_q = real(load_q)
+let susceptance_q = imag(load_q)
+set wr_singlescale
+set wr_vecnames
+wrdata load.txt conductance_i susceptance_i conductance_q susceptance_q
 
 tran 20p 2100n 0 50p
 

@@ -35,47 +35,36 @@ xbank p n b0 b1 b2 b3 vdd 0 band_bank
 
 .control
 set num_threads=1
-let omega = 2*pi*900e6
 
 * -----------------------------------------------------------------------------
 * Small signal, every code
 * -----------------------------------------------------------------------------
-let cap = vector(16)
-let conductance = vector(16)
+* The admittance of every code goes to small.txt, and gumtank.blocks gives
+* the capacitance, Q, steps and loss.
+let sweep_real = vector(16)
+let sweep_imag = vector(16)
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $k
   reset
   ac lin 1 900meg 900meg
   let admittance = -i(vdrivep)/(v(p) - v(n))
-  let cap[$k] = imag(admittance)/omega*1e15
-  let conductance[$k] = real(admittance)
-  let cap_out = imag(admittance)/omega*1e15
-  let q_out = imag(admittance)/real(admittance)
-  echo "cap_ff_code$k = $&cap_out"
-  echo "q_code$k = $&q_out"
+  let sweep_real[$k] = real(admittance)
+  let sweep_imag[$k] = imag(admittance)
 end
-
-* steps against the average LSB
-let lsb_ff = (cap[15] - cap[0])/15
-let steps = cap[1,15] - cap[0,14]
-let step_error = abs(steps/lsb_ff - 1)
-let step_error_lsb = vecmax(step_error)
-let step_7_8_ff = cap[8] - cap[7]
-let step_7_8_error_lsb = step_7_8_ff/lsb_ff - 1
-print lsb_ff step_error_lsb step_7_8_ff step_7_8_error_lsb
-
-* worst Q with a switch on, and the loss of the bank with every bit off
-let quality = omega*cap*1e-15/conductance
-let q_min_on = vecmin(quality[1,15])
-let rp_kohm_code0 = 1/conductance[0]/1e3
-print q_min_on rp_kohm_code0
+setplot new
+let conductance = sweep_real
+let susceptance = sweep_imag
+let code = vector(16)
+setscale code
+set wr_singlescale
+set wr_vecnames
+wrdata small.txt conductance susceptance
 
 * -----------------------------------------------------------------------------
 * Large signal, 600 mV differential peak
 * -----------------------------------------------------------------------------
 * Pin voltage and current go to waves.txt on a uniform 2 ps grid from four
-* cycles to twelve, each code's small-signal capacitance beside them, and
-* gumtank.blocks takes the fundamentals.
+* cycles to twelve, and gumtank.blocks takes the fundamentals.
 alterparam amp = 0.3
 set runs = ( )
 foreach k 0 8 15
@@ -85,7 +74,6 @@ foreach k 0 8 15
   linearize v(p) v(n) vdrivep#branch
   let vdiff_code$k = v(p) - v(n)
   let ipin_code$k = -vdrivep#branch
-  let cap_small_code$k = cap[$k] + 0*time
   set runs = ( $runs $curplot )
 end
 
@@ -94,13 +82,12 @@ set index = 1
 foreach k 0 8 15
   let vdiff_code$k = {$runs[$index]}.vdiff_code$k
   let ipin_code$k = {$runs[$index]}.ipin_code$k
-  let cap_small_code$k = {$runs[$index]}.cap_small_code$k
   let next = $index + 1
   set index = "$&next"
 end
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt vdiff_code0 ipin_code0 cap_small_code0 vdiff_code8 ipin_code8 cap_small_code8 vdiff_code15 ipin_code15 cap_small_code15
+wrdata waves.txt vdiff_code0 ipin_code0 vdiff_code8 ipin_code8 vdiff_code15 ipin_code15
 .endc
 
 .end

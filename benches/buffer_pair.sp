@@ -33,13 +33,19 @@ xcwn  outn 0 cparasitic c=15f
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(vdd) v(cmnode) i(vsup) i(vsrcp)
 
-* input load with EN high, both nodes driven in anti-phase
+* Input load with EN high, both nodes driven in anti-phase. The resting
+* supply current and the admittance go to load.txt for gumtank.blocks.
 op
-let rest_ua = -i(vsup)*1e6
-print rest_ua
+let rest = -i(vsup)
+set opplot = $curplot
 ac lin 1 900e6 900e6
-let cin_ff = imag(-i(vsrcp)/v(inp))/(2*pi*900e6)*1e15
-print cin_ff
+let load = -i(vsrcp)/v(inp)
+let rest_supply = real({$opplot}.rest)
+let conductance = real(load)
+let susceptance = imag(load)
+set wr_singlescale
+set wr_vecnames
+wrdata load.txt rest_supply conductance susceptance
 
 * ---------------------------------------------------------------------------
 * 150 mV per node, 100 ns window after the self-bias has settled

@@ -29,36 +29,32 @@ xvaractor p n vtune vbv 0 0 varactor
 
 .control
 set num_threads=1
-let omega = 2*pi*900e6
-let cap = vector(17)
-let quality = vector(17)
 
 * -----------------------------------------------------------------------------
 * Small signal, VTUNE from 0.2 to 1.0 V in 50 mV steps
 * -----------------------------------------------------------------------------
+* The admittance at every VTUNE goes to small.txt, and gumtank.blocks gives
+* the capacitance, Q and steps.
+let sweep_real = vector(17)
+let sweep_imag = vector(17)
+let tune_points = vector(17)
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let vt = 0.2 + 0.05*$k
+  let tune_points[$k] = vt
   alter vtunesrc dc = $&vt
   ac lin 1 900meg 900meg
   let admittance = -i(vdrivep)/(v(p) - v(n))
-  let cap[$k] = imag(admittance)/omega*1e15
-  let quality[$k] = imag(admittance)/real(admittance)
+  let sweep_real[$k] = real(admittance)
+  let sweep_imag[$k] = imag(admittance)
 end
-
-let cap_ff_vtune_0v2 = cap[0]
-let cap_ff_vtune_0v6 = cap[8]
-let cap_ff_vtune_1v0 = cap[16]
-let cap_range_ff = cap[16] - cap[0]
-let q_vtune_0v2 = quality[0]
-let q_vtune_0v6 = quality[8]
-let q_vtune_1v0 = quality[16]
-let q_min = vecmin(quality)
-print cap_ff_vtune_0v2 cap_ff_vtune_0v6 cap_ff_vtune_1v0 cap_range_ff
-print q_vtune_0v2 q_vtune_0v6 q_vtune_1v0 q_min
-
-* smallest rise between neighbouring points; negative means not monotonic
-let cap_step_min_ff = vecmin(cap[1,16] - cap[0,15])
-print cap_step_min_ff
+setplot new
+let conductance = sweep_real
+let susceptance = sweep_imag
+let vtune_v = tune_points
+setscale vtune_v
+set wr_singlescale
+set wr_vecnames
+wrdata small.txt conductance susceptance
 
 * -----------------------------------------------------------------------------
 * Large signal, 300 and 600 mV differential peak, VTUNE in 100 mV steps

@@ -395,14 +395,17 @@ runs are schematic runs at typical unless a corner is named.
    * - 46
      - The band bank and varactor benches read every large-signal
        capacitance 0.025% high, and the band bank's shift from small signal
-       0.025 points high (0.066% for 0.040% at code 0, tt).
+       0.025 points high (0.066% for 0.040% at code 0, tt). Run bm1 is
+       ``signoff sim`` of the five block benches at tt, slow and fast on
+       commit ca20764 (2026-12-24).
      - The decks took the mean over every sample of the linearized record,
        4445 points 2 ps apart, which span 7.999 cycles rather than eight.
      - The decks write the pin waveforms, and ``gumtank.blocks`` projects
        them over the whole cycles that end the record.
    * - 47
-     - The buffer pair's ``spacing_deg`` read 0.0162 degree at tt where its
-       edges give -0.0016 degree.
+     - The buffer pair's ``spacing_deg`` read 0.0162 degree at all three
+       corners, where its edges give -0.0016 degree at tt and 0.0004 degree
+       at slow and fast (run bm1).
      - ``.meas`` keeps seven significant digits of each edge time, 0.1 ps at
        150 ns, so the spacing moved in steps of 0.03 degree and the duty in
        steps of 0.01%.
@@ -410,11 +413,11 @@ runs are schematic runs at typical unless a corner is named.
    * - 48
      - The varactor capacitance at 600 mV and VTUNE 0.6 V moves by 0.7% over
        the eight cycles that the bench reads, from 423.05 fF in cycle 5 to
-       425.99 fF in cycle 12 at tt. The bench prints 424.86 fF.
+       425.99 fF in cycle 12 at tt. The bench prints 424.86 fF (run bm1).
      - The varactors take charge from VTUNE as the drive starts, through the
-       bench's 10 kohm feed. In a scratch run of 120 ns VTUNE read 0.582 V
-       in cycle 6, 0.599 V in cycle 40 and 0.5999 V in cycle 100, where the
-       capacitance read 430.57 fF.
+       bench's 10 kohm feed. In a scratch run of 120 ns at tt VTUNE read
+       0.582 V in cycle 6, 0.599 V in cycle 40 and 0.5999 V in cycle 100,
+       where the capacitance read 430.57 fF.
      - Not taken yet. The read must start after about 90 cycles, which by
        estimate costs eight times the bench's 15 s of CPU time.
 

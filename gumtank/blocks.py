@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from gumtank.measure import MeasureError, NoFigure, SupplySignError, rising_edges, window_mean
-from gumtank.waves import WaveformError, read_waves
+from gumtank.waves import MIN_POINTS, WaveformError, read_waves
 
 DRIVE_FREQ       = 900e6    # Hz, tank drive of the band bank and varactor benches
 CYCLE_SLACK      = 1e-6     # of a cycle, spare span taken as whole
@@ -105,6 +105,18 @@ def smallest(values):
     if not values:
         raise MeasureError("no values given")
     return min(values)
+
+
+def band_steps(caps):
+    """Average LSB, and the largest step error in LSB, of capacitances in code order."""
+    caps = [_finite(cap, "capacitance") for cap in caps]
+    if len(caps) < 3:
+        raise MeasureError(f"{len(caps)} codes given, steps need three")
+    lsb = (caps[-1] - caps[0]) / (len(caps) - 1)
+    if not lsb > 0:
+        raise MeasureError(f"average step of {lsb:.4g} does not rise with the code")
+    errors = np.abs(np.diff(caps) / lsb - 1)
+    return lsb, float(np.max(errors))
 
 
 # -----------------------------------------------------------------------------
@@ -308,18 +320,62 @@ def _large_signal(waves, name):
     return capacitance_ff(value, DRIVE_FREQ), quality(value)
 
 
-def band_bank(waves, vdd, out):
-    """Large-signal capacitance, Q and shift from the small-signal figure, codes 0, 8 and 15."""
+def _small_signal(small):
+    """Capacitance in fF and Q of every point of an AC sweep at the drive frequency."""
+    values = small["conductance"] + 1j * small["susceptance"]
+    return [capacitance_ff(value, DRIVE_FREQ) for value in values], [quality(value) for value in values]
+
+
+def band_bank(data, vdd, out):
+    """Small-signal capacitance, Q and steps of every code, and the large-signal figures of codes 0, 8 and 15."""
+    small = data["small"]
+    if len(small["time"]) != 16 or not np.array_equal(small["time"], np.arange(16)):
+        raise MeasureError(f"small-signal sweep holds codes {small['time'].tolist()}, 0 to 15 needed")
+    caps, qs = _small_signal(small)
+    for code, (cap, q) in enumerate(zip(caps, qs)):
+        out(f"cap_ff_code{code}", cap)
+        out(f"q_code{code}", q)
+
+    # steps against the average LSB
+    lsb, step_error = band_steps(caps)
+    out("lsb_ff", lsb)
+    out("step_error_lsb", step_error)
+    out("step_7_8_ff", caps[8] - caps[7])
+    out("step_7_8_error_lsb", (caps[8] - caps[7]) / lsb - 1)
+
+    # worst Q with a switch on, and the loss of the bank with every bit off
+    out("q_min_on", smallest(qs[1:]))
+    if not small["conductance"][0] > 0:
+        raise MeasureError(f"code 0 conductance of {small['conductance'][0]:.4g} S is not positive")
+    out("rp_kohm_code0", 1 / small["conductance"][0] / 1e3)
+
+    # large signal
+    waves = data["waves"]
     for code in BAND_CODES:
         cap, q = _large_signal(waves, f"code{code}")
-        small = waves[f"cap_small_code{code}"][0]
         out(f"cap_large_ff_code{code}", cap)
         out(f"q_large_code{code}", q)
-        out(f"cap_large_shift_pct_code{code}", error_pct(cap, small))
+        out(f"cap_large_shift_pct_code{code}", error_pct(cap, caps[code]))
 
 
-def varactor(waves, vdd, out):
-    """Large-signal capacitance and Q against VTUNE at 300 and 600 mV differential peak."""
+def varactor(data, vdd, out):
+    """Capacitance and Q against VTUNE, small signal and at 300 and 600 mV differential peak."""
+    small = data["small"]
+    tunes = np.round(small["time"] * 1e3)
+    if not np.array_equal(tunes, np.arange(200, 1001, 50)):
+        raise MeasureError(f"small-signal sweep holds VTUNE {small['time'].tolist()} V, 0.2 to 1.0 V in 50 mV needed")
+    caps, qs = _small_signal(small)
+    out("cap_ff_vtune_0v2", caps[0])
+    out("cap_ff_vtune_0v6", caps[8])
+    out("cap_ff_vtune_1v0", caps[16])
+    out("cap_range_ff", caps[16] - caps[0])
+    out("q_vtune_0v2", qs[0])
+    out("q_vtune_0v6", qs[8])
+    out("q_vtune_1v0", qs[16])
+    out("q_min", smallest(qs))
+    out("cap_step_min_ff", smallest_step(caps))
+
+    waves = data["waves"]
     for swing in SWINGS_MV:
         caps, qs = [], []
         for tune in TUNES_MV:
@@ -334,8 +390,22 @@ def varactor(waves, vdd, out):
         out(f"q_{swing}mv_min", smallest(qs))
 
 
-def amp_detect(waves, vdd, out):
-    """Supply current, AMP accuracy, ripple and settling of the detector bench."""
+def _load(load, suffix=""):
+    """Capacitance in fF and resistance in kohm of a one-point AC admittance."""
+    freq = load["time"][0]
+    value = complex(load[f"conductance{suffix}"][0], load[f"susceptance{suffix}"][0])
+    if not value.real > 0:
+        raise MeasureError(f"input conductance of {value.real:.4g} S is not positive")
+    return capacitance_ff(value, freq), 1 / value.real / 1e3
+
+
+def amp_detect(data, vdd, out):
+    """Input load, supply current, AMP accuracy, ripple and settling of the detector bench."""
+    for suffix, name in (("_i", ""), ("_q", "_q")):
+        cap, resistance = _load(data["load"], suffix)
+        out(f"cin{name}_ff", cap)
+        out(f"rin{name}_kohm", resistance)
+    waves = data["waves"]
     time, amp, supply = waves["time"], waves["amp"], waves["supply"]
 
     # supply, EN low and settled at 300 mV
@@ -378,8 +448,9 @@ def amp_detect(waves, vdd, out):
         out(figure, 1e9 * settle_time(time, waves[node], start, end, final))
 
 
-def amp_detect_loop(waves, vdd, out):
+def amp_detect_loop(data, vdd, out):
     """Detector output loop gain at each AMP target."""
+    waves = data["waves"]
     freq = waves["time"]
     for target in LOOP_TARGETS:
         tv = waves[f"tv_re_{target}"] + 1j * waves[f"tv_im_{target}"]
@@ -392,8 +463,15 @@ def amp_detect_loop(waves, vdd, out):
         out("dc_gain_db", dc_gain)
 
 
-def buffer_pair(waves, vdd, out):
-    """Delay, spacing, duty, swing and supply of the buffer pair over its window."""
+def buffer_pair(data, vdd, out):
+    """Input load, resting supply, and delay, spacing, duty, swing and supply over the window."""
+    load = data["load"]
+    rest = load["rest_supply"][0]
+    if not rest > 0:
+        raise SupplySignError(f"resting supply current {rest * 1e6:.4g} uA is not positive (swapped sign?)")
+    out("rest_ua", rest * 1e6)
+    out("cin_ff", _load(load)[0])
+    waves = data["waves"]
     time = waves["time"]
     start, end = PAIR_WINDOW
 
@@ -421,15 +499,21 @@ def _loop_columns():
                  for part in ("re", "im"))
 
 
-# bench, its figures and the columns of waves.txt it reads
+# bench, its figures, and the columns and least rows of each file it reads
+SMALL = ("conductance", "susceptance")
 BENCHES = {
-    "band_bank":       (band_bank, tuple(f"{kind}_code{code}" for code in BAND_CODES
-                                         for kind in ("vdiff", "ipin", "cap_small"))),
-    "varactor":        (varactor, tuple(f"{kind}_{swing}_{tune}" for swing in SWINGS_MV for tune in TUNES_MV
-                                        for kind in ("vdiff", "ipin"))),
-    "amp_detect":      (amp_detect, ("amp", "supply", "nb", "vbias")),
-    "amp_detect_loop": (amp_detect_loop, _loop_columns()),
-    "buffer_pair":     (buffer_pair, ("inp", "outp", "outn", "cm", "supply")),
+    "band_bank":       (band_bank, {"small": (SMALL, 16),
+                                    "waves": (tuple(f"{kind}_code{code}" for code in BAND_CODES
+                                                    for kind in ("vdiff", "ipin")), MIN_POINTS)}),
+    "varactor":        (varactor, {"small": (SMALL, 17),
+                                   "waves": (tuple(f"{kind}_{swing}_{tune}" for swing in SWINGS_MV
+                                                   for tune in TUNES_MV for kind in ("vdiff", "ipin")), MIN_POINTS)}),
+    "amp_detect":      (amp_detect, {"load": (tuple(f"{kind}_{tank}" for tank in "iq"
+                                                    for kind in ("conductance", "susceptance")), 1),
+                                     "waves": (("amp", "supply", "nb", "vbias"), MIN_POINTS)}),
+    "amp_detect_loop": (amp_detect_loop, {"waves": (_loop_columns(), MIN_POINTS)}),
+    "buffer_pair":     (buffer_pair, {"load": (("rest_supply",) + SMALL, 1),
+                                      "waves": (("inp", "outp", "outn", "cm", "supply"), MIN_POINTS)}),
 }
 
 
@@ -459,9 +543,11 @@ def main(argv=None):
     if not vdd > 0:
         return fail(f"supply voltage {vdd} V is not positive")
 
-    bench, columns = BENCHES[arguments.bench]
+    bench, files = BENCHES[arguments.bench]
+    data = {}
     try:
-        waves = read_waves(Path(arguments.folder) / "waves.txt", columns)
+        for name, (columns, rows) in files.items():
+            data[name] = read_waves(Path(arguments.folder) / f"{name}.txt", columns, min_points=rows)
     except WaveformError as error:
         return fail(str(error))
 
@@ -470,7 +556,7 @@ def main(argv=None):
         print(f"{name} = {_finite(value, name):.6g}")
 
     try:
-        bench(waves, vdd, out)
+        bench(data, vdd, out)
     except MeasureError as error:
         return fail(str(error))
     return 0

@@ -124,18 +124,49 @@ def test_steps_need_two_finite_values():
         blocks.smallest([])
 
 
+@pytest.mark.parametrize("moves, expected", [
+    ({8: -1.0, 12: 1.5}, 1.5 / 52.6),
+    ({8: 1.5, 12: -1.0}, 1.5 / 52.6),
+    ({3: -0.5}, 0.5 / 52.6),
+])
+def test_band_steps(moves, expected):
+    caps = [136.7 + 52.6 * code + moves.get(code, 0.0) for code in range(16)]
+    lsb, error = blocks.band_steps(caps)
+    assert lsb == pytest.approx(52.6, abs=1e-9)
+    assert error == pytest.approx(expected, abs=1e-9)
+
+
+def test_band_steps_refused():
+    with pytest.raises(MeasureError, match="does not rise"):
+        blocks.band_steps([925.4 - 52.6 * code for code in range(16)])
+    with pytest.raises(MeasureError):
+        blocks.band_steps([136.7, 189.3])
+    with pytest.raises(MeasureError):
+        blocks.band_steps([136.7, float("nan"), 241.8])
+
+
 # -----------------------------------------------------------------------------
 # Band bank and varactor benches
 # -----------------------------------------------------------------------------
-BANK = {0: (136.7e-15, 40e3, 1.02), 8: (557.3e-15, 3.2e3, 0.99), 15: (925.4e-15, 1.4e3, 1.0)}
+BANK_CAPS = [136.7 + 52.6 * code + {8: -1.0, 12: 1.5}.get(code, 0.0) for code in range(16)]
+BANK_QS = [31.1, 40.5, 49.6, 57.1, 65.3, 71.5, 78.0, 83.1, 89.9, 38.0, 99.1, 102.7, 107.8, 110.9, 114.8, 117.4]
+BANK_LARGE = {0: (40e3, 1.02), 8: (3.2e3, 0.99), 15: (1.4e3, 1.0)}
 
 
-def bank_folder(folder, codes=BANK):
+def write_small(folder, scale, name, caps, qs):
+    """An AC sweep at the drive frequency as the decks write small.txt."""
+    susceptance = OMEGA * np.array(caps) * 1e-15
+    write_waves(folder / "small.txt", {name: np.array(scale, dtype=float), "conductance": susceptance / np.array(qs),
+                                       "susceptance": susceptance})
+
+
+def bank_folder(folder, large=BANK_LARGE, codes=range(16)):
+    write_small(folder, codes, "code", [BANK_CAPS[code] for code in codes], [BANK_QS[code] for code in codes])
     time = drive_grid()
     columns = {"time": time}
-    for code, (cap, resistance, ratio) in codes.items():
-        columns[f"vdiff_code{code}"], columns[f"ipin_code{code}"] = pin(time, cap, resistance)
-        columns[f"cap_small_code{code}"] = np.full_like(time, cap * 1e15 / ratio)
+    for code, (resistance, ratio) in large.items():
+        columns[f"vdiff_code{code}"], columns[f"ipin_code{code}"] = pin(time, BANK_CAPS[code] * ratio * 1e-15,
+                                                                        resistance)
     write_waves(folder / "waves.txt", columns)
     return folder
 
@@ -143,21 +174,51 @@ def bank_folder(folder, codes=BANK):
 def test_band_bank_known(tmp_path, capsys):
     code, figures, err = run(bank_folder(tmp_path), "band_bank", capsys)
     assert code == 0, err
-    for band, (cap, resistance, ratio) in BANK.items():
-        assert figures[f"cap_large_ff_code{band}"][0] == pytest.approx(cap * 1e15, rel=2e-5)
-        assert figures[f"q_large_code{band}"][0] == pytest.approx(OMEGA * resistance * cap, rel=2e-5)
+    for band in range(16):
+        assert figures[f"cap_ff_code{band}"][0] == pytest.approx(BANK_CAPS[band], rel=1e-5)
+        assert figures[f"q_code{band}"][0] == pytest.approx(BANK_QS[band], rel=1e-5)
+    assert figures["lsb_ff"][0] == pytest.approx(52.6, rel=1e-5)
+    assert figures["step_error_lsb"][0] == pytest.approx(1.5 / 52.6, rel=1e-4)
+    assert figures["step_7_8_ff"][0] == pytest.approx(51.6, rel=1e-5)
+    assert figures["step_7_8_error_lsb"][0] == pytest.approx(-1.0 / 52.6, rel=1e-4)
+    assert figures["q_min_on"][0] == pytest.approx(38.0, rel=1e-5)
+    assert figures["rp_kohm_code0"][0] == pytest.approx(31.1 / (OMEGA * 136.7e-15) / 1e3, rel=1e-5)
+    for band, (resistance, ratio) in BANK_LARGE.items():
+        cap = BANK_CAPS[band] * ratio
+        assert figures[f"cap_large_ff_code{band}"][0] == pytest.approx(cap, rel=2e-5)
+        assert figures[f"q_large_code{band}"][0] == pytest.approx(OMEGA * resistance * cap * 1e-15, rel=2e-5)
         assert figures[f"cap_large_shift_pct_code{band}"][0] == pytest.approx((ratio - 1) * 100, abs=0.002)
 
 
 def test_band_bank_missing_code(tmp_path, capsys):
-    codes = dict(BANK)
-    del codes[15]
-    code, figures, err = run(bank_folder(tmp_path, codes), "band_bank", capsys)
+    large = dict(BANK_LARGE)
+    del large[15]
+    code, figures, err = run(bank_folder(tmp_path, large), "band_bank", capsys)
     assert code == 2
     assert figures == {}
     assert "no column vdiff_code15" in err
 
 
+def test_band_bank_short_sweep(tmp_path, capsys):
+    code, figures, err = run(bank_folder(tmp_path, codes=range(15)), "band_bank", capsys)
+    assert code == 2
+    assert figures == {}
+    assert "15 points, at least 16 needed" in err
+
+
+def test_band_bank_without_small_signal(tmp_path, capsys):
+    bank_folder(tmp_path)
+    (tmp_path / "small.txt").unlink()
+    code, figures, err = run(tmp_path, "band_bank", capsys)
+    assert code == 2
+    assert figures == {}
+    assert "small.txt: no such file" in err
+
+
+VARACTOR_SMALL_CAPS = [329.2 + 11.5 * index for index in range(17)]
+VARACTOR_SMALL_CAPS[9] = VARACTOR_SMALL_CAPS[8] + 0.4
+VARACTOR_SMALL_QS = [23.0 + 1.1 * index for index in range(17)]
+VARACTOR_SMALL_QS[5] = 22.5
 VARACTOR_CAPS = {300: [329.3, 350.0, 375.0, 410.0, 441.3, 470.0, 490.0, 500.0, 510.3],
                  600: [330.1, 340.0, 360.0, 390.0, 424.8, 460.0, 485.0, 509.3, 509.3 + 4.7]}
 VARACTOR_QS = {300: [23.0, 25.0, 28.0, 30.0, 31.0, 35.0, 38.0, 40.0, 41.5],
@@ -165,6 +226,7 @@ VARACTOR_QS = {300: [23.0, 25.0, 28.0, 30.0, 31.0, 35.0, 38.0, 40.0, 41.5],
 
 
 def varactor_folder(folder, caps=VARACTOR_CAPS, qs=VARACTOR_QS):
+    write_small(folder, np.arange(200, 1001, 50) / 1e3, "vtune_v", VARACTOR_SMALL_CAPS, VARACTOR_SMALL_QS)
     time = drive_grid()
     columns = {"time": time}
     for swing in blocks.SWINGS_MV:
@@ -180,7 +242,10 @@ def varactor_folder(folder, caps=VARACTOR_CAPS, qs=VARACTOR_QS):
 def test_varactor_known(tmp_path, capsys):
     code, figures, err = run(varactor_folder(tmp_path), "varactor", capsys)
     assert code == 0, err
-    expected = {"cap_300mv_ff_vtune_0v2": 329.3, "cap_300mv_ff_vtune_0v6": 441.3, "cap_300mv_ff_vtune_1v0": 510.3,
+    expected = {"cap_ff_vtune_0v2": 329.2, "cap_ff_vtune_0v6": 421.2, "cap_ff_vtune_1v0": 513.2,
+                "cap_range_ff": 184.0, "q_vtune_0v2": 23.0, "q_vtune_0v6": 31.8, "q_vtune_1v0": 40.6,
+                "q_min": 22.5, "cap_step_min_ff": 0.4,
+                "cap_300mv_ff_vtune_0v2": 329.3, "cap_300mv_ff_vtune_0v6": 441.3, "cap_300mv_ff_vtune_1v0": 510.3,
                 "cap_300mv_range_ff": 181.0, "cap_300mv_step_min_ff": 10.0, "q_300mv_min": 23.0,
                 "cap_600mv_ff_vtune_0v2": 330.1, "cap_600mv_ff_vtune_0v6": 424.8, "cap_600mv_ff_vtune_1v0": 514.0,
                 "cap_600mv_range_ff": 183.9, "cap_600mv_step_min_ff": 4.7, "q_600mv_min": 22.9}
@@ -281,10 +346,28 @@ def expected_settle(name):
     return TAU * np.log(abs(before - levels[index]) / (0.01 * levels[index])) * 1e9
 
 
+def admittance_of(cap, resistance):
+    return 1 / resistance + 1j * OMEGA * cap
+
+
+def detector_folder(folder, load_q=(8.9e-15, 272e3), **options):
+    write_waves(folder / "waves.txt", detector_columns(**options))
+    value_i, value_q = admittance_of(9.3e-15, 250e3), admittance_of(*load_q)
+    write_waves(folder / "load.txt", {"frequency": np.array([FREQ]),
+                                      "conductance_i": np.array([value_i.real]),
+                                      "susceptance_i": np.array([value_i.imag]),
+                                      "conductance_q": np.array([value_q.real]),
+                                      "susceptance_q": np.array([value_q.imag])})
+    return folder
+
+
 def test_amp_detect_known(tmp_path, capsys):
-    write_waves(tmp_path / "waves.txt", detector_columns())
-    code, figures, err = run(tmp_path, "amp_detect", capsys)
+    code, figures, err = run(detector_folder(tmp_path), "amp_detect", capsys)
     assert code == 0, err
+    assert figures["cin_ff"][0] == pytest.approx(9.3, rel=1e-5)
+    assert figures["rin_kohm"][0] == pytest.approx(250.0, rel=1e-5)
+    assert figures["cin_q_ff"][0] == pytest.approx(8.9, rel=1e-5)
+    assert figures["rin_q_kohm"][0] == pytest.approx(272.0, rel=1e-5)
     assert figures["idle_na"][0] == pytest.approx(4.0, rel=1e-3)
     assert figures["supply_ua"][0] == pytest.approx(23.0, rel=1e-4)
     for _, level in SCHEDULE:
@@ -304,19 +387,33 @@ def test_amp_detect_known(tmp_path, capsys):
 
 
 def test_amp_detect_too_slow(tmp_path, capsys):
-    write_waves(tmp_path / "waves.txt", detector_columns(tau=1e-6))
-    code, figures, err = run(tmp_path, "amp_detect", capsys)
+    code, figures, err = run(detector_folder(tmp_path, tau=1e-6), "amp_detect", capsys)
     assert code == 2
     assert "settle_enable_ns" not in figures
     assert "still outside" in err
 
 
 def test_amp_detect_supply_sign(tmp_path, capsys):
-    write_waves(tmp_path / "waves.txt", detector_columns(supply_sign=-1.0))
-    code, figures, err = run(tmp_path, "amp_detect", capsys)
+    code, figures, err = run(detector_folder(tmp_path, supply_sign=-1.0), "amp_detect", capsys)
     assert code == 2
     assert "supply_ua" not in figures
     assert "swapped sign" in err
+
+
+def test_amp_detect_negative_load(tmp_path, capsys):
+    code, figures, err = run(detector_folder(tmp_path, load_q=(8.9e-15, -272e3)), "amp_detect", capsys)
+    assert code == 2
+    assert "cin_q_ff" not in figures
+    assert "not positive" in err
+
+
+def test_amp_detect_without_load(tmp_path, capsys):
+    detector_folder(tmp_path)
+    (tmp_path / "load.txt").unlink()
+    code, figures, err = run(tmp_path, "amp_detect", capsys)
+    assert code == 2
+    assert figures == {}
+    assert "load.txt: no such file" in err
 
 
 # -----------------------------------------------------------------------------
@@ -438,6 +535,15 @@ def pair_columns(rise_p=200.0, duty_p=45.0, rise_n=383.0, duty_n=55.0, supply=32
             "cm": np.full_like(time, 0.7), "supply": supply * (1 + 0.5 * np.sin(2 * OMEGA * time))}
 
 
+def pair_folder(folder, rest=215e-6, **options):
+    write_waves(folder / "waves.txt", pair_columns(**options))
+    value = admittance_of(22.2e-15, 5e3)
+    write_waves(folder / "load.txt", {"frequency": np.array([FREQ]), "rest_supply": np.array([rest]),
+                                      "conductance": np.array([value.real]),
+                                      "susceptance": np.array([value.imag])})
+    return folder
+
+
 def test_pair_edges_known():
     columns = pair_columns()
     edges = blocks.pair_edges(columns["time"], columns["inp"], columns["outp"], columns["outn"], 0.7, 0.6, 150e-9)
@@ -476,9 +582,10 @@ def test_common_swing_both_orders(swap):
 
 
 def test_buffer_pair_bench(tmp_path, capsys):
-    write_waves(tmp_path / "waves.txt", pair_columns())
-    code, figures, err = run(tmp_path, "buffer_pair", capsys)
+    code, figures, err = run(pair_folder(tmp_path), "buffer_pair", capsys)
     assert code == 0, err
+    assert figures["rest_ua"][0] == pytest.approx(215.0, rel=1e-6)
+    assert figures["cin_ff"][0] == pytest.approx(22.2, rel=1e-5)
     assert figures["supply_ua"][0] == pytest.approx(320.0, rel=1e-3)
     assert figures["power_mw"][0] == pytest.approx(0.384, rel=1e-3)
     assert figures["swing_pct"][0] == pytest.approx(91.6667, abs=1e-3)
@@ -489,10 +596,16 @@ def test_buffer_pair_bench(tmp_path, capsys):
 
 
 def test_buffer_pair_supply_sign(tmp_path, capsys):
-    write_waves(tmp_path / "waves.txt", pair_columns(supply=-320e-6))
-    code, figures, err = run(tmp_path, "buffer_pair", capsys)
+    code, figures, err = run(pair_folder(tmp_path, supply=-320e-6), "buffer_pair", capsys)
     assert code == 2
     assert "power_mw" not in figures
+    assert "swapped sign" in err
+
+
+def test_buffer_pair_rest_sign(tmp_path, capsys):
+    code, figures, err = run(pair_folder(tmp_path, rest=-215e-6), "buffer_pair", capsys)
+    assert code == 2
+    assert figures == {}
     assert "swapped sign" in err
 
 
@@ -507,7 +620,7 @@ def test_missing_waves(tmp_path, capsys):
 
 
 def test_garbled_waves(tmp_path, capsys):
-    write_waves(tmp_path / "waves.txt", pair_columns())
+    pair_folder(tmp_path)
     path = tmp_path / "waves.txt"
     lines = path.read_text().splitlines(keepends=True)
     lines[3000] = lines[3000].replace("e-0", "e-O", 1)
@@ -519,7 +632,7 @@ def test_garbled_waves(tmp_path, capsys):
 
 
 def test_missing_vdd(tmp_path, capsys, monkeypatch):
-    write_waves(tmp_path / "waves.txt", pair_columns())
+    pair_folder(tmp_path)
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     code = blocks.main(["buffer_pair", str(tmp_path)])
     out, err = capsys.readouterr()
