@@ -188,10 +188,11 @@ class Model:
 
     core_capacitance is all that stays on a tank without bank and varactor
     (core pair, fixed MIM, detector and buffer inputs), and coupling is the
-    m of the quadrature offset. Both are fitted to the core-pair runs, as is
-    amplitude_gain, the differential peak per volt of tail-unit current times
-    the tank's parallel resistance. That form holds only while the tail
-    current sets the swing.
+    m of the quadrature offset. Both are fitted to the two core-pair runs,
+    so m also carries what the core pair adds beyond the coupling (its own
+    loss, harmonic shifts). amplitude_gain is the differential peak per tail
+    unit and ohm of parallel resistance, the mean of the same two runs. That
+    form holds only while the tail current sets the swing.
     """
     corner: str
     temperature: float
@@ -274,7 +275,7 @@ def fit_core(inductance, resistance, runs):
     def mismatch(core):
         return coupling(low_run, core) - coupling(high_run, core)
 
-    # the core capacitance lies between zero and what makes the slower run resonate at its frequency alone
+    # bracket: up to twice what alone resonates at the faster run's frequency
     lower, upper = 1e-15, 1 / (inductance * (2 * math.pi * low_run.frequency) ** 2) * 2
     if mismatch(lower) * mismatch(upper) > 0:
         raise ModelError("core-pair runs give no core capacitance that fits both")
