@@ -177,6 +177,15 @@ def test_core_deck_replaces_banks_and_varactors():
     assert "cground_in in vss 2.000000e-13" in text and "cground_qp qp vss 2.000000e-13" in text
 
 
+def test_core_deck_drives_the_band_and_bias_pins_lsb_first(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    lines = block_runs.core_deck(1.2, 8, 1, 500e-15, 1e-4, 200e-15).splitlines()
+    assert "vk3 k3 0 1.2" in lines and "vk0 k0 0 0.0" in lines
+    assert "vt0 t0 0 1.2" in lines and "vt2 t2 0 0.0" in lines
+    assert "rk3 k3 band3 1k" in lines
+
+
 def test_core_deck_with_too_much_ground_load_fails():
     with pytest.raises(block_runs.BlockError, match="ideal load"):
         block_runs.core_top_level(500e-15, 1e-4, 1000e-15)
@@ -298,6 +307,39 @@ def test_agreement_error_refuses_missing_points():
         model.agreement_error({(0, 0.2): 1000.0}, {(0, 0.2): 1000.0, (15, 1.0): 800.0})
     with pytest.raises(model.ModelError):
         model.agreement_error({(0, 0.2): math.nan}, {(0, 0.2): 1000.0})
+
+
+# -----------------------------------------------------------------------------
+# Block decks on ideal stand-ins
+# -----------------------------------------------------------------------------
+@pytest.fixture
+def ideal_blocks(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* no kit: the stand-ins are ideal\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "model_ideal_blocks.sp"))
+    return tmp_path
+
+
+def test_varactor_deck_known_answer(ideal_blocks):
+    log = spice.run(ideal_blocks, "varactor", block_runs.varactor_deck("varactor", 0.16, [0.0, 0.3], [0.2, 1.0]))
+    capacitance, conductance, ground = block_runs.varactor_result(log, "varactor", [0.0, 0.3], [0.2, 1.0])
+    # small signal exactly, the fundamental of the sine drive within its sampling
+    assert capacitance[0] == pytest.approx([450e-15, 450e-15], rel=1e-4)
+    assert capacitance[1] == pytest.approx([450e-15, 450e-15], rel=1e-3)
+    assert conductance == pytest.approx(np.full((2, 2), 1e-4), rel=1e-3)
+    assert ground == pytest.approx(np.full((2, 2), 100e-15), rel=1e-4)
+
+
+def test_bank_deck_known_answer(ideal_blocks):
+    log = spice.run(ideal_blocks, "bank", block_runs.bank_deck(1.2))
+    capacitance, conductance, ground = block_runs.bank_result(log)
+    on = [code for code in range(16) if code & 8]
+    off = [code for code in range(16) if not code & 8]
+    assert capacitance[off] == pytest.approx(np.full(8, 450e-15), rel=1e-4)
+    assert capacitance[on] == pytest.approx(np.full(8, 650e-15), rel=1e-4)
+    assert conductance == pytest.approx(np.full(16, 1e-4), rel=1e-3)
+    assert ground[0] == pytest.approx(np.full(16, 100e-15), rel=1e-4)
 
 
 # -----------------------------------------------------------------------------
