@@ -86,6 +86,19 @@ xrn2 mid_n2 band_bar2 vss rhigh w=0.5u l=17u
 xrp3 mid_p3 band_bar3 vss rhigh w=0.5u l=8.5u  $ 25 kohm, off-bank loss 2% of the tank at band 0
 xrn3 mid_n3 band_bar3 vss rhigh w=0.5u l=8.5u
 
+* shunt pull-downs
+* An on bit grounds its middle nodes at once. Through the pull-ups alone the
+* switch turned on 30 ns late and slowly, and its loss on the way nearly
+* stopped the oscillator at the 7 to 8 step.
+xdp0 mid_p0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  $ 1 ns with the middle node
+xdn0 mid_n0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xdp1 mid_p1 b1 vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
+xdn1 mid_n1 b1 vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
+xdp2 mid_p2 b2 vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58p  pd=4.58u ps=4.58u
+xdn2 mid_n2 b2 vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58p  pd=4.58u ps=4.58u
+xdp3 mid_p3 b3 vss vss sg13_lv_nmos w=4u   l=0.13u ng=1 ad=1.16p  as=1.16p  pd=8.58u ps=8.58u
+xdn3 mid_n3 b3 vss vss sg13_lv_nmos w=4u   l=0.13u ng=1 ad=1.16p  as=1.16p  pd=8.58u ps=8.58u
+
 * -----------------------------------------------------------------------------
 * Estimated parasitics until drawn
 * -----------------------------------------------------------------------------

@@ -49,10 +49,10 @@ xmmo vgm enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.5
 
 * sink gate filters
 * the I core's T+ sink gets the short RC, so EN kicks the I tank differentially
-xrki vgm gitp vss rhigh w=0.5u l=3u    $ 10 kohm with 2 pF of sink gate: 20 ns
-xrkj vgm gitn vss rhigh w=0.5u l=9u    $ 30 kohm: 60 ns
-xrkq vgm gqtp vss rhigh w=0.5u l=9u
-xrkr vgm gqtn vss rhigh w=0.5u l=9u
+xrki vgm gitp vss rhigh w=0.5u l=1u    $ 3.3 kohm with 2 pF of sink gate: 7 ns
+xrkj vgm gitn vss rhigh w=0.5u l=3u    $ 10 kohm: 20 ns, so a band slice reaches the tanks within 35 ns
+xrkq vgm gqtp vss rhigh w=0.5u l=3u
+xrkr vgm gqtn vss rhigh w=0.5u l=3u
 
 * tail sinks, 13 uA a unit: 221 uA each at bias 4 and band 8
 xmtip itp gitp vss vss sg13_lv_nmos w=208u l=1u ng=26 ad=32.48p as=32.48p pd=232.1u ps=232.1u  $ 1.2 uA/um: vdsat near 0.1 V, L = 1 um for output resistance

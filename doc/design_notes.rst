@@ -420,6 +420,21 @@ runs are schematic runs at typical unless a corner is named.
        where the capacitance read 430.57 fF.
      - Not taken yet. The read must start after about 90 cycles, which by
        estimate costs eight times the bench's 15 s of CPU time.
+   * - 49
+     - After a band step the tank amplitude first rose and then nearly
+       collapsed about 40 ns later, from 353 to 55 mV at the 7 to 8 step at
+       slow, VTUNE 0.2 V, bias 1, and it settled within 1% only 61 to 95 ns
+       after a step (scratch bench stepping bands 0 to 8, 2026-12-24).
+     - An off bit's middle nodes sit at VDD. When the bit turns on they are
+       discharged through the 35 ns pull-ups alone, so the switch's source
+       and drain pass slowly through the range where its resistance matches
+       the bit's reactance and its loss is largest.
+     - Shunt NMOS from each middle node to ground, gated by the bit, ground
+       the nodes within a nanosecond (smallest envelope 302 mV). The band
+       slices of the bias then set the settling through the 20 and 60 ns
+       sink gate filters, which were cut to 7 and 20 ns. Bit 0 steps now
+       settle in 32 to 38 ns at slow (section 2).
+
 
 2 Simulation cost
 -----------------
@@ -586,6 +601,110 @@ Run F, ``.ci/run`` in a clean clone of commit 5ac2232 on eight cores (buffer
 pairs, the fine-range varactor and note 45 since run E), took 2359 s of wall
 time and 261 CPU minutes (15590 s user and 62 s system) for 48.5 us of
 whole-circuit transient. The tuning benches' own ngspice time was 96 minutes.
+
+Four more attempts on the budget were made on 2026-12-24 in scratch copies
+of commit 2276431. None is kept in the product, and the budget stays
+missed.
+
+The time step was tried first. With the 20 ps maximum step every timepoint
+is set by the step limit, so a longer limit would cut the cost in
+proportion. The quadrature run at tt, band 8, bias 4 (``signoff sim``, one
+run each) gave the figures below. The trapezoidal rule's phase error per
+step grows with the square of the step, so the frequency falls by 0.125% at
+30 ps, more than the 0.05% allowed, and at 40 ps the phase error moves by
+0.23 degree.
+
+.. list-table:: Maximum time step, quadrature at tt, band 8, bias 4
+   :header-rows: 1
+
+   * - Maximum step
+     - Frequency
+     - Phase error
+     - Result
+   * - 20 ps (as built)
+     - 871.96 MHz
+     - 0.624 degree
+     - reference
+   * - 30 ps
+     - 870.87 MHz (-0.125%)
+     - 0.622 degree
+     - frequency outside 0.05%
+   * - 40 ps
+     - 869.76 MHz (-0.252%)
+     - 0.397 degree
+     - both outside
+
+The device count was measured next, with 200 ns of the same run started by
+hand on the netlist that signoff extracted (four runs at a time). The run
+took 47.1 s as extracted, 39.3 s with the 128 core fingers merged into
+their 40 parallel groups, and 47.2 s with the varactors out of RF mode. The
+extracted core's fingers therefore cost about 17%. Merging them in the
+drawing needs fingers of 20 um or more, which raise the gate resistance of
+MP to about 50 ohm against its 100 ohm of 1/gm and add its noise to the
+phase noise, so the layout was left as drawn. Eight copies of the run
+started together took 52.8 to 60.6 s each, 12 to 29% more than four, so
+part of the CPU time of ``signoff run`` on eight cores is memory
+contention between the runs.
+
+Shorter quadrature runs were ruled out by the same run read over shorter
+windows. Over 100 ns windows ending at 400, 450 and 500 ns the phase error
+reads 0.549, 0.667 and 0.700 degree and the frequency 871.79, 872.01 and
+872.13 MHz, because the tank amplitude still rises by 0.9% between 300 and
+475 ns with a time constant near 60 ns. A run ending at 400 ns would read
+a less settled value than the present one, which itself reads a moving
+tail.
+
+The band step of the tuning bench was then traced to its causes with a
+scratch bench that steps bands 0 to 8 at VTUNE 0.2 V and slow, bias 1, as
+the tuning bench does, and records the tank envelope after each step:
+
+.. list-table:: Band steps at slow, VTUNE 0.2 V, bias 1
+   :header-rows: 1
+
+   * - Circuit
+     - I settles, bit 0 steps
+     - I settles, into band 4 and band 8
+     - Smallest envelope after a step
+   * - as built
+     - 61 to 65 ns
+     - 95 and 83 ns
+     - 55 mV into band 8 (353 mV settled)
+   * - shunt pull-downs on the band switches
+     - 46 to 48 ns
+     - 89 and 115 ns
+     - 302 mV
+   * - as built, band slices of the bias held on
+     - 59 to 68 ns
+     - 71 and 81 ns
+     - 87 mV
+   * - shunt pull-downs, band slices held on
+     - 8 to 10 ns
+     - 68 and 103 ns
+     - 387 mV
+   * - shunt pull-downs, off slices steered to ground
+     - 56 to 59 ns
+     - 93 and 116 ns
+     - 299 mV
+   * - shunt pull-downs, off slices steered into a replica of the master
+       diode held near VGM
+     - 51 to 53 ns
+     - 91 and 115 ns
+     - 302 mV
+   * - shunt pull-downs, sink gate filters cut to 7 and 20 ns (kept)
+     - 32 to 38 ns
+     - 75 and 107 ns
+     - 304 mV
+
+Two causes were found. Through the pull-ups alone a bit turns on late and
+slowly, and its loss on the way nearly stops the oscillator (note 49).
+With that removed by the shunts, each band slice of the bias block
+changes the tail current as designed, and the tanks follow it through the
+sink gate filters. With the slices held, bit 0 and bit 1 steps settled in
+8 to 10 ns. Steering the off slices elsewhere did not help, so the slices'
+own current change sets the step, and the filters were cut to a third
+(3.3 and 10 kohm). Steps into band 4 and band 8 stay near 75 and 105 ns,
+because an off bit's middle nodes swing between ground and VDD and the
+charge this moves through the bit capacitors kicks the tank common mode.
 
 3 Attempts on the mismatch row
 ------------------------------
