@@ -31,29 +31,20 @@ FINE_ENDS     = (0.2, 1.0)
 # -----------------------------------------------------------------------------
 # AMP settles within about 100 ns of the tank amplitude, which itself takes
 # about 350 ns after EN at slow (the Q tank 455 ns at the trim point, band 15,
-# bias 0), so the first trim read opens 560 ns after EN. The band reads wait
-# only for the tanks, which start from band 0 in about 350 ns at slow, so the
-# first band read opens 460 ns after EN.
+# bias 0), so the first trim read ends 600 ns after EN. The band reads wait
+# only for the tanks, which start from band 0 in 370 ns at slow, so the first
+# band read ends 480 ns after EN (read window opening 70 ns after that).
 ENABLE_AT     = 20e-9
-TRIM_FIRST    = 580e-9    # EN to the end of the bias 0 read
-TRIM_STEP     = 230e-9
-BAND_FIRST    = 480e-9    # EN to the end of the first band read
-READ_WINDOW   = 20e-9
+TRIM_FIRST    = 600e-9    # EN to the end of the bias 0 read
+TRIM_STEP     = 250e-9
+BAND_FIRST    = 480e-9    # EN to the end of the band 0 read
+BAND_STEP     = 140e-9
+READ_WINDOW   = 40e-9
 EDGE          = 200e-12
 MAX_STEP      = "20p"
 STROBE        = 1e-12     # stop pulse after each trim read
 STOP_SLACK    = 1e-9      # a stopped trim may end this far past its last read
 TIME_ROUNDING = 1e-12     # between a time here and the same time printed into a deck
-
-# The bands are read in Gray order, so each step switches one bit. A step
-# lasts as long as the bit it switches needs, with the read at its end.
-BAND_ORDER    = [code ^ (code >> 1) for code in range(16)]
-BIT_STEP      = {0: 130e-9, 1: 100e-9, 2: 120e-9, 3: 140e-9}
-
-
-def band_steps(order):
-    return [BIT_STEP[(before ^ after).bit_length() - 1] for before, after in zip(order, order[1:])]
-
 
 # -----------------------------------------------------------------------------
 # Settling of a read point, as a fraction of its settled value
@@ -68,12 +59,11 @@ SETTLE_SPACING   = 150e-9    # longest spacing of the settling fit, a third of a
 class Run:
     """One transient: the steps that it reads, timed from the EN edge."""
 
-    def __init__(self, name, first, steps):
-        self.name, self.first, self.steps = name, first, list(steps)
-        self.count = len(self.steps) + 1
+    def __init__(self, name, first, step, count):
+        self.name, self.first, self.step, self.count = name, first, step, count
 
     def read_end(self, index):
-        return ENABLE_AT + self.first + sum(self.steps[:index])
+        return ENABLE_AT + self.first + index * self.step
 
     def change(self, index):
         return ENABLE_AT if index == 0 else self.read_end(index - 1)
@@ -154,7 +144,7 @@ def trim_control(run, lines, saved):
         f"tran 10p {run.end():.9g} 0 {MAX_STEP}",
         "let code = 0",
         f"while code < {run.count}",
-        f"  let until = {ENABLE_AT + run.first:.9g} + code * {TRIM_STEP:.9g}",
+        f"  let until = {ENABLE_AT + run.first:.9g} + code * {run.step:.9g}",
         f"  let from = until - {READ_WINDOW:.9g}",
         "  let last = time[length(time) - 1]",
         "  let tries = 0",
@@ -253,26 +243,12 @@ def settle_summary(what, settles, first, step):
         print(f"longest settling, {what}, after a step: {longest(stepped)} ns (read ends {step * 1e9:.0f} ns after it)")
 
 
-def band_summary(vtune, settles):
-    """Longest settling after EN and after a step of each band bit."""
-    what = f"bands at VTUNE {vtune} V"
-    settle_summary(what, {0: settles[BAND_ORDER[0]]} if BAND_ORDER[0] in settles else {}, BAND_FIRST, None)
-    for bit, step in BIT_STEP.items():
-        chosen = [settles[after] for before, after in zip(BAND_ORDER, BAND_ORDER[1:])
-                  if before ^ after == 1 << bit and after in settles]
-        if chosen:
-            longest = ", ".join(f"{name} {max(settle[name] for settle in chosen) * 1e9:.0f}"
-                                for name in ("AMP", "I", "Q", "f"))
-            print(f"longest settling, {what}, after a step of bit {bit}: {longest} ns "
-                  f"(read ends {step * 1e9:.0f} ns after it)")
-
-
 # -----------------------------------------------------------------------------
 # Trim, then the bands
 # -----------------------------------------------------------------------------
 def trim(vdd):
     """Bias trim from bias 0 up, ended at the first code whose AMP meets the target."""
-    run = Run("trim", TRIM_FIRST, [TRIM_STEP] * (BIAS_CODES - 1))
+    run = Run("trim", TRIM_FIRST, TRIM_STEP, BIAS_CODES)
     codes = list(range(BIAS_CODES))
     waves = simulate("trim", deck(run, codes, [TRIM_BAND] * BIAS_CODES, [TRIM_VTUNE] * BIAS_CODES, vdd,
                                   stop_at_target=True))
@@ -319,19 +295,19 @@ def bands(code, vdd):
     their bias resistors, so stepping VTUNE as well would lengthen every
     point.
     """
-    run = Run("bands", BAND_FIRST, band_steps(BAND_ORDER))
+    run = Run("bands", BAND_FIRST, BAND_STEP, BAND_CODES)
     runs = []
     for vtune in FINE_ENDS:
-        text = deck(run, [code] * BAND_CODES, BAND_ORDER, [vtune] * BAND_CODES, vdd)
+        text = deck(run, [code] * BAND_CODES, list(range(BAND_CODES)), [vtune] * BAND_CODES, vdd)
         runs.append((vtune, start(f"bands_{vtune * 1000:.0f}mv", text)))
 
     table, settles, failures = {}, {}, []
     try:
         for vtune, job in runs:
             waves = finish(job)
-            for index, band in enumerate(BAND_ORDER):
+            for band in range(BAND_CODES):
                 try:
-                    table[band, vtune], settles[band, vtune] = read_point(waves, run, index, gated=("I", "Q", "f"))
+                    table[band, vtune], settles[band, vtune] = read_point(waves, run, band, gated=("I", "Q", "f"))
                 except measure.MeasureError as problem:
                     failures.append(f"bands, VTUNE {vtune} V, band {band}: {problem}")
     finally:
@@ -370,7 +346,7 @@ def sweep(vdd):
     for vtune in FINE_ENDS:
         read = {band: settle for (band, end), settle in settles.items() if end == vtune}
         if read:
-            band_summary(vtune, read)
+            settle_summary(f"bands at VTUNE {vtune} V", read, BAND_FIRST, BAND_STEP)
     if failures:
         fail(failures)
 
@@ -394,7 +370,7 @@ def sweep(vdd):
 
 def reach(vdd):
     """Bias code 7 alone at the trim point, read as the trim's first read."""
-    run = Run("reach", TRIM_FIRST, [])
+    run = Run("reach", TRIM_FIRST, TRIM_STEP, 1)
     waves = simulate("reach", deck(run, [REACH_CODE], [TRIM_BAND], [TRIM_VTUNE], vdd))
     cpu_note()
     try:
