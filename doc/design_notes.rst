@@ -602,9 +602,9 @@ pairs, the fine-range varactor and note 45 since run E), took 2359 s of wall
 time and 261 CPU minutes (15590 s user and 62 s system) for 48.5 us of
 whole-circuit transient. The tuning benches' own ngspice time was 96 minutes.
 
-Four more attempts on the budget were made on 2026-12-24 in scratch copies
-of commit 2276431. None is kept in the product, and the budget stays
-missed.
+Five more attempts on the budget were made on 2026-12-24, the first four
+in scratch copies of commit 2276431. The band bank change of the fourth is
+kept for its own sake (note 49), and the budget stays missed.
 
 The time step was tried first. With the 20 ps maximum step every timepoint
 is set by the step limit, so a longer limit would cut the cost in
@@ -705,6 +705,32 @@ own current change sets the step, and the filters were cut to a third
 (3.3 and 10 kohm). Steps into band 4 and band 8 stay near 75 and 105 ns,
 because an off bit's middle nodes swing between ground and VDD and the
 charge this moves through the bit capacitors kicks the tank common mode.
+
+With the shunts and the faster filters in place, the tuning bench was given
+a schedule to match. It read the bands in Gray order, so that every step
+switches one bit, with steps of 130, 100, 120 and 140 ns for bits 0 to 3
+and a 20 ns read, 2.3 us a band run against 2.58 us. Run H, ``.ci/run`` in
+a clean clone of commit ba3a426 (2026-12-24, eight cores), took 2485 s of
+wall time and 278 CPU minutes (16590 s user and 67 s system). The tuning
+bench read every point at slow and tt, the longest settling after a step
+being 82 and 85 ns, and gave cover margins of 13.57 and 13.97 MHz, fine
+ranges of 2.826 and 3.069 LSB and spreads of 1.188 and 1.126. At fast,
+band 2 at VTUNE 0.2 V gave no figure: the step from band 3 switches bit 0 off, a
+change of only 0.4% in the Q tank, and it fell on the 1% tail that the
+tanks still carry from EN at fast, so the settling fit read a 384 ns time
+constant and a value 1.58% off. The bench went back to the binary order
+with 140 ns steps and a 40 ns read, with the shunts and filters kept. Run I,
+the same in a clean clone of commit f48c6e5, then gave no figure at slow:
+with every bit changing, the step into band 8 settles in 107 ns, and the
+read opened at 100 ns. Fast and tt read every point there (69 and 93 ns at
+most). The band step is therefore 160 ns, with the read opening 120 ns
+after it (run J).
+Run J, ``.ci/run`` in a clean clone of commit bb778b2, read every point
+(113 ns at most after a step, at slow) and took 2997 s of wall time and
+341 CPU minutes (20409 s user and 83 s system) for 50.3 us of
+whole-circuit transient, the tuning bench 19.4 us and 128 minutes of its
+own ngspice time. The last run of run I, its planted fault, shared the
+eight cores with the first ten minutes of run J.
 
 3 Attempts on the mismatch row
 ------------------------------

@@ -14,8 +14,8 @@ the architecture before any circuit was drawn. A second review (S1 to S4) read
 the revised plan. A third reading (R9 to R13) followed the first whole-circuit
 run, and a review of the first cut's netlists and waveforms (F1 to F7) came
 with it. Every case is listed below with its fix and the test or run that
-covers it, and whether that run exists yet. Runs E and F are clean-clone runs
-of ``.ci/run``; the README gives run F.
+covers it, and whether that run exists yet. Runs E, F, H, I and J are
+clean-clone runs of ``.ci/run``; the README gives run J.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -224,7 +224,7 @@ of ``.ci/run``; the README gives run F.
        more CPU time, so the single instance is kept. The buffer pair of R9
        is in the whole circuit.
      - ``quadrature_mismatch``
-     - yes (run F), unmet
+     - yes (runs F and J), unmet
    * - F4
      - At fast, band 0, bias 7, the forced Q-leading sense stayed.
      - major
@@ -246,18 +246,23 @@ of ``.ci/run``; the README gives run F.
        the oscillator or flipped the sense could still give one.
      - major
      - Faster bias (R10); the tuning bench reads both tanks and their sense
-       at every point and prints the fine range in LSB.
+       at every point and prints the fine range in LSB. A band switch now
+       turns on through shunt pull-downs, because through its pull-ups alone
+       it nearly stopped the oscillator at the 7 to 8 step (design notes,
+       note 49).
      - tuning bench at three corners
-     - yes (runs E and F)
+     - yes (runs E, F and J)
    * - F7
      - CI took about 430 CPU minutes, too long for a two-core machine.
      - major
      - Runs shortened to 0.5 us (0.6 us at slow) and 0.7 us for the forced
        sense, now that the bias settles within 100 ns; ``.ci/run`` prints
        the CPU time of ``make test``. KLU and a shorter first band read
-       followed. Two more attempts on the band step, faster sink gate
-       filters and step lengths by band bit, were run and not kept (design
-       notes, section 2).
+       followed. Later attempts on the time step, the device count, the
+       run length and the band step are in the design notes, section 2.
+       Of these only the band bank's shunt pull-downs and faster sink gate
+       filters are kept, and the Gray-order band schedule that they allowed
+       gave no figure at fast (run H).
      - CPU table of the README
-     - yes (runs E and F), unmet: 261 CPU minutes and 48.5 us against 200
-       and 45 in run F
+     - yes (runs E, F, H, I and J), unmet: 341 CPU minutes and 50.3 us
+       against 200 and 45 in run J

@@ -45,8 +45,8 @@ The top level, gumtank, has the ports below. Note the sign of the fine tune.
 
 ## 3 Results
 
-The table lists the figures of run F, the clean-clone run of `.ci/run` at
-commit 5ac2232 on 2026-12-23 (eight cores), unless another run is named.
+The table lists the figures of run J, the clean-clone run of `.ci/run` at
+commit bb778b2 on 2026-12-24 (eight cores), unless another run is named.
 Every bench simulates the extracted core pair (C-only extraction of the drawn
 qvco_core); the other blocks are schematics with estimated wire loads. The
 limits are the specification's. Rows marked unmet are listed in
@@ -54,38 +54,42 @@ signoff/pending.
 
 | Figure | Condition | Limit | Value | Source, run |
 |---|---|---|---|---|
-| Frequency | tt, band 8, bias 4, VTUNE 0.6 V | 840 to 940 MHz | 871.96 MHz | extracted, F |
-| Phase error | tt, band 8, bias 4 | 2 deg | 0.62 deg | extracted, F |
-| Phase error, corners | bands 0, 8, 15, bias 4, three corners | 2 deg | 0.41 to 0.96 deg | extracted, F |
-| Sense against a start-up kick | band 0, bias 7 and band 15, bias 0, both kicks, three corners | 2 deg | 0.20 to 0.64 deg, every sense returns | extracted, F |
-| Phase error, mismatch | 20 samples, tt, band 8, bias 4 | 4 deg | no figure: sample 16 gave none (Q tank still moving by 2.0%); the other 19 give 11.23 deg worst, 2.31 deg sigma, unmet | extracted, F |
-| Core pair alone, tank quadrature | tt, slow, fast, band 8 | 2 deg | met at three corners | extracted, F (core) |
-| LO swing | bands 0, 8, 15, bias 4, three corners | 90% | 101.66% smallest | extracted, F |
-| Supply power | tt, 1.2 V, 27 C, band 8, bias 4 | 2.0 mW | 1.927 mW | extracted, F |
-| Start-up t90 | band 15, bias 0, -40 and 105 C, three corners | 1000 ns | 158 to 291 ns (tt 195 and 222 ns) | extracted, F |
-| Current with EN low | band 15, bias 0 | | 28.8 uA worst (fast, 105 C) | extracted, E |
-| Loop gain, Q lagging | ss, 1.08 V, 105 C, band 15, bias 0, VTUNE 1.0 V | 1.3 | 1.311 | extracted, F |
-| Loop gain, Q lagging | ff, 1.32 V, 105 C, band 0, bias 7 | 1.3 | 1.959 | extracted, F |
-| Loop gain, Q lagging | tt, band 8, bias 4 | 1 | 1.862 | extracted, F |
-| Tuning cover margin | trimmed, three corners | 0 MHz | 13.57 MHz smallest (fast) | extracted, F |
-| Fine range | every band, three corners | 2.6 LSB | 2.822 (slow), 3.061 (tt), 3.292 (fast) | extracted, F |
-| Tank amplitude after trim | every band, both VTUNE ends, three corners | 300 to 600 mV | 313.1 to 385.1 mV | extracted, F |
-| Amplitude spread | every band, both VTUNE ends | 1.23 | 1.127 (tt), 1.185 (slow), 1.189 (fast) | extracted, F |
-| Detector error | every trim read | 5% | 4.57% worst (fast) | extracted, F |
-| Trim reach | ss, 1.08 V, 105 C, code 7, band 15, VTUNE 1.0 V | 315 mV | 446.6 mV | extracted, F |
-| Detector loop phase margin | three corners, AMP at 200, 310, 660 mV | 45 deg | 72.5 deg smallest | schematic, F |
-| Common-mode loop phase margin | three corners, band 8, bias 0, 4, 7 | 45 deg | 88.9 deg smallest | extracted, F |
-| Stack margin above vdsat, worst | slow, 105 C, bias 7 | 50 mV | MP -135, MC -34, MN -141, sink 1 mV, unmet | extracted, F |
+| Frequency | tt, band 8, bias 4, VTUNE 0.6 V | 840 to 940 MHz | 871.80 MHz | extracted, J |
+| Phase error | tt, band 8, bias 4 | 2 deg | 0.66 deg | extracted, J |
+| Phase error, corners | bands 0, 8, 15, bias 4, three corners | 2 deg | 0.39 to 1.05 deg | extracted, J |
+| Sense against a start-up kick | band 0, bias 7 and band 15, bias 0, both kicks, three corners | 2 deg | 0.20 to 0.66 deg, every sense returns | extracted, J |
+| Phase error, mismatch | 20 samples, tt, band 8, bias 4 | 4 deg | 9.64 deg worst (sample 1), 10 samples outside, 2.45 deg sigma, unmet | extracted, J |
+| Core pair alone, tank quadrature | tt, slow, fast, band 8 | 2 deg | met at three corners | extracted, J (core) |
+| LO swing | bands 0, 8, 15, bias 4, three corners | 90% | 101.66% smallest | extracted, J |
+| Supply power | tt, 1.2 V, 27 C, band 8, bias 4 | 2.0 mW | 1.930 mW | extracted, J |
+| Start-up t90 | band 15, bias 0, -40 and 105 C, three corners | 1000 ns | 120 to 260 ns (tt 171 and 188 ns) | extracted, J |
+| Current with EN low | band 15, bias 0 | | 28.7 uA worst (fast, 105 C) | extracted, J |
+| Loop gain, Q lagging | ss, 1.08 V, 105 C, band 15, bias 0, VTUNE 1.0 V | 1.3 | 1.311 | extracted, J |
+| Loop gain, Q lagging | ff, 1.32 V, 105 C, band 0, bias 7 | 1.3 | 1.958 | extracted, J |
+| Loop gain, Q lagging | tt, band 8, bias 4 | 1 | 1.861 | extracted, J |
+| Tuning cover margin | trimmed, three corners | 0 MHz | 13.57 MHz smallest (fast) | extracted, J |
+| Fine range | every band, three corners | 2.6 LSB | 2.827 (slow), 3.068 (tt), 3.300 (fast) | extracted, J |
+| Tank amplitude after trim | every band, both VTUNE ends, three corners | 300 to 600 mV | 312.8 to 384.9 mV | extracted, J |
+| Amplitude spread | every band, both VTUNE ends | 1.23 | 1.128 (tt), 1.186 (slow), 1.190 (fast) | extracted, J |
+| Detector error | every trim read | 5% | 4.43% worst (fast) | extracted, J |
+| Trim reach | ss, 1.08 V, 105 C, code 7, band 15, VTUNE 1.0 V | 315 mV | 447.1 mV | extracted, J |
+| Detector loop phase margin | three corners, AMP at 200, 310, 660 mV | 45 deg | 72.5 deg smallest | schematic, J |
+| Common-mode loop phase margin | three corners, band 8, bias 0, 4, 7 | 45 deg | 88.9 deg smallest | extracted, J |
+| Stack margin above vdsat, worst | slow, 105 C, bias 7 | 50 mV | MP -136, MC -38, MN -137, sink 2 mV, unmet | extracted, J |
 
 The mismatch row is set by the varactors. The kit draws one 2 nm length
 offset for each instance whatever its m, so the 200 fingers of a varactor
-share one length, and the tank quadrature alone reaches 9.37 deg in sample 7
-of run F (4.25 deg rms). Twenty repeated instances cut that by four in a
-scratch run but cost 62% more CPU time (design notes, section 3).
+share one length, and the tank quadrature alone reaches 8.14 deg in run J
+(4.35 deg rms). Twenty repeated instances cut that by four in a scratch run
+but cost 62% more CPU time (design notes, section 3). Since run F the band
+switches turn on through shunt pull-downs and the sink gate filters are a
+third as slow (design notes, note 49), so every mismatch sample now settles
+within its window and start-up is 30 to 40 ns faster.
 
 The supply current by block comes from one transient at typical, band 8,
-bias 4 (`make power`, run P2 on commit 5ac2232, the tree of run F). The
-buffer pairs take 37% of the power. The core pair and the bias take 1.183 mW,
+bias 4 (`make power`, run P2 on commit 5ac2232, the tree of run F, before
+the band bank's shunts and the faster sink gate filters; run J reads
+1.930 mW at the same point). The buffer pairs take 37% of the power. The core pair and the bias take 1.183 mW,
 so the plan's 1.6 mW aim needs LO buffers of under 0.39 mW.
 
 | Block | Current | Power |
@@ -97,7 +101,7 @@ so the plan's 1.6 mW aim needs LO buffers of under 0.39 mW.
 | Band banks | under 0.1 uA | 0.000 mW |
 | Total | 1605.8 uA | 1.927 mW |
 
-The whole-circuit transient and CPU time of run F are given below, next to
+The whole-circuit transient and CPU time of run J are given below, next to
 the plan's CPU budget. CPU time is the user and system time that `.ci/run`
 printed for `make test`. The tuning benches print their own ngspice CPU time;
 the rest is given as one figure, the measured total less the tuning benches.
@@ -110,20 +114,24 @@ the rest is given as one figure, the measured total less the tuning benches.
 | headroom | 4 | 0.5 us | 2.0 us | |
 | planted coupling fault | 1 | 0.5 us | 0.5 us | |
 | core bench, loop gains, layout checks, tests | | | | |
-| the rows above together | | | 30.3 us | 165 min |
-| tuning, trim and band sweep | 3 corners | 5.8 to 6.0 us | 17.6 us | 93 min (ngspice) |
+| the rows above together | | | 30.3 us | 211 min |
+| tuning, trim and band sweep | 3 corners | 6.4 to 6.6 us | 19.4 us | 128 min (ngspice) |
 | tuning_reach | 1 | 0.6 us | 0.6 us | 3 min (ngspice) |
-| whole circuit in all | | | 48.5 us | |
-| `make test` in all | | | | 261 min (2359 s wall) |
+| whole circuit in all | | | 50.3 us | |
+| `make test` in all | | | | 341 min (2997 s wall) |
 
-Runs E (247 CPU minutes), E2 (300, the same tree on a slower machine) and F
-(261) are all over the plan: 48.5 us of whole-circuit transient against
-45 us and about 260 CPU minutes against 200. The tuning bench takes twice its
-9 us, because a band step needs up to 100 ns for the tanks to settle within
-1% at slow and a 40 ns read follows, and one microsecond of the whole circuit
-costs about 5 CPU minutes with the extracted core, whose 128 transistor
-fingers replace the schematic's 32 devices. The attempts and the analysis are
-in the design notes, section 2.
+Runs F (261 CPU minutes), H (278) and J (341) are all over the plan, with
+50.3 us of whole-circuit transient in run J against 45 us. The tuning
+bench takes more than twice its 9 us, because a band step needs up to 107 ns for the
+tanks to settle within 1% at slow (the step into band 8, where every bit
+changes) and a 40 ns read follows, and one microsecond of the whole circuit
+costs 5 to 7 CPU minutes with the extracted core. A Gray-order band
+schedule with a step for each bit (run H) read slow and tt but gave no
+figure at fast. The attempts and the analysis are in the design notes,
+section 2.
+
+The last run of run I, its planted fault, shared the eight cores with the
+first ten minutes of run J, so run J's CPU time is somewhat high.
 
 ## 4 Use
 
