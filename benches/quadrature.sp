@@ -9,18 +9,25 @@ Gumtank quadrature testbench: whole circuit settled from EN
 .include benches/rig.inc
 
 * opposing start-up drive, used when kick is +1 or -1
-* Both polarities force the Q-leading sense from EN until the bias has settled,
-* then release at 270 ns; the lagging sense must come back by itself.
+* Both polarities force the Q-leading sense from EN until the hold has let go
+* and the tanks have grown in that sense, then release; the lagging sense must
+* come back by itself. The slow corner (1.08 V) lets go of its hold last.
 .param force_amp=200u force_freq={1e6*(1000-11*band)}
-vfg fg 0 pwl(0 0 20n 0 30n 1 250n 1 270n 0)
+.param release={vdd < 1.1 ? 250n : 180n}
+vfg fg 0 pwl(0 0 20n 0 30n 1 {release} 1 {release+20n} 0)
 bfip 0 xdut.ip i={kick*force_amp}*v(fg)*sin(6.2831853*force_freq*time)
 bfin 0 xdut.in i={-kick*force_amp}*v(fg)*sin(6.2831853*force_freq*time)
 bfqp 0 xdut.qp i={kick*force_amp}*v(fg)*cos(6.2831853*force_freq*time)
 bfqn 0 xdut.qn i={-kick*force_amp}*v(fg)*cos(6.2831853*force_freq*time)
 rfg fg 0 1meg
 
-* The slow corner (1.08 V) runs 100 ns longer, because its hold is released last.
-.tran 10p {(vdd < 1.1 ? 600n : 500n) + 200n*abs(kick)} 0 20p
+* The tanks settle about 250 ns after the hold lets go (band 0 at typical
+* overshoots and returns by 250 ns), and 130 ns after a forced sense is
+* released; the settled window of 200 ns follows.
+* 23 ps steps read the frequency 0.03 to 0.04% lower than 20 ps and the phase
+* error within 0.01 degree (tt and fast, bands 0 and 8); the step limit sets
+* nearly every timepoint.
+.tran 10p {abs(kick) > 0 ? release + 400n : (vdd < 1.1 ? 500n : 450n)} 0 23p
 
 .control
 set num_threads=1

@@ -8,7 +8,9 @@ Gumtank start-up testbench: EN edge alone, no initial condition
 
 .include benches/rig.inc
 
-.tran 10p 700n 0 20p
+* The slow corner (1.08 V) starts last and overshoots until about 400 ns at
+* 105 C, before the settled window of 200 ns.
+.tran 10p {vdd < 1.1 ? 600n : 500n} 0 23p
 
 .control
 set num_threads=1

@@ -10,6 +10,7 @@ import numpy as np
 # Validity limits
 # -----------------------------------------------------------------------------
 WINDOW            = 200e-9   # s, settled window at the end of a record
+READ_WINDOW       = 100e-9   # s, end of a settled record that the quadrature figures read
 MIN_AMPLITUDE     = 0.100    # V, differential peak
 MAX_DRIFT         = 0.02     # of the amplitude, over the window
 DRIFT_CYCLES      = 3        # cycle peaks averaged at each end of the window

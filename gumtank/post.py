@@ -63,10 +63,15 @@ def quadrature(waves, vdd, table):
     amp_q = table.take("amp_q_mv", "mV", lambda: 1e3 * measure.settled_amplitude(time, waves["qp"], waves["qn"]))
 
     # frequency and power
-    freq = table.take("freq_mhz", "MHz", lambda: measure.frequency(time, waves["ip"], waves["in"]))
+    # The amplitude must hold still over the whole settled window; the other
+    # figures read only its last part, since the edge spacing and frequency
+    # still creep for about 100 ns after the amplitude has settled.
+    read = measure.READ_WINDOW
+    freq = table.take("freq_mhz", "MHz", lambda: measure.frequency(time, waves["ip"], waves["in"], read))
     power = None
     if freq is not None:
-        power = table.take("power_mw", "mW", lambda: measure.supply_power(time, waves["supply"], vdd, 1e-6 / freq))
+        power = table.take("power_mw", "mW",
+                           lambda: measure.supply_power(time, waves["supply"], vdd, 1e-6 / freq, read))
     else:
         table.note("power_mw", "mW", None, "no period from the I tank")
 
@@ -74,7 +79,7 @@ def quadrature(waves, vdd, table):
     outputs = ("lo_ip", "lo_qp", "lo_in", "lo_qn")
     errors = None
     try:
-        errors = measure.edge_spacing_errors(time, *(waves[name] for name in outputs), vdd / 2)
+        errors = measure.edge_spacing_errors(time, *(waves[name] for name in outputs), vdd / 2, read)
     except measure.MeasureError as error:
         table.note("phase_error_deg", "deg", None, str(error))
     else:
@@ -86,10 +91,10 @@ def quadrature(waves, vdd, table):
     # buffers. It goes to measure.txt only and gates nothing.
     i_diff, q_diff = waves["ip"] - waves["in"], waves["qp"] - waves["qn"]
     table.take("tank_phase_error_deg", "deg",
-               lambda: measure.phase_error(time, i_diff, q_diff, -i_diff, -q_diff, 0.0))
+               lambda: measure.phase_error(time, i_diff, q_diff, -i_diff, -q_diff, 0.0, read))
 
     # LO swing
-    swings = [table.take(f"swing_{name}_pct", "%", lambda name=name: measure.swing(time, waves[name], vdd))
+    swings = [table.take(f"swing_{name}_pct", "%", lambda name=name: measure.swing(time, waves[name], vdd, read))
               for name in outputs]
     lo_swing = None if None in swings else min(swings)
     table.note("lo_swing_pct", "%", lo_swing, "smallest of the four" if lo_swing is not None else "a swing has no figure")
@@ -223,9 +228,10 @@ def main(argv=None):
         return fail(str(error))
 
     figures, reasons = bench(waves, vdd, table)
-    window = measure.WINDOW * 1e9
+    window, read = measure.WINDOW * 1e9, measure.READ_WINDOW * 1e9
     table.write(folder / "measure.txt",
-                f"{arguments.bench}, vdd {vdd} V, window the last {window:.0f} ns of waves.txt", set(figures))
+                f"{arguments.bench}, vdd {vdd} V, amplitude over the last {window:.0f} ns of waves.txt, "
+                f"quadrature figures over the last {read:.0f} ns", set(figures))
 
     for name, style in FORMATS.items():
         if name in figures:

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from gumtank import post
-from signals import AMPLITUDE, VDD, logistic, qvco_columns, write_waves
+from signals import AMPLITUDE, VDD, lo_set, logistic, qvco_columns, write_waves
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -117,6 +117,35 @@ def test_quadrature_supply_sign(tmp_path, capsys):
     assert code == 2
     assert "power_mw" not in figures
     assert "swapped sign" in err
+
+
+def test_quadrature_reads_the_settled_end(tmp_path, capsys):
+    # Q+ and Q- 0.8 degree late and half the supply current until 250 ns of a
+    # 400 ns record: the last 100 ns read neither, where the whole 200 ns
+    # window reads 0.2 degree late and 12.5% less power.
+    columns = qvco_columns()
+    time = columns["time"]
+    late = lo_set(time, 90.8, q_minus_deg=270.8)
+    early = time < 250e-9
+    columns["lo_qp"] = np.where(early, late[1], columns["lo_qp"])
+    columns["lo_qn"] = np.where(early, late[3], columns["lo_qn"])
+    columns["supply"] = np.where(early, 0.5, 1.0) * columns["supply"]
+    write_waves(tmp_path / "waves.txt", columns)
+    code, figures, err = run(tmp_path, "quadrature", capsys)
+    assert code == 0, err
+    assert figures["phase_error_deg"] == pytest.approx(0.0, abs=0.02)
+    assert figures["power_mw"] == pytest.approx(2.0 * 1e-3 * VDD * 1e3, rel=1e-3)
+
+
+def test_quadrature_amplitude_gate_spans_the_whole_window(tmp_path, capsys):
+    # 3% of amplitude gained between 200 and 300 ns, flat over the last 100 ns
+    def envelope(time):
+        return AMPLITUDE * (1.0 + 0.03 * np.clip((time - 200e-9) / 100e-9, 0.0, 1.0))
+
+    code, figures, err = run(folder_with(tmp_path, amplitude=envelope), "quadrature", capsys)
+    assert code == 2
+    assert figures == {}
+    assert "still moving" in err
 
 
 # -----------------------------------------------------------------------------
