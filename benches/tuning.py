@@ -27,22 +27,31 @@ BAND_CODES    = 16
 FINE_ENDS     = (0.2, 1.0)
 
 # -----------------------------------------------------------------------------
-# Timing, from the EN edge; a read is the last READ_WINDOW of its step
+# Timing, from the EN edge; a read is the last window of its step
 # -----------------------------------------------------------------------------
-# AMP settles within about 100 ns of the tank amplitude, which itself takes
-# about 350 ns after EN at slow (the Q tank 455 ns at the trim point, band 15,
-# bias 0), so the first trim read ends 600 ns after EN. The band reads wait
-# only for the tanks, which start from band 0 in 370 ns at slow, so the first
-# band read ends 480 ns after EN (read window opening 70 ns after that).
+# AMP settles last after EN, within 392 ns at slow (the tanks 280 ns), so the
+# first trim read ends 500 ns after EN; after a bias step AMP needs 105 ns.
+# The band sweep starts from the trimmed read, so its first step is already
+# clear of the slow tail that the tanks carry from EN at fast.
 ENABLE_AT     = 20e-9
-TRIM_FIRST    = 600e-9    # EN to the end of the bias 0 read
-TRIM_STEP     = 250e-9
-BAND_FIRST    = 480e-9    # EN to the end of the band 0 read
-BAND_STEP     = 160e-9    # 107 ns into band 8 at slow, where every bit changes
+TRIM_FIRST    = 500e-9    # EN to the end of the bias 0 read
+TRIM_STEP     = 200e-9
 READ_WINDOW   = 40e-9
+BAND_READ     = 20e-9     # 18 cycles or more, for the 0.1% frequency band
+
+# A band step dips the tank amplitude, which then recovers with about 22 ns
+# as the tail slices follow through the mirror, so the tanks take 30 to 53 ns
+# to come within 1% when a bit turns on (53 ns at fast, VTUNE 1.0 V). Every
+# unit of bank capacitance that turns off adds about 11 ns, because its
+# switch is lossy until the pull-ups have raised its middle nodes (110 ns at
+# slow into band 8, where seven units turn off).
+BAND_SETTLE   = 65e-9
+UNIT_OFF      = 11e-9
+VTUNE_SETTLE  = 160e-9    # VTUNE and the varactor gates recover through 10 and 5 kohm
 EDGE          = 200e-12
-MAX_STEP      = "20p"
+MAX_STEP      = "23p"    # as the quadrature deck
 STROBE        = 1e-12     # stop pulse after each trim read
+SWITCH_DELAY  = 10e-12    # codes change after the stop that follows a read
 STOP_SLACK    = 1e-9      # a stopped trim may end this far past its last read
 TIME_ROUNDING = 1e-12     # between a time here and the same time printed into a deck
 
@@ -57,39 +66,101 @@ SETTLE_SPACING   = 150e-9    # longest spacing of the settling fit, a third of a
 
 
 class Run:
-    """One transient: the steps that it reads, timed from the EN edge."""
+    """One transient: the times at which its reads end.
 
-    def __init__(self, name, first, step, count):
-        self.name, self.first, self.step, self.count = name, first, step, count
+    A read is the last window of its step. The first step starts at EN, and
+    each later one where the read before it ends.
+    """
+
+    def __init__(self, name, ends, windows):
+        self.name, self.ends, self.windows = name, list(ends), list(windows)
+        self.count = len(self.ends)
+        if len(self.windows) != self.count:
+            raise ValueError(f"{len(self.windows)} read windows for {self.count} reads")
 
     def read_end(self, index):
-        return ENABLE_AT + self.first + index * self.step
+        return self.ends[index]
 
     def change(self, index):
-        return ENABLE_AT if index == 0 else self.read_end(index - 1)
+        return ENABLE_AT if index == 0 else self.ends[index - 1]
 
     def end(self):
-        return self.read_end(self.count - 1)
+        return self.ends[-1]
 
 
 def bits(code, count):
     return [(code >> bit) & 1 for bit in range(count)]
 
 
-def pwl(levels, run):
-    """A PWL source text for a staircase of levels, one a step, with real edges."""
-    points = [(0.0, levels[0])]
-    for index, level in enumerate(levels[1:]):
-        switch = run.read_end(index)
-        points += [(switch, levels[index]), (switch + EDGE, level)]
-    return "pwl(" + " ".join(f"{time:.9g} {level:.6g}" for time, level in points) + ")"
+def trim_ends():
+    return [ENABLE_AT + TRIM_FIRST + code * TRIM_STEP for code in range(BIAS_CODES)]
+
+
+# Every band at each end of VTUNE after the trim, which leaves band 15 at
+# VTUNE 1.0 V read. The bands are read upwards only: at slow, reading them
+# downwards left the amplitude creeping by 0.7% over 70 ns after a step.
+LOW, HIGH = FINE_ENDS
+SWEEP = ([(band, HIGH) for band in range(TRIM_BAND)] + [(TRIM_BAND - 1, LOW), (TRIM_BAND, LOW)]
+         + [(band, LOW) for band in range(TRIM_BAND - 1)])
+
+
+def step_length(previous, point):
+    """Settling, then the read, from one band and VTUNE point to the next."""
+    (band_before, vtune_before), (band, vtune) = previous, point
+    settle = 0.0
+    if band != band_before:
+        settle = BAND_SETTLE + UNIT_OFF * (band_before & ~band)
+    if vtune != vtune_before:
+        settle = max(settle, VTUNE_SETTLE)
+    return settle + BAND_READ
+
+
+def sweep_ends(start):
+    """Read ends of the sweep after a trim read that ends at start."""
+    ends, time, previous = [], start, (TRIM_BAND, TRIM_VTUNE)
+    for point in SWEEP:
+        time += step_length(previous, point)
+        ends.append(time)
+        previous = point
+    return ends
+
+
+def pwl_points(levels):
+    """PWL time and level pairs for a staircase of (switch time, level), with real edges."""
+    (_, level), *changes = drop_repeats(levels)
+    points = [(0.0, level)]
+    for switch, new_level in changes:
+        points += [(switch + SWITCH_DELAY, level), (switch + SWITCH_DELAY + EDGE, new_level)]
+        level = new_level
+    if len(points) == 1:
+        points.append((1.0, level))
+    return points
+
+
+def pwl(levels):
+    return "pwl(" + " ".join(f"{time:.9g} {level:.6g}" for time, level in pwl_points(levels)) + ")"
+
+
+def pwl_vector(levels):
+    return "[ " + " ".join(f"{time:.9e} {level:.6g}" for time, level in pwl_points(levels)) + " ]"
+
+
+def strobe_points(times):
+    """A 1 ps stop pulse after each time."""
+    points = [(0.0, 0.0)]
+    for time in times:
+        points += [(time, 0.0), (time + STROBE, 1.0), (time + 2 * STROBE, 0.0)]
+    return points
 
 
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
-def deck(run, bias_codes, band_codes, vtunes, vdd, stop_at_target=False):
-    """One transient with the codes and VTUNE stepped as a tester would."""
+def deck(vdd, bias_levels, band_levels, vtune_levels, control):
+    """One transient with the codes and VTUNE stepped as a tester would.
+
+    Each levels list holds (switch time, level) pairs, the first at time 0.
+    """
     gumtank = spice.top_level()
     lines = [
         "Gumtank tuning run",
@@ -101,66 +172,116 @@ def deck(run, bias_codes, band_codes, vtunes, vdd, stop_at_target=False):
         f"ven enx 0 pulse(0 {{vdd}} {ENABLE_AT} {EDGE} {EDGE} 1 2)", "ren enx en 1k",
     ]
     for bit in range(4):
-        lines += [f"vk{bit} k{bit} 0 {pwl([vdd * bits(code, 4)[bit] for code in band_codes], run)}",
-                  f"rk{bit} k{bit} band{bit} 1k"]
+        lines += [f"vk{bit} k{bit} 0 {pwl(code_levels(band_levels, bit, 4, vdd))}", f"rk{bit} k{bit} band{bit} 1k"]
     for bit in range(3):
-        lines += [f"vt{bit} t{bit} 0 {pwl([vdd * bits(code, 3)[bit] for code in bias_codes], run)}",
-                  f"rt{bit} t{bit} bias{bit} 1k"]
-    lines += [f"vtn vtx 0 {pwl(vtunes, run)}", "rtn vtx vtune 10k"]
+        lines += [f"vt{bit} t{bit} 0 {pwl(code_levels(bias_levels, bit, 3, vdd))}", f"rt{bit} t{bit} bias{bit} 1k"]
+    lines += [f"vtn vtx 0 {pwl(vtune_levels)}", "rtn vtx vtune 10k"]
     lines += ["xdut vdd 0 en iref vtune band3 band2 band1 band0 bias2 bias1 bias0 amp lo_ip lo_in lo_qp lo_qn gumtank",
               "ramp amp 0 1meg", "camp amp 0 10p"]
     for output in ("lo_ip", "lo_in", "lo_qp", "lo_qn"):
         lines += [f"xm{output} 0 {output} 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=2.9p pd=13.16u ps=13.16u",
                   f"xw{output} {output} 0 cparasitic c=15f"]
+    lines += control["lines"]
 
     saved = "v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(amp)"
-    control = [".control", "set num_threads=1"]
-    if stop_at_target:
-        control += trim_control(run, lines, saved)
-    else:
-        control += [f"save {saved}", f"tran 10p {run.end():.9g} 0 {MAX_STEP}"]
-    control += ["let ip = v(xdut.ip)", "let in = v(xdut.in)", "let qp = v(xdut.qp)", "let qn = v(xdut.qn)",
-                "let amp = v(amp)", "set wr_singlescale", "set wr_vecnames",
-                "wrdata waves.txt ip in qp qn amp", ".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
+    body = [".control", "set num_threads=1", f"save {saved}" + control["save"]] + control["commands"]
+    body += ["let ip = v(xdut.ip)", "let in = v(xdut.in)", "let qp = v(xdut.qp)", "let qn = v(xdut.qn)",
+             "let amp = v(amp)", "set wr_singlescale", "set wr_vecnames",
+             "wrdata waves.txt ip in qp qn amp", ".endc", ".end"]
+    return "\n".join(lines + body) + "\n"
 
 
-def trim_control(run, lines, saved):
-    """Control lines that end the trim transient at the first code whose AMP meets the target.
+def code_levels(levels, bit, count, vdd):
+    return [(time, vdd * bits(code, count)[bit]) for time, code in levels]
+
+
+def resume_until(target):
+    """Control lines that resume the stopped transient until it has passed target, a time or a vector."""
+    return [
+        "let last = time[length(time) - 1]",
+        "let tries = 0",
+        f"while (last lt {target}) and (tries lt 1000)",
+        "  resume",
+        "  let last = time[length(time) - 1]",
+        "  let tries = tries + 1",
+        "end",
+    ]
+
+
+def trim_and_sweep_control(vdd):
+    """Stop after each trim read; at the first code whose AMP meets the target, sweep the bands.
 
     A strobe pulse after each read stops the transient. ngspice averages AMP
-    over the read window and resumes only while the target is not met; the
-    bench checks the stop against its own readings afterwards.
+    over the read window, and while the target is not met resumes into the
+    next code. Once it is met, the sources are given the sweep that follows
+    that read, and the strobe a last pulse where the sweep ends. The bench
+    checks the stop and the sweep against its own readings afterwards.
     """
-    strobe = [(0.0, 0.0)]
-    for index in range(run.count - 1):
-        end = run.read_end(index)
-        strobe += [(end, 0.0), (end + STROBE, 1.0), (end + 2 * STROBE, 0.0)]
-    lines += ["vstrobe strobe 0 pwl(" + " ".join(f"{time:.9g} {level:g}" for time, level in strobe) + ")",
-              "rstrobe strobe 0 1meg"]
-    return [
-        f"save {saved} v(strobe)",
+    ends = trim_ends()
+    stop_after = sweep_ends(ends[-1])[-1]
+    commands = [
         "stop when v(strobe) gt 0.5",
-        f"tran 10p {run.end():.9g} 0 {MAX_STEP}",
+        f"tran 10p {stop_after:.9g} 0 {MAX_STEP}",
+        "compose ends values " + " ".join(f"{end:.9g}" for end in ends),
         "let code = 0",
-        f"while code < {run.count}",
-        f"  let until = {ENABLE_AT + run.first:.9g} + code * {run.step:.9g}",
+        "let met = 0",
+        f"while code < {BIAS_CODES}",
+        "  let until = ends[code]",
         f"  let from = until - {READ_WINDOW:.9g}",
-        "  let last = time[length(time) - 1]",
-        "  let tries = 0",
-        "  while (last lt until) and (tries lt 1000)",
-        "    resume",
-        "    let last = time[length(time) - 1]",
-        "    let tries = tries + 1",
-        "  end",
+    ]
+    commands += ["  " + line for line in resume_until("until")]
+    commands += [
         "  meas tran reading avg v(amp) from=$&from to=$&until",
         "  echo trim read $&code AMP $&reading",
         f"  if reading ge {TRIM_TARGET}",
+        "    let met = 1",
         "    break",
         "  end",
         "  let code = code + 1",
         "end",
     ]
+    for code in range(BIAS_CODES):
+        bias, band, vtune, sweep = sweep_levels(code)
+        commands += [f"if (met eq 1) and (code eq {code})"]
+        for bit in range(4):
+            commands.append(f"  alter @vk{bit}[pwl] = {pwl_vector(code_levels(band, bit, 4, vdd))}")
+        for bit in range(3):
+            commands.append(f"  alter @vt{bit}[pwl] = {pwl_vector(code_levels(bias, bit, 3, vdd))}")
+        commands.append(f"  alter @vtn[pwl] = {pwl_vector(vtune)}")
+        commands.append("  alter @vstrobe[pwl] = [ " + " ".join(
+            f"{time:.9e} {level:g}" for time, level in strobe_points([sweep[-1]])) + " ]")
+        commands += ["  " + line for line in resume_until(f"{sweep[-1]:.9g}")]
+        commands += ["end"]
+    strobe = "vstrobe strobe 0 pwl(" + " ".join(
+        f"{time:.9g} {level:g}" for time, level in strobe_points(ends[:-1])) + ")"
+    return {"lines": [strobe, "rstrobe strobe 0 1meg"], "save": " v(strobe)", "commands": commands}
+
+
+def trim_levels():
+    """Bias codes 0 to 7 a trim step each, at band 15 and VTUNE 1.0 V."""
+    ends = trim_ends()
+    bias = [(0.0, 0)] + [(end, code + 1) for code, end in enumerate(ends[:-1])]
+    return bias, [(0.0, TRIM_BAND)], [(0.0, TRIM_VTUNE)]
+
+
+def sweep_levels(code):
+    """Sources held at the trimmed bias code, with the band sweep after its read; the read ends."""
+    start = trim_ends()[code]
+    sweep = sweep_ends(start)
+    bias, _, _ = trim_levels()
+    bias = [level for level in bias if level[0] < start - TIME_ROUNDING]
+    switches = [start] + sweep[:-1]
+    band = [(0.0, TRIM_BAND)] + [(switch, point[0]) for switch, point in zip(switches, SWEEP)]
+    vtune = [(0.0, TRIM_VTUNE)] + [(switch, point[1]) for switch, point in zip(switches, SWEEP)]
+    return bias, band, vtune, sweep
+
+
+def drop_repeats(levels):
+    kept = [levels[0]]
+    for time, level in levels[1:]:
+        if level != kept[-1][1]:
+            kept.append((time, level))
+    return kept
 
 
 # -----------------------------------------------------------------------------
@@ -193,7 +314,7 @@ def read_point(waves, run, index, gated):
     """
     time = waves["time"]
     end = run.read_end(index)
-    start = end - READ_WINDOW
+    start = end - run.windows[index]
     change = run.change(index)
     if time[-1] < end - TIME_ROUNDING:
         raise measure.NoFigure(f"record ends at {time[-1] * 1e9:.3f} ns, before the read at {end * 1e9:.3f} ns")
@@ -201,7 +322,8 @@ def read_point(waves, run, index, gated):
 
     window = (time > start) & (time <= end)
     part = {name: values[window] for name, values in waves.items()}
-    reading = measure.tank_reading(part["time"], part["ip"], part["in"], part["qp"], part["qn"], READ_WINDOW - 2e-9)
+    reading = measure.tank_reading(part["time"], part["ip"], part["in"], part["qp"], part["qn"],
+                                   run.windows[index] - 2e-9)
     reading["amp"] = measure.window_mean(time, waves["amp"], start, end)
 
     step = (time >= change) & (time <= end)
@@ -231,32 +353,36 @@ def settle_text(settle):
     return f"{'':12s} " + " ".join(f"{settle[name] * 1e9:5.0f}" for name in ("AMP", "I", "Q", "f"))
 
 
-def settle_summary(what, settles, first, step):
-    """Longest settling of each quantity after EN (the first read) and after a code step (the others)."""
+def settle_summary(what, settles, run, gated):
+    """Longest settling after EN (the first read) and a step (the others), and the least slack."""
     def longest(chosen):
         return ", ".join(f"{name} {max(settle[name] for settle in chosen) * 1e9:.0f}" for name in ("AMP", "I", "Q", "f"))
 
-    if 0 in settles:
-        print(f"longest settling, {what}, after EN: {longest([settles[0]])} ns (read ends {first * 1e9:.0f} ns after EN)")
+    first = {index: settle for index, settle in settles.items() if index == 0}
     stepped = [settle for index, settle in settles.items() if index != 0]
+    if first:
+        print(f"longest settling, {what}, after EN: {longest(first.values())} ns "
+              f"(read ends {(run.read_end(0) - ENABLE_AT) * 1e9:.0f} ns after EN)")
     if stepped:
-        print(f"longest settling, {what}, after a step: {longest(stepped)} ns (read ends {step * 1e9:.0f} ns after it)")
+        print(f"longest settling, {what}, after a step: {longest(stepped)} ns")
+
+    # slack of the gated quantities: read opening less settling
+    slack = {index: run.read_end(index) - run.windows[index] - run.change(index)
+             - max(settle[name] for name in gated) for index, settle in settles.items()}
+    if slack:
+        index = min(slack, key=slack.get)
+        print(f"least slack, {what}: {slack[index] * 1e9:.0f} ns at read {index}")
 
 
 # -----------------------------------------------------------------------------
-# Trim, then the bands
+# Trim, then the bands, in one transient
 # -----------------------------------------------------------------------------
-def trim(vdd):
-    """Bias trim from bias 0 up, ended at the first code whose AMP meets the target."""
-    run = Run("trim", TRIM_FIRST, TRIM_STEP, BIAS_CODES)
-    codes = list(range(BIAS_CODES))
-    waves = simulate("trim", deck(run, codes, [TRIM_BAND] * BIAS_CODES, [TRIM_VTUNE] * BIAS_CODES, vdd,
-                                  stop_at_target=True))
-
+def trim_reads(waves, run, table_rows):
+    """Trim reads up to where the record ends; the first code whose AMP meets the target."""
     print(f"trim at band {TRIM_BAND}, VTUNE {TRIM_VTUNE} V")
     print(f"{'bias':>4s} {'AMP mV':>7s} {'I mV':>6s} {'Q mV':>6s} {'error %':>7s} {'tank deg':>8s} {SETTLE_HEADER}")
     errors, settles, failures, chosen = [], {}, [], None
-    for code in codes:
+    for code in range(BIAS_CODES):
         if waves["time"][-1] < run.read_end(code) - TIME_ROUNDING:
             break
         try:
@@ -267,55 +393,49 @@ def trim(vdd):
             print(f"{code:4d} no reading: {problem}")
             continue
         errors.append(error)
+        table_rows[code] = reading
         print(f"{code:4d} {reading['amp'] * 1e3:7.1f} {reading['amp_i'] * 1e3:6.1f} {reading['amp_q'] * 1e3:6.1f} "
               f"{error:+7.2f} {reading['tank_deg']:8.3f} {settle_text(settles[code])}")
-        if reading["amp"] >= TRIM_TARGET and chosen is None:
+        if reading["amp"] >= TRIM_TARGET:
             chosen = code
-
-    # The transient must stop right after the read that met the target.
-    ended = waves["time"][-1]
-    stopped = max((code for code in codes if run.read_end(code) <= ended + TIME_ROUNDING), default=-1)
-    expected = chosen if chosen is not None else BIAS_CODES - 1
-    if stopped != expected or ended - run.read_end(stopped) > STOP_SLACK:
-        failures.append(f"trim: the transient ends at {ended * 1e9:.1f} ns, after the bias {stopped} read, "
-                        f"but the read that ends the trim here is bias {expected}")
-    print(f"trim transient {waves['time'][-1] * 1e6:.3f} us")
+            break
     if settles:
-        settle_summary("trim", settles, TRIM_FIRST, TRIM_STEP)
+        settle_summary("trim", settles, run, ("AMP", "I", "Q"))
     if chosen is None and not failures:
         failures.append(f"AMP short of {TRIM_TARGET * 1e3:.0f} mV at bias code {BIAS_CODES - 1}, the part is rejected")
     return chosen, errors, failures
 
 
-def bands(code, vdd):
-    """Every band at each end of VTUNE, one transient an end, run side by side.
+def trim_and_sweep(vdd):
+    """The trim, then every band at both VTUNE ends from the trimmed code, in one transient."""
+    bias, band, vtune = trim_levels()
+    waves = simulate("tuning", deck(vdd, bias, band, vtune, trim_and_sweep_control(vdd)))
+    ends = trim_ends()
+    trim_run = Run("trim", ends, [READ_WINDOW] * BIAS_CODES)
+    readings = {}
+    code, errors, failures = trim_reads(waves, trim_run, readings)
+    if failures:
+        return code, errors, None, None, failures
 
-    VTUNE is held for the whole of a transient. A step in VTUNE kicks the
-    varactor gate nodes through the varactor itself, and they settle through
-    their bias resistors, so stepping VTUNE as well would lengthen every
-    point.
-    """
-    run = Run("bands", BAND_FIRST, BAND_STEP, BAND_CODES)
-    runs = []
-    for vtune in FINE_ENDS:
-        text = deck(run, [code] * BAND_CODES, list(range(BAND_CODES)), [vtune] * BAND_CODES, vdd)
-        runs.append((vtune, start(f"bands_{vtune * 1000:.0f}mv", text)))
+    # The record must end right after the sweep that follows the trimmed read.
+    sweep = sweep_ends(ends[code])
+    ended = waves["time"][-1]
+    if not sweep[-1] - TIME_ROUNDING <= ended <= sweep[-1] + STOP_SLACK:
+        failures.append(f"tuning: the transient ends at {ended * 1e9:.1f} ns, but the sweep after the "
+                        f"bias {code} read ends at {sweep[-1] * 1e9:.1f} ns")
+        return code, errors, None, None, failures
 
-    table, settles, failures = {}, {}, []
-    try:
-        for vtune, job in runs:
-            waves = finish(job)
-            for band in range(BAND_CODES):
-                try:
-                    table[band, vtune], settles[band, vtune] = read_point(waves, run, band, gated=("I", "Q", "f"))
-                except measure.MeasureError as problem:
-                    failures.append(f"bands, VTUNE {vtune} V, band {band}: {problem}")
-    finally:
-        # a failed run ends its twin too
-        for _, (_, _, process) in runs:
-            if process.poll() is None:
-                process.kill()
-    return table, settles, failures
+    # band 15 at VTUNE 1.0 V is the trimmed read itself
+    run = Run("bands", ends[:code + 1] + sweep, [READ_WINDOW] * (code + 1) + [BAND_READ] * len(sweep))
+    points = [(TRIM_BAND, TRIM_VTUNE)] + SWEEP
+    table, settles = {}, {}
+    for offset, point in enumerate(points):
+        index = code + offset
+        try:
+            table[point], settles[index] = read_point(waves, run, index, gated=("I", "Q", "f"))
+        except measure.MeasureError as problem:
+            failures.append(f"bands, band {point[0]}, VTUNE {point[1]} V: {problem}")
+    return code, errors, (table, settles, run, points), ends, failures
 
 
 def fail(failures):
@@ -330,23 +450,24 @@ def cpu_note():
 
 
 def sweep(vdd):
-    code, errors, failures = trim(vdd)
-    if failures:
-        cpu_note()
+    code, errors, result, _, failures = trim_and_sweep(vdd)
+    cpu_note()
+    if result is None:
         fail(failures)
     print(f"trimmed bias code {code}")
     print(f"detector error over {len(errors)} trim reads: {', '.join(f'{error:+.2f}' for error in errors)} %")
 
-    table, settles, failures = bands(code, vdd)
-    cpu_note()
+    table, settles, run, points = result
     print(f"{'band':>4s} {'VTUNE':>5s} {'MHz':>9s} {'I mV':>6s} {'Q mV':>6s} {'tank deg':>8s} {SETTLE_HEADER}")
-    for (band, vtune), reading in sorted(table.items()):
-        print(f"{band:4d} {vtune:5.1f} {reading['freq_mhz']:9.3f} {reading['amp_i'] * 1e3:6.1f} "
-              f"{reading['amp_q'] * 1e3:6.1f} {reading['tank_deg']:8.3f} {settle_text(settles[band, vtune])}")
-    for vtune in FINE_ENDS:
-        read = {band: settle for (band, end), settle in settles.items() if end == vtune}
-        if read:
-            settle_summary(f"bands at VTUNE {vtune} V", read, BAND_FIRST, BAND_STEP)
+    for offset, point in enumerate(points):
+        if point in table:
+            reading = table[point]
+            print(f"{point[0]:4d} {point[1]:5.1f} {reading['freq_mhz']:9.3f} {reading['amp_i'] * 1e3:6.1f} "
+                  f"{reading['amp_q'] * 1e3:6.1f} {reading['tank_deg']:8.3f} {settle_text(settles[code + offset])}")
+    print(f"sweep of {len(points)} points, {(run.end() - run.read_end(code)) * 1e9:.0f} ns after the trimmed read")
+    swept = {index: settle for index, settle in settles.items() if index > code}
+    if swept:
+        settle_summary("bands", swept, run, ("I", "Q", "f"))
     if failures:
         fail(failures)
 
@@ -363,15 +484,17 @@ def sweep(vdd):
     print(f"fine_range_lsb = {measure.fine_range_lsb(ranges):.3f}")
     print(f"detector_error_pct = {measure.largest_magnitude(errors):.2f}")
     print(f"amp_spread = {measure.amplitude_spread(amplitudes):.3f}")
-    for (band, vtune), reading in sorted(table.items()):
-        print(f"amp_mv = {reading['amp_i'] * 1e3:.1f}")
-        print(f"amp_mv = {reading['amp_q'] * 1e3:.1f}")
+    for point in sorted(table):
+        print(f"amp_mv = {table[point]['amp_i'] * 1e3:.1f}")
+        print(f"amp_mv = {table[point]['amp_q'] * 1e3:.1f}")
 
 
 def reach(vdd):
     """Bias code 7 alone at the trim point, read as the trim's first read."""
-    run = Run("reach", TRIM_FIRST, TRIM_STEP, 1)
-    waves = simulate("reach", deck(run, [REACH_CODE], [TRIM_BAND], [TRIM_VTUNE], vdd))
+    end = trim_ends()[0]
+    run = Run("reach", [end], [READ_WINDOW])
+    control = {"lines": [], "save": "", "commands": [f"tran 10p {end:.9g} 0 {MAX_STEP}"]}
+    waves = simulate("reach", deck(vdd, [(0.0, REACH_CODE)], [(0.0, TRIM_BAND)], [(0.0, TRIM_VTUNE)], control))
     cpu_note()
     try:
         reading, settle = read_point(waves, run, 0, gated=("AMP", "I", "Q"))
