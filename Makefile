@@ -8,10 +8,10 @@ CONFIG   := signoff/gumtank.toml
 CONFIGS  := $(wildcard signoff/*.toml)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gmid size sim power blocks layout plot test pytest signoff clean
+.PHONY: all deps gmid size sim power blocks layout plot test pytest signoff clean
 
 # whole circuit at typical, nominal codes (kick 0 leaves out the sense runs)
-all:
+all: layout
 	@mkdir -p build
 	signoff sim $(CONFIG) quadrature --corner tt --at band=8 --at bias=4 --at kick=0 --samples 0 | tee build/quadrature.log
 	@grep -q 'freq_mhz=' build/quadrature.log || (echo "quadrature at tt printed no figures"; exit 1)
@@ -38,8 +38,16 @@ power:
 blocks:
 	signoff sim $(CONFIG) band_bank varactor buffer buffer_pair amp_detect --corner tt,slow,fast
 
+# Python packages of requirements.txt, installed once
+deps: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
 # drawn core pair: the kit's PCells from KLayout, wiring from the script
-layout:
+layout: deps
 	$(PYTHON) layout/qvco_core.py
 
 # doc/layout.png, made from the drawn core
@@ -48,7 +56,7 @@ plot: layout
 
 test: pytest signoff
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
