@@ -54,8 +54,8 @@ xrkj vgm gitn vss rhigh w=0.5u l=3u    $ 10 kohm: 20 ns, so a band slice reaches
 xrkq vgm gqtp vss rhigh w=0.5u l=3u
 xrkr vgm gqtn vss rhigh w=0.5u l=3u
 
-* tail sinks, 13 uA a unit: 221 uA each at bias 4 and band 8
-xmtip itp gitp vss vss sg13_lv_nmos w=208u l=1u ng=26 ad=32.48p as=32.48p pd=232.1u ps=232.1u  $ 1.2 uA/um: vdsat near 0.1 V, L = 1 um for output resistance
+* tail sinks, 13 uA a unit: 230 uA each at bias 4 and band 8
+xmtip itp gitp vss vss sg13_lv_nmos w=208u l=1u ng=26 ad=32.48p as=32.48p pd=232.1u ps=232.1u  $ 1.1 uA/um: vdsat near 0.1 V, L = 1 um for output resistance
 xmtin itn gitn vss vss sg13_lv_nmos w=208u l=1u ng=26 ad=32.48p as=32.48p pd=232.1u ps=232.1u
 xmtqp qtp gqtp vss vss sg13_lv_nmos w=208u l=1u ng=26 ad=32.48p as=32.48p pd=232.1u ps=232.1u
 xmtqn qtn gqtn vss vss sg13_lv_nmos w=208u l=1u ng=26 ad=32.48p as=32.48p pd=232.1u ps=232.1u
@@ -149,7 +149,7 @@ xmcm vref en ncm vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.5
 xmcs ncm nref vss vss sg13_lv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u  $ 10 uA from the reference
 
 * I core loop
-xmoti oti vgm vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=40.58u ps=40.58u  $ 20 uA at bias 4, band 8, tracks the tails
+xmoti oti vgm vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=40.58u ps=40.58u  $ 22 uA at bias 4, band 8, tracks the tails
 xmo1i oai cmsi oti vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xmo2i vbpi vref oti vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xmd1i oai oai nsi vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.32p as=2.32p pd=25.16u ps=25.16u

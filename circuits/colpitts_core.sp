@@ -7,7 +7,7 @@
 * junctions: 0.29 um diffusion, shared between finger pairs
 
 * pmos pair, gates AC-coupled from the other output
-xmpp outp gpp vdd vdd sg13_lv_pmos w=140u l=0.13u ng=14 ad=23.2p as=23.2p pd=164.6u ps=164.6u  $ 1.5 uA/um, gm/ID 17
+xmpp outp gpp vdd vdd sg13_lv_pmos w=140u l=0.13u ng=14 ad=23.2p as=23.2p pd=164.6u ps=164.6u  $ 1.65 uA/um at bias 4, band 8
 xmpn outn gpn vdd vdd sg13_lv_pmos w=140u l=0.13u ng=14 ad=23.2p as=23.2p pd=164.6u ps=164.6u
 xcpp outn gpp cap_cmim w=25.8u l=25.8u  $ 1 pF, 4x the MP gate
 xcpn outp gpn cap_cmim w=25.8u l=25.8u
@@ -19,7 +19,7 @@ xhpn gpn hold vbp vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.
 xhqn gpn holdb vbp vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * colpitts devices, gates driven by the other core
-xmcp outp cgp sp vss sg13_lv_nmos w=70u l=0.13u ng=7 ad=11.6p as=11.6p pd=82.32u ps=82.32u  $ 3 uA/um: gm/ID 18, 3.9 mS
+xmcp outp cgp sp vss sg13_lv_nmos w=70u l=0.13u ng=7 ad=11.6p as=11.6p pd=82.32u ps=82.32u  $ 3.3 uA/um: 4.2 mS
 xmcn outn cgn sn vss sg13_lv_nmos w=70u l=0.13u ng=7 ad=11.6p as=11.6p pd=82.32u ps=82.32u
 
 * capacitive divider, CA above CB

@@ -434,6 +434,33 @@ runs are schematic runs at typical unless a corner is named.
        slices of the bias then set the settling through the 20 and 60 ns
        sink gate filters, which were cut to 7 and 20 ns. Bit 0 steps now
        settle in 32 to 38 ns at slow (section 2).
+   * - 50
+     - Quadrature runs of 400 ns gave no figure at tt, band 0, bias 4: the Q
+       tank amplitude moved by 2.6% over the last 200 ns (run k1, ``signoff
+       sim`` of the quadrature rows at three corners, 2026-12-24).
+     - At band 0 the tanks overshoot after start-up and fall to 470 mV at
+       180 ns, then return to 481 mV by about 350 ns, so the settled window
+       from 200 ns still holds the return.
+     - Runs of 450 ns at tt and fast (500 ns at slow), with the quadrature
+       figures read over the last 100 ns and the amplitude still judged over
+       the last 200 ns.
+   * - 51
+     - The start-up run of 500 ns gave no figure at slow, 105 C: the Q tank
+       amplitude moved by 5.4% over the last 200 ns (run k2).
+     - At slow and 105 C the tanks start last, at about 250 ns, and
+       overshoot to 293 mV before settling at 281 mV near 400 ns.
+     - The slow corner's start-up run is 600 ns, the others 500 ns.
+   * - 52
+     - With the bands read downwards after the trim, band 1 at VTUNE 1.0 V
+       gave no figure at slow: the I tank read 2.6% off a settling fit with
+       a 306 ns time constant (run k6, ``signoff sim`` of the tuning bench in
+       one transient, 2026-12-24).
+     - Reading downwards, each step raises the frequency and lowers the tail
+       slices, and at slow the amplitude kept creeping up by about 0.7% over
+       70 ns after the steps into odd bands. No run isolated the slow path.
+       Read upwards (run k4) no step at any corner showed it.
+     - The sweep reads the bands upwards at both VTUNE ends, with a jump from
+       band 15 to band 0 before each run of steps (run k7).
 
 
 2 Simulation cost
