@@ -759,6 +759,80 @@ whole-circuit transient, the tuning bench 19.4 us and 128 minutes of its
 own ngspice time. The last run of run I, its planted fault, shared the
 eight cores with the first ten minutes of run J.
 
+The budget was met in run K by shortening every run to its measured
+settling, a longer time step and a tuning bench of one transient a corner.
+The runs named below are ``signoff sim`` runs of 2026-12-24 on the tree
+between commits 617a6ea and ffe3103, several at a time on eight cores.
+
+The nominal run at tt, band 8, bias 4 settles its amplitude by 300 ns and
+its edge spacing by 340 ns after EN (run k0 on the tree of run J: Q- spacing
+-0.626 degree over 300 to 320 ns and -0.66 degree from 340 ns on). The
+quadrature figures are therefore read over the last 100 ns of a run, while
+the 2% amplitude gate still spans the last 200 ns. Runs of 400 ns passed
+everywhere but tt, band 0 (note 50), so the quadrature runs are 450 ns
+(500 ns at slow). The forced sense is released at 180 ns (250 ns at slow),
+once the tanks have grown in the leading sense (548 of 570 mV at tt, band 0,
+bias 7 before release), and its runs end 400 ns after the release. The
+start-up runs are 500 ns (600 ns at slow, note 51) and the headroom runs
+450 ns.
+
+The maximum time step was then raised from 20 to 23 ps. The trapezoidal
+rule's frequency error grows with the square of the step, and the 30 ps
+run above puts 23 ps at about 0.03% against the 0.05% allowed. Run S23 made
+the same four quadrature runs at both steps:
+
+.. list-table:: Maximum time step, quadrature runs of 450 ns (run S23)
+   :header-rows: 1
+
+   * - Corner, band, bias 4
+     - Frequency, 20 ps and 23 ps
+     - Phase error, 20 ps and 23 ps
+   * - tt, band 8
+     - 871.82 and 871.54 MHz (-0.032%)
+     - 0.660 and 0.662 degree
+   * - tt, band 0
+     - 992.46 and 992.04 MHz (-0.042%)
+     - 1.057 and 1.058 degree
+   * - fast, band 8
+     - 892.59 and 892.29 MHz (-0.034%)
+     - 0.550 and 0.555 degree
+   * - fast, band 0
+     - 1006.4 and 1006.0 MHz (-0.040%)
+     - 0.882 and 0.883 degree
+
+The tuning bench went through three schedules. Its runs at tt (run k0) gave
+the settling of every band step in binary order: within 1 to 3 ns for the
+frequency except into band 8 (36 ns), and 29 to 40 ns for the tank
+amplitude where only a bit turns on, 48 to 59 ns where one bit turns off,
+68 to 75 ns where two do and 93 to 95 ns into band 8. The amplitude first
+dips (2% into band 1, 14% into band 8) and then recovers with a time
+constant near 22 ns. With the sink gate filters cut to a third once more
+(about 1.1 and 3.3 kohm, run bs on a scratch copy of the bias block), the
+recovery after the steps into bands 1 and 8 was the same within 0.4% of
+amplitude at every 10 ns, so the filters do not set it. The dip grows with the bank capacitance that turns
+off, whose switches are lossy until the pull-ups raise their middle nodes,
+and the recovery follows the tail slices through the mirror; neither was
+changed here. The bench now gives each step the settling that it needs,
+65 ns and 11 ns for each unit of capacitance that turns off, and reads
+20 ns where it read 40. With two band runs a corner this read every point at
+three corners (run k4, least slack 16 ns at slow). The trim and both sweeps
+were then put in one transient a corner: at the read that meets the trim
+target, ngspice's control script gives the band, VTUNE and bias sources the
+sweep that follows, so no band run waits for EN again. Read downwards, band
+1 at VTUNE 1.0 V gave no figure at slow (run k6, note 52). Read upwards with
+a jump from band 15 to band 0 before each VTUNE end, every point read at
+three corners with a least slack of 18 ns (run k7), in 3.94 us a corner at
+tt and fast and 4.14 us at slow, against 6.4 to 6.6 us in run J.
+
+Run K, ``.ci/run`` in a clean clone of commit ffe3103 (2026-12-24, eight
+cores, with a copy of the shared folder beside it), exited 0 in 1800 s of
+wall time and 190.7 CPU minutes (11386 s user and 55 s system) for 38.4 us
+of whole-circuit transient. The core configuration ends SIGNOFF PASS, and
+gumtank SIGNOFF OPEN with only rows of the pending list failing; the
+coupling fault and the layout fault are caught. The plan's later table
+(33.3 us) adds the trim_confirm and phase_noise benches, which are not
+built yet, so this margin of 9 CPU minutes does not hold them.
+
 3 Attempts on the mismatch row
 ------------------------------
 

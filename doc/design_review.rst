@@ -14,8 +14,8 @@ the architecture before any circuit was drawn. A second review (S1 to S4) read
 the revised plan. A third reading (R9 to R13) followed the first whole-circuit
 run, and a review of the first cut's netlists and waveforms (F1 to F7) came
 with it. Every case is listed below with its fix and the test or run that
-covers it, and whether that run exists yet. Runs E, F, H, I and J are
-clean-clone runs of ``.ci/run``; the README gives run J.
+covers it, and whether that run exists yet. Runs E, F, H, I, J and K are
+clean-clone runs of ``.ci/run``; the README gives run K.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -116,16 +116,16 @@ clean-clone runs of ``.ci/run``; the README gives run J.
        leading sense from EN to 400 ns, when the bias has settled, and then
        release it. The lagging sense must come back at every corner.
      - ``sense_band0``, ``sense_band15``
-     - yes, met at every corner since the 1.2 pF MC coupling (runs E and F)
+     - yes, met at every corner since the 1.2 pF MC coupling (runs E, F and K)
    * - S3
      - The headroom budget leaves out the half of the swing that appears on
        S while that MN conducts, so MC, MN and the sink share 0.32 V at slow.
      - major
-     - Confirmed by the stack table of ``design/size.py``. The planned fix is
-       AC-coupled MP gates with a common-mode loop that raises the output
-       common mode by about 0.15 V. Not built yet.
+     - Confirmed by the stack table of ``design/size.py``. AC-coupled MP
+       gates with a common-mode loop that raises the output common mode
+       are built (R13); the rows stay out of reach (F5).
      - ``headroom`` bench rows at slow, listed as pending
-     - yes, unmet
+     - yes (runs E to K), unmet
    * - S4
      - The varactor tunes down, while the trim procedure assumed that
        frequency rises with VTUNE.
@@ -164,7 +164,7 @@ clean-clone runs of ``.ci/run``; the README gives run J.
        (design notes, note 45).
      - ``startup_time``; every quadrature and tuning run settled in its
        window; CPU table of the README
-     - yes (runs E and F)
+     - yes (runs E, F and K)
    * - R11
      - The trim had no guard band for its own detector, and code 7 at ss,
        1.08 V, 105 C reached only about 289 mV.
@@ -173,14 +173,14 @@ clean-clone runs of ``.ci/run``; the README gives run J.
        amplitude spread row (``amp_spread``), and the reach row
        (``trim_reach``) at slow, 105 C.
      - tuning and tuning_reach benches
-     - yes (runs E and F), all three rows met
+     - yes (runs E, F and K), all three rows met
    * - R12
      - Half an LSB of margin is less than the 1% model error.
      - major
      - Fine range of at least 2.6 LSB at every corner and band code,
        printed by the tuning bench (``fine_range_lsb`` row).
      - tuning bench at three corners
-     - yes (helper run hB1 and run F), met at three corners, 2.822 LSB smallest
+     - yes (helper run hB1, runs F and K), met at three corners, 2.828 LSB smallest in run K
        (design notes, section 11)
    * - R13
      - With DC cross-coupled MP gates the tank common mode is 0.53 V at ss,
@@ -191,7 +191,7 @@ clean-clone runs of ``.ci/run``; the README gives run J.
        plant. Its phase margin by double injection is 89 to 106 degrees
        at three corners (``cm_loop_pm``, design notes, section 10).
      - ``headroom`` rows at slow, both temperature ends, bias 0 and 7
-     - yes (runs E and F), unmet: analysis and three attempts in the design
+     - yes (runs E, F and K), unmet: analysis and three attempts in the design
        notes, section 6
    * - F1
      - The tanks showed no growth until 380 ns after EN at typical, and the
@@ -201,7 +201,7 @@ clean-clone runs of ``.ci/run``; the README gives run J.
        unit. t90 is under 350 ns at typical and under 600 ns at every
        corner; the loop gain at the weak point is a project row.
      - ``startup_time``; ``loop_gain_weak`` and ``loop_gain_strong``
-     - yes (runs E and F)
+     - yes (runs E, F and K)
    * - F2
      - The tank was not used as the lever for power and start-up.
      - major
@@ -224,7 +224,7 @@ clean-clone runs of ``.ci/run``; the README gives run J.
        more CPU time, so the single instance is kept. The buffer pair of R9
        is in the whole circuit.
      - ``quadrature_mismatch``
-     - yes (runs F and J), unmet
+     - yes (runs F, J and K), unmet
    * - F4
      - At fast, band 0, bias 7, the forced Q-leading sense stayed.
      - major
@@ -232,7 +232,7 @@ clean-clone runs of ``.ci/run``; the README gives run J.
        in the design notes, section 5. Loop gains of both modes are in the
        README.
      - ``sense_band0``, ``sense_band15``
-     - yes (runs E and F)
+     - yes (runs E, F and K)
    * - F5
      - The stack does not fit at 1.08 V.
      - blocker
@@ -240,7 +240,7 @@ clean-clone runs of ``.ci/run``; the README gives run J.
        at 105 C for each NMOS of the stack leaves the rows out of reach
        (design notes, section 6).
      - ``headroom`` rows
-     - yes (runs E and F), unmet
+     - yes (runs E, F and K), unmet
    * - F6
      - The tuning rows had no figure at slow, and a band step that stopped
        the oscillator or flipped the sense could still give one.
@@ -251,18 +251,17 @@ clean-clone runs of ``.ci/run``; the README gives run J.
        it nearly stopped the oscillator at the 7 to 8 step (design notes,
        note 49).
      - tuning bench at three corners
-     - yes (runs E, F and J)
+     - yes (runs E, F, J and K)
    * - F7
      - CI took about 430 CPU minutes, too long for a two-core machine.
      - major
-     - Runs shortened to 0.5 us (0.6 us at slow) and 0.7 us for the forced
-       sense, now that the bias settles within 100 ns; ``.ci/run`` prints
-       the CPU time of ``make test``. KLU and a shorter first band read
-       followed. Later attempts on the time step, the device count, the
-       run length and the band step are in the design notes, section 2.
-       Of these only the band bank's shunt pull-downs and faster sink gate
-       filters are kept, and the Gray-order band schedule that they allowed
-       gave no figure at fast (run H).
+     - Runs as long as their measured settling, with the quadrature
+       figures read over the last 100 ns; the forced sense released once
+       the tanks have grown in it; a 23 ps maximum step, shown by run S23
+       to move the frequency by 0.04% at most and the phase error by
+       0.005 degree; the tuning bench's trim and both band sweeps in one
+       transient a corner, each band step as long as the capacitance it
+       turns off needs. ``.ci/run`` prints the CPU time of ``make test``.
+       Earlier attempts are in the design notes, section 2.
      - CPU table of the README
-     - yes (runs E, F, H, I and J), unmet: 341 CPU minutes and 50.3 us
-       against 200 and 45 in run J
+     - yes (run K): 190.7 CPU minutes and 38.4 us against 200 and 45
