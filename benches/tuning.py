@@ -52,7 +52,7 @@ EDGE          = 200e-12
 MAX_STEP      = "23p"    # as the quadrature deck
 STROBE        = 1e-12     # stop pulse after each trim read
 SWITCH_DELAY  = 10e-12    # codes change after the stop that follows a read
-STOP_SLACK    = 1e-9      # a stopped trim may end this far past its last read
+STOP_SLACK    = 1e-9      # a stopped run may end this far past its last read
 TIME_ROUNDING = 1e-12     # between a time here and the same time printed into a deck
 
 # -----------------------------------------------------------------------------
@@ -287,18 +287,11 @@ def drop_repeats(levels):
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
-def start(name, text):
-    """One ngspice run in a folder of its own under the bench's folder."""
-    return spice.start(Path(os.environ["SIGNOFF_DIR"]) / name, name, text)
-
-
-def finish(run):
-    spice.finish(run)
-    return read_waves(run[1] / "waves.txt", ["time", "ip", "in", "qp", "qn", "amp"])
-
-
 def simulate(name, text):
-    return finish(start(name, text))
+    """One ngspice run in a folder of its own under the bench's folder; its waveforms."""
+    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    spice.run(folder, name, text)
+    return read_waves(folder / "waves.txt", ["time", "ip", "in", "qp", "qn", "amp"])
 
 
 # -----------------------------------------------------------------------------
