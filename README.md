@@ -107,7 +107,11 @@ buffers of under 0.39 mW.
 
 The whole-circuit transient and CPU time of run K are given below. `.ci/run`
 printed 11386 s of user and 55 s of system time for `make test`
-(190.7 CPU minutes, 1800 s of wall time). The tuning benches print their
+(190.7 CPU minutes, 1800 s of wall time). Run K2, the same `.ci/run` on a
+clean clone of commit 3ac6d9b (the same benches, one helper of the tuning
+bench refactored), printed 11926 s user and 55 s system (199.7 CPU minutes,
+1846 s of wall time) with the same figures; the 9 minutes between the two
+runs were not traced. The tuning benches print their
 own ngspice CPU time. For the decks, the CPU column adds the wall times of
 their single-threaded runs, from the deck's writing to its post script's
 log, so it counts the netlist set-up of each run too.
