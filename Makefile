@@ -36,7 +36,7 @@ power:
 
 # block benches at the three corners
 blocks:
-	signoff sim $(CONFIG) band_bank varactor buffer buffer_pair amp_detect --corner tt,slow,fast
+	signoff sim $(CONFIG) band_bank varactor buffer buffer_pair amp_detect cm_startup amp_detect_startup buffer_startup --corner tt,slow,fast
 
 # Python packages of requirements.txt, installed once
 deps: build/requirements.stamp
@@ -53,6 +53,11 @@ layout: deps
 # doc/layout.png, made from the drawn core
 plot: layout
 	klayout -zz -rd gds=build/layout/qvco_core.gds -rd out=doc/layout.png -r layout/plot.py
+
+# datasheet curves from the last sign-off run: make datasheet-plots RUN=L
+.PHONY: datasheet-plots
+datasheet-plots: deps
+	$(PYTHON) doc/plots.py build/signoff/gumtank $(if $(RUN),--run $(RUN)) $(PLOT_OPTIONS)
 
 test: pytest signoff
 

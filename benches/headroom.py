@@ -15,7 +15,7 @@ from gumtank import spice  # noqa: E402
 
 STOP     = 450e-9    # the slow corner's tanks settle within 1 mV by 400 ns
 WINDOW   = 100e-9    # the settled swing at the end of the run
-MAX_STEP = "23p"    # as the quadrature deck
+MAX_STEP = "26p"    # as the quadrature deck
 
 # I core devices by kind, gate net and the two channel nets: in the flat
 # extraction (x1/n becomes x1_n) and in the schematic's colpitts_core

@@ -14,7 +14,7 @@ from gumtank import measure, spice  # noqa: E402
 from gumtank.waves import WaveformError, read_waves  # noqa: E402
 
 STOP      = 500e-9
-MAX_STEP  = "23p"    # as the quadrature deck
+MAX_STEP  = "26p"    # as the quadrature deck
 BLOCKS    = {"xbias": "bias, common-mode loops, hold", "xcore": "core pair",
              "xki": "band bank, I", "xkq": "band bank, Q", "xamp": "amplitude detector",
              "xbi": "LO buffer pair, I", "xbq": "LO buffer pair, Q"}

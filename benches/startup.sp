@@ -10,7 +10,7 @@ Gumtank start-up testbench: EN edge alone, no initial condition
 
 * The slow corner (1.08 V) starts last and overshoots until about 400 ns at
 * 105 C, before the settled window of 200 ns.
-.tran 10p {vdd < 1.1 ? 600n : 500n} 0 23p
+.tran 10p {vdd < 1.1 ? 600n : 500n} 0 26p
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gumtank import measure, spice  # noqa: E402
+from gumtank import block_runs, measure, model, spice, trim  # noqa: E402
 from gumtank.waves import WaveformError, read_waves  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -49,11 +49,19 @@ BAND_SETTLE   = 65e-9
 UNIT_OFF      = 11e-9
 VTUNE_SETTLE  = 160e-9    # VTUNE and the varactor gates recover through 10 and 5 kohm
 EDGE          = 200e-12
-MAX_STEP      = "23p"    # as the quadrature deck
+MAX_STEP      = "26p"    # as the quadrature deck
 STROBE        = 1e-12     # stop pulse after each trim read
 SWITCH_DELAY  = 10e-12    # codes change after the stop that follows a read
 STOP_SLACK    = 1e-9      # a stopped run may end this far past its last read
 TIME_ROUNDING = 1e-12     # between a time here and the same time printed into a deck
+
+# The trimmed codes on transistors: VTUNE 0.2 V read where the trim's first
+# read ends, then 1.0 V after the VTUNE settling. A read ending 400 ns after EN
+# gave no figure at slow, because the settling fit then reaches back to
+# before the tanks start. The model's block runs hold the core pair at the
+# nominal bias code.
+CONFIRM_FIRST = TRIM_FIRST
+MODEL_BIAS    = 4
 
 # -----------------------------------------------------------------------------
 # Settling of a read point, as a fraction of its settled value
@@ -287,11 +295,31 @@ def drop_repeats(levels):
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
+def start(name, text):
+    """One ngspice run started in a folder of its own under the bench's folder."""
+    return spice.start(Path(os.environ["SIGNOFF_DIR"]) / name, name, text)
+
+
+def collect(job):
+    """Waveforms of a started run, once it has ended."""
+    spice.finish(job)
+    return read_waves(job[1] / "waves.txt", ["time", "ip", "in", "qp", "qn", "amp"])
+
+
 def simulate(name, text):
-    """One ngspice run in a folder of its own under the bench's folder; its waveforms."""
-    folder = Path(os.environ["SIGNOFF_DIR"]) / name
-    spice.run(folder, name, text)
-    return read_waves(folder / "waves.txt", ["time", "ip", "in", "qp", "qn", "amp"])
+    return collect(start(name, text))
+
+
+def calibrate_model(vdd, beside=None):
+    """The tank model from block runs at this corner; a run started beside it ends if they fail."""
+    try:
+        return block_runs.calibrate(Path(os.environ["SIGNOFF_DIR"]) / "model", vdd, MODEL_BIAS,
+                                    os.environ.get("SIGNOFF_CORNER", ""),
+                                    float(os.environ.get("SIGNOFF_TEMP", "nan")))
+    except Exception:
+        if beside is not None and beside[2].poll() is None:
+            beside[2].kill()
+        raise
 
 
 # -----------------------------------------------------------------------------
@@ -399,10 +427,13 @@ def trim_reads(waves, run, table_rows):
     return chosen, errors, failures
 
 
-def trim_and_sweep(vdd):
-    """The trim, then every band at both VTUNE ends from the trimmed code, in one transient."""
+def trim_and_sweep_deck(vdd):
     bias, band, vtune = trim_levels()
-    waves = simulate("tuning", deck(vdd, bias, band, vtune, trim_and_sweep_control(vdd)))
+    return deck(vdd, bias, band, vtune, trim_and_sweep_control(vdd))
+
+
+def trim_and_sweep(waves):
+    """The trim, then every band at both VTUNE ends from the trimmed code, read from one transient."""
     ends = trim_ends()
     trim_run = Run("trim", ends, [READ_WINDOW] * BIAS_CODES)
     readings = {}
@@ -443,7 +474,9 @@ def cpu_note():
 
 
 def sweep(vdd):
-    code, errors, result, _, failures = trim_and_sweep(vdd)
+    job = start("tuning", trim_and_sweep_deck(vdd))
+    tank = calibrate_model(vdd, beside=job)
+    code, errors, result, _, failures = trim_and_sweep(collect(job))
     cpu_note()
     if result is None:
         fail(failures)
@@ -470,6 +503,7 @@ def sweep(vdd):
     print(f"{'band':>4s} {'fine MHz':>8s} {'LSB':>6s}")
     for band, ((at_low, at_high), ratio) in enumerate(zip(ranges, ratios)):
         print(f"{band:4d} {at_low - at_high:8.3f} {ratio:6.3f}")
+    model_error = compare_model(tank, table, code)
 
     amplitudes = [reading["amp_i"] for reading in table.values()]
     print(f"cover_margin_mhz = {measure.cover_margin(ranges):.2f}")
@@ -477,9 +511,60 @@ def sweep(vdd):
     print(f"fine_range_lsb = {measure.fine_range_lsb(ranges):.3f}")
     print(f"detector_error_pct = {measure.largest_magnitude(errors):.2f}")
     print(f"amp_spread = {measure.amplitude_spread(amplitudes):.3f}")
+    print(f"model_error_pct = {model_error:.3f}")
     for point in sorted(table):
         print(f"amp_mv = {table[point]['amp_i'] * 1e3:.1f}")
         print(f"amp_mv = {table[point]['amp_q'] * 1e3:.1f}")
+
+
+def compare_model(tank, table, code):
+    """Model against transistors at the trimmed code, every band at both VTUNE ends; the largest error in %."""
+    predicted = {point: tank.frequency(point[0], point[1], code) / 1e6 for point in table}
+    measured = {point: reading["freq_mhz"] for point, reading in table.items()}
+    print(f"model against transistors at bias code {code} (model estimate from block runs at this corner)")
+    print(f"{'band':>4s} {'VTUNE':>5s} {'model MHz':>9s} {'MHz':>9s} {'error %':>7s} {'model mV':>8s} {'I mV':>6s}")
+    for point in sorted(table):
+        error = (predicted[point] / measured[point] - 1) * 100
+        print(f"{point[0]:4d} {point[1]:5.1f} {predicted[point]:9.3f} {measured[point]:9.3f} {error:+7.3f} "
+              f"{tank.amplitude(code, point[0], point[1]) * 1e3:8.1f} {table[point]['amp_i'] * 1e3:6.1f}")
+    for band in range(BAND_CODES):
+        for vtune in block_runs.VTUNE_POINTS:
+            print(f"model_curve {band} {vtune:.2f} {tank.frequency(band, vtune, code) / 1e6:.3f}")
+    return model.agreement_error(predicted, measured)
+
+
+def confirm(vdd):
+    """The trim on the model, then its codes on the whole circuit at both VTUNE ends."""
+    tank = calibrate_model(vdd)
+    result = trim.trim(model.Part(tank))
+    print("trim on the model (model estimate from block runs at this corner)")
+    for question in result.log:
+        value = f"{question.answer * 1e3:8.1f} mV" if question.quantity == "amp" else f"{question.answer:8.3f} MHz"
+        print(f"  {question.step:>14s}: {question.quantity:9s} band {question.band:2d}, bias {question.bias}, "
+              f"VTUNE {question.vtune:.1f} V: {value}")
+    print(f"codes from the model: band {result.band}, bias {result.bias}, model margin {result.margin_mhz:.3f} MHz")
+
+    ends = [ENABLE_AT + CONFIRM_FIRST, ENABLE_AT + CONFIRM_FIRST + VTUNE_SETTLE + READ_WINDOW]
+    control = {"lines": [], "save": "", "commands": [f"tran 10p {ends[-1]:.9g} 0 {MAX_STEP}"]}
+    vtune = [(0.0, FINE_ENDS[0]), (ends[0], FINE_ENDS[1])]
+    waves = simulate("confirm", deck(vdd, [(0.0, result.bias)], [(0.0, result.band)], vtune, control))
+    cpu_note()
+    run = Run("confirm", ends, [READ_WINDOW] * len(ends))
+    frequencies, failures = [], []
+    for index, level in enumerate(FINE_ENDS):
+        try:
+            reading, settle = read_point(waves, run, index, gated=("I", "Q", "f"))
+        except measure.MeasureError as problem:
+            failures.append(f"band {result.band}, bias {result.bias}, VTUNE {level} V: {problem}")
+            continue
+        frequencies.append(reading["freq_mhz"])
+        print(f"transistors, band {result.band}, bias {result.bias}, VTUNE {level} V: "
+              f"{reading['freq_mhz']:.3f} MHz (model {tank.frequency(result.band, level, result.bias) / 1e6:.3f}), "
+              f"I {reading['amp_i'] * 1e3:.1f} mV, Q {reading['amp_q'] * 1e3:.1f} mV, AMP {reading['amp'] * 1e3:.1f} mV, "
+              f"settled f {settle['f'] * 1e9:.0f} ns, I {settle['I'] * 1e9:.0f} ns")
+    if failures:
+        fail(failures)
+    print(f"margin_mhz = {trim.margin(*frequencies):.3f}")
 
 
 def reach(vdd):
@@ -504,16 +589,20 @@ def reach(vdd):
 
 def main():
     parser = argparse.ArgumentParser(description="Bias trim and band sweep on the whole circuit.")
-    parser.add_argument("mode", nargs="?", choices=("sweep", "reach"), default="sweep",
-                        help="sweep: trim, then every band at both VTUNE ends; reach: bias code 7 alone")
+    parser.add_argument("mode", nargs="?", choices=("sweep", "reach", "confirm"), default="sweep",
+                        help="sweep: trim, then every band at both VTUNE ends; reach: bias code 7 alone; "
+                             "confirm: the codes that the trim finds on the model, at both VTUNE ends")
     arguments = parser.parse_args()
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         if arguments.mode == "reach":
             reach(vdd)
+        elif arguments.mode == "confirm":
+            confirm(vdd)
         else:
             sweep(vdd)
-    except (measure.MeasureError, WaveformError, spice.SpiceError) as error:
+    except (measure.MeasureError, WaveformError, spice.SpiceError, block_runs.BlockError, model.ModelError,
+            trim.TrimError) as error:
         raise SystemExit(f"tuning: {error}")
 
 

@@ -17,6 +17,14 @@ rtune tune vtune 10k
 vbvsrc bias 0 {vbv}
 rbv bias vbv 10k
 
+* In the whole circuit the I and Q varactors share VTUNE and VBV, and the two
+* tanks' common modes are in antiphase, so both lines are AC grounds. 100 pF
+* holds them there. Through the 10 kohm feed alone, VTUNE sagged as the
+* varactors took charge at the start of the drive, and the capacitance was
+* still moving over the cycles read.
+cvtune vtune 0 100p
+cvbv   vbv   0 100p
+
 * differential drive about the tank common mode through 1 ohm
 vdrivep drive_p 0 dc {cm} ac 0.5 sin({cm} {amp} 900meg 0 0 0)
 vdriven drive_n 0 dc {cm} ac 0.5 180 sin({cm} {amp} 900meg 0 0 180)
@@ -60,7 +68,8 @@ wrdata small.txt conductance susceptance
 * Large signal, 300 and 600 mV differential peak, VTUNE in 100 mV steps
 * -----------------------------------------------------------------------------
 * Pin voltage and current go to waves.txt on a uniform 2 ps grid from four
-* cycles to twelve, and gumtank.blocks takes the fundamentals.
+* cycles to twelve, and gumtank.blocks takes the fundamentals and their
+* spread from cycle to cycle.
 set runs = ( )
 foreach swing 300 600
   let node_peak = $swing/2000

@@ -418,8 +418,11 @@ runs are schematic runs at typical unless a corner is named.
        bench's 10 kohm feed. In a scratch run of 120 ns at tt VTUNE read
        0.582 V in cycle 6, 0.599 V in cycle 40 and 0.5999 V in cycle 100,
        where the capacitance read 430.57 fF.
-     - Not taken yet. The read must start after about 90 cycles, which by
-       estimate costs eight times the bench's 15 s of CPU time.
+     - 100 pF on VTUNE and VBV hold them at AC ground, as the shared lines
+       are in the whole circuit. The read now moves by at most 0.042, 0.040
+       and 0.031% over its seven cycles at tt, slow and fast, against 0.65,
+       0.79 and 0.55% before, and reads 434.21 fF at 600 mV, VTUNE 0.6 V at
+       tt (run su1). Row varactor_read_settled holds it.
    * - 49
      - After a band step the tank amplitude first rose and then nearly
        collapsed about 40 ns later, from 353 to 55 mV at the 7 to 8 step at
@@ -461,6 +464,29 @@ runs are schematic runs at typical unless a corner is named.
        Read upwards (run k4) no step at any corner showed it.
      - The sweep reads the bands upwards at both VTUNE ends, with a jump from
        band 15 to band 0 before each run of steps (run k7).
+   * - 53
+     - The tank common mode settled within 1% of its operating point only
+       490.6 ns after EN at slow, -40 C, bias 0 (454.9 ns at bias 7), against
+       the 350 ns that the start-up budget leaves the bias (run su1, bench
+       cm_startup, oscillation stopped). At the same point the loop held the
+       common mode 57 mV under VREF.
+     - The VBP diodes balanced the common-mode amplifier at a third of MP's
+       density, as in oscillation. With the tanks damped MP needs its whole
+       DC density from VBP, about three times that, so the other side's
+       diode turned off at slow, -40 C, its node (oai) crept from 0.58 to
+       0.88 V over about 1 us, and the loop kept about 10 dB of gain. A run
+       with VBC held at its final value by a source from EN gave the same
+       common mode, and moving the boost replicas' hold switches to the drain
+       side gave 481.5 ns (attempt 1), so neither VBC nor the hold sets it.
+     - Diodes of 6 um and a cross pair of 4.5 um (three quarters of the
+       diodes), so the amplifier balances between the damped and the
+       oscillating state. In scratch runs it settles in 204.4 and 197.1 ns at
+       slow, -40 C, bias 0 and 7, the loop has 28.8 to 31.2 dB of gain and
+       80.2 degrees of phase margin at least, the slow start-up t90 read
+       230.4 and 253.9 ns, and the nominal phase error 0.674 against 0.662
+       degree (attempt 3). Diodes of 6 um with a 3 um cross pair (attempt 2)
+       settled in 220.7 ns but left the common mode 10 mV further above VREF
+       in oscillation and the t90 at slow, 105 C 2.7 ns longer.
 
 
 2 Simulation cost
@@ -799,6 +825,37 @@ the same four quadrature runs at both steps:
    * - fast, band 0
      - 1006.4 and 1006.0 MHz (-0.040%)
      - 0.882 and 0.883 degree
+
+The model's block runs, the trim confirmation and the phase-noise estimate
+then needed about 40 CPU minutes more than run K2 left, so the step was
+raised again, to 26 ps. Run S26 repeated the four runs of run S23 at 26 ps
+on scratch clones of commit 2959a40, the tree of run K2, whose own runs at
+23 ps give the reference. Two runs at 28 ps show where the step stops: the
+frequency at tt, band 8 read 870.98 MHz (-0.064%) and the phase error
+0.552 degree, 0.11 degree below the 23 ps run.
+
+.. list-table:: Maximum time step, quadrature runs of 450 ns (run S26)
+   :header-rows: 1
+
+   * - Corner, band, bias 4
+     - Frequency, 23 ps (run K2) and 26 ps
+     - Phase error, 23 ps (run K2) and 26 ps
+   * - tt, band 8
+     - 871.54 and 871.22 MHz (-0.036%)
+     - 0.662 and 0.656 degree
+   * - tt, band 0
+     - 992.04 and 991.57 MHz (-0.048%)
+     - 1.058 and 1.060 degree
+   * - fast, band 8
+     - 892.29 and 891.95 MHz (-0.038%)
+     - 0.555 and 0.553 degree
+   * - fast, band 0
+     - 1005.96 and 1005.5 MHz (-0.045%)
+     - 0.883 and 0.880 degree
+
+Every whole-circuit bench and the model's core-pair run now use 26 ps. The
+core bench of the drawn core pair alone keeps 20 ps, and the phase-noise
+bench, which runs the same circuit, keeps it too.
 
 The tuning bench went through three schedules. Its runs at tt (run k0) gave
 the settling of every band step in binary order: within 1 to 3 ns for the
@@ -1850,3 +1907,118 @@ at one corner each, 2026-12-23) gave a fine range of 2.822, 3.061 and
 3.292 LSB, a cover margin of 13.63, 13.96 and 13.57 MHz and an amplitude
 spread of 1.185, 1.127 and 1.189 at slow, tt and fast, with trimmed codes 1,
 0 and 0.
+
+12 Model, trim and phase-noise estimate
+---------------------------------------
+
+The tank model (gumtank/model.py) takes every parameter from block runs that
+the bench using it makes at its own corner, through the sign-off netlist. No
+run is cached and none of them is a whole-circuit run that the model is
+compared with.
+
+.. list-table:: Block runs of the model, one set a bench and corner
+   :header-rows: 1
+
+   * - Run
+     - What it gives
+   * - Band bank, AC at 900 MHz, all 16 codes
+     - Capacitance and loss between the pins with all bits off and each
+       bit's step to on; the other codes only check that the bits add
+       (0.001 to 0.004 fF misfit)
+   * - Varactor, AC at 900 MHz, VTUNE 0.2 to 1.0 V in 50 mV steps
+     - Small-signal capacitance and loss, first at a guessed VBV
+   * - Core pair with ideal tank loads, one transient
+     - The top level with the banks and varactors replaced by fixed
+       capacitors and resistors, first at the band 0, VTUNE 0.2 V load,
+       then at the band 15, VTUNE 1.0 V load, each read over 50 ns once
+       settled; gives the frequency, tank amplitude, VBV, tail node and
+       common-mode sense voltage at both loads
+   * - Varactor again, at the read VBV
+     - Small-signal and large-signal capacitance at the mean tank
+       amplitude, the latter as the fundamental of a sine drive
+   * - Bias block alone, operating points
+     - Tail current of a core for each BIAS bit and each band slice, with
+       its tail and sense pins held where the core-pair run found them
+       (all bits on is 0.07 to 0.64% off the sum)
+
+The two core-pair loads fix the two unknowns of the frequency, the
+capacitance that stays on a tank without bank and varactor, and the
+coupling m of the quadrature offset f0·m/2Q. The amplitude is the tail
+current times the parallel resistance times one gain fitted to the same two
+points.
+
+The core-pair loads were first two transients of 600 ns, and a calibration
+took 358 CPU seconds at tt. The second load now follows the first in the
+same run through ngspice's alter at a stop, with its band code on the pins,
+and is read 150 ns later; the tank settles within 100 ns of the change at
+tt and slow (0.3% of amplitude). One large-signal varactor amplitude replaces two, since the
+capacitance moves by about 0.1% between the two tank amplitudes. A
+calibration now takes 108, 132 and 110 CPU seconds at tt, slow and fast
+(trim bench, run m1). On the model the trim procedure keeps band 9, bias 0
+at tt, band 6, bias 1 at slow and band 11, bias 0 at fast, with 15.53,
+15.17 and 18.58 MHz of margin, in eight frequency measurements each.
+
+Run m1 is the ``signoff sim`` runs of the trim, trim_confirm and tuning
+benches made on the working tree over commit 2959a40 on 2026-12-24. At tt the
+model reads 0.079 to 0.162% high against the tuning bench's 32 transistor
+points at the trimmed code (model_error_pct 0.162), inside the 0.3% that
+the fine range was sized on. Its amplitude reads 7 to 8% high (383.2 against
+355.3 mV at band 0, VTUNE 0.2 V), so the model's bias trim may stop one code
+lower than a part would. At slow the model trimmed bias 1 and band 6 with
+15.19 MHz of margin, and the same codes on transistors gave 896.47 and
+852.41 MHz at the two VTUNE ends against 896.85 and 852.81 MHz from the
+model, a margin of 15.59 MHz.
+
+The planted model fault declares the band bank's bit pins MSB first. The
+bank's block run carries the slip into the model, whose frequency then jumps
+back and forth with the band code. The trim procedure's binary search still
+kept a band holding 868 MHz at tt (2.58 MHz of margin, run m1 on a patched
+copy), but not at slow or fast, where a model rebuilt from run m1's block
+runs with the bits reversed gave -26.3 and -22.0 MHz. The fault is judged on
+trim_target, which fails where one corner does.
+
+The phase-noise estimate (gumtank/phase_noise.py) combines the short-circuit
+noise current across each tank from .noise at the operating point with an
+impulse-sensitivity function read from charge injections into the I tank of
+the core bench's circuit. The noise deck sets the sparse solver, because
+.noise aborts under KLU, and a separate deck checks that rppd and rhigh make
+4kTR. At tt the estimate is -123.89 dBc/Hz at 1 MHz with a 20 ps step and
+-123.95 dBc/Hz with 26 ps (ISF rms 0.3537 and 0.3517, run pn1), against
+-123.92 and -123.93 dBc/Hz from Leeson's formula on the same run's swing,
+tank Q (8.17) and noise factor (3.95). The noise at the carrier comes mostly
+from the MP pair (47.5%) and the coil loss (21.5%). The ISF is close to
+0.5·cos x with a DC value of -0.0015, so flicker noise adds almost nothing
+through it. Tail and common-mode flicker up-conversion, cyclostationary
+noise and the Q tank's own ISF (taken as the I tank's image) are outside
+the estimate. Run pn1 is ``signoff sim`` of the phase_noise bench at tt on
+the working tree over commit 2959a40, 2026-12-24.
+
+Run su1 is the ``signoff sim`` runs of the cm_startup, amp_detect_startup,
+buffer_startup and varactor benches at tt, slow and fast on the same tree.
+Each start-up bench solves the operating point with EN high, then starts a
+transient with EN low and every node parked, and reads the time until every
+watched node stays within 1% of that operating point. In a scratch copy with
+the detector reference's start-up leg removed the operating point still
+gave 0.60 to 1.50 uA, while the transient from EN stayed at zero at four of
+the six corner and temperature points, so the transient and not .op shows
+the start-up.
+
+.. list-table:: Self-biased start-up from EN, worst of bias codes, ns (run su1)
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow, -40 and 105 C
+     - fast
+   * - cm_startup, bias 0 and 7
+     - 139 to 162
+     - 491 and 455 at -40 C, 244 to 275 at 105 C
+     - 77 to 120
+   * - amp_detect_startup
+     - 195 and 168
+     - 235 and 170
+     - 148 and 137
+   * - buffer_startup
+     - 48 and 37
+     - 80 and 58
+     - 33 and 26

@@ -20,16 +20,23 @@ DRIVE_CM      = 0.70       # V, drive common mode; the MIMs hold it off every sw
 # -----------------------------------------------------------------------------
 # Core-pair runs
 # -----------------------------------------------------------------------------
-# The highest and lowest tank loads, each at its own band code so that the
-# band-tracking tail slices carry their own current.
+# The lowest and highest tank loads, each at its own band code so that the
+# band-tracking tail slices carry their own current. Both run in one
+# transient: the second load and its band code replace the first once the
+# first has been read, and the tank settles again within 100 ns.
 CORE_POINTS   = ((0, 0.2), (15, 1.0))
 ENABLE_AT     = 20e-9
-CORE_END      = 600e-9
-CORE_WINDOW   = 100e-9
+CORE_FIRST    = 300e-9     # EN to the end of the first read
+CORE_STEP     = 150e-9     # load change to the end of the second read
+CORE_SLOW     = 130e-9     # added to the first below 1.1 V, where the hold is released last
+CORE_WINDOW   = 50e-9
 EDGE          = 200e-12
-MAX_STEP      = "20p"
+MAX_STEP      = "26p"      # as the whole-circuit benches
 SETTLED       = 2e-4       # frequency, first third of the window against the last
+SETTLED_AMPLITUDE = 5e-3
 REPLACED      = ("xki", "xkq", "xvi", "xvq")
+TAILS         = ("itp", "itn", "qtp", "qtn")
+STROBE        = 1e-12
 
 
 class BlockError(Exception):
@@ -221,12 +228,21 @@ def core_top_level(capacitance, conductance, ground, text=None):
     between = capacitance - ground / 2
     if not (between > 0 and ground >= 0 and conductance > 0):
         raise BlockError(f"ideal load of {capacitance} F, {ground} F to ground and {conductance} S")
-    kept, replaced = [], []
+    kept, replaced, sensed = [], [], False
     for line in spice.top_level(text).splitlines():
         name = line.split()[0].lower() if line.split() else ""
         if name in REPLACED:
             replaced.append(name)
             continue
+
+        # zero-volt sources read each tail sink's current
+        if name == "xbias":
+            words = line.split()
+            if sorted(word for word in words if word in TAILS) != sorted(TAILS):
+                raise BlockError(f"top level: the bias block does not drive {', '.join(TAILS)}")
+            line = " ".join(f"{word}_sink" if word in TAILS else word for word in words)
+            kept += [f"vsense_{tail} {tail} {tail}_sink 0" for tail in TAILS]
+            sensed = True
         kept.append(line)
         for coil, plus, minus in (("xli", "ip", "in"), ("xlq", "qp", "qn")):
             if name == coil:
@@ -234,16 +250,28 @@ def core_top_level(capacitance, conductance, ground, text=None):
                          f"cground_{plus} {plus} vss {ground:.6e}", f"cground_{minus} {minus} vss {ground:.6e}"]
     if sorted(replaced) != sorted(REPLACED) or not any(line.startswith("cload_qp") for line in kept):
         raise BlockError(f"top level: replaced {replaced}, expected {list(REPLACED)} and both tank inductors")
+    if not sensed:
+        raise BlockError("top level: no bias block to read the tail currents from")
     return "\n".join(kept)
 
 
-def core_deck(vdd, band, bias_code, capacitance, conductance, ground):
-    lines = ["Gumtank model block run: core pair with ideal tank loads", *header(),
-             core_top_level(capacitance, conductance, ground), f"vdd vdd 0 {vdd}",
-             "iref 0 iref dc 10u", "rref iref 0 1meg", "cref iref 0 1p",
-             f"ven enx 0 pulse(0 {vdd} {ENABLE_AT} {EDGE} {EDGE} 1 2)", "ren enx en 1k"]
-    for bit, level in enumerate(model.code_bits(band, model.BAND_BITS)):
-        lines += [f"vk{bit} k{bit} 0 {vdd * level}", f"rk{bit} k{bit} band{bit} 1k"]
+def load_values(capacitance, conductance, ground):
+    """Element values of the ideal loads, as core_top_level places them on each tank."""
+    values = {}
+    for plus, minus in (("ip", "in"), ("qp", "qn")):
+        values[f"c.xdut.cload_{plus}"] = capacitance - ground / 2
+        values[f"r.xdut.rload_{plus}"] = 1 / conductance
+        values[f"c.xdut.cground_{plus}"] = ground
+        values[f"c.xdut.cground_{minus}"] = ground
+    return values
+
+
+def fixture(vdd, capacitance, conductance, ground, enable, band_source, bias_code):
+    """The top level with ideal loads, its pins driven as in the whole-circuit benches."""
+    lines = [*header(), core_top_level(capacitance, conductance, ground), f"vdd vdd 0 {vdd}",
+             "iref 0 iref dc 10u", "rref iref 0 1meg", "cref iref 0 1p", f"ven enx 0 {enable}", "ren enx en 1k"]
+    for bit in range(model.BAND_BITS):
+        lines += [f"vk{bit} k{bit} 0 {band_source(bit)}", f"rk{bit} k{bit} band{bit} 1k"]
     for bit, level in enumerate(model.code_bits(bias_code, model.BIAS_BITS)):
         lines += [f"vt{bit} t{bit} 0 {vdd * level}", f"rt{bit} t{bit} bias{bit} 1k"]
     lines += ["vtn vtx 0 0.6", "rtn vtx vtune 10k",
@@ -252,35 +280,142 @@ def core_deck(vdd, band, bias_code, capacitance, conductance, ground):
     for output in ("lo_ip", "lo_in", "lo_qp", "lo_qn"):
         lines += [f"xm{output} 0 {output} 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=2.9p pd=13.16u ps=13.16u",
                   f"xw{output} {output} 0 cparasitic c=15f"]
+    return lines
+
+
+def core_times(vdd):
+    """Read ends of the two core-pair points."""
+    first = ENABLE_AT + CORE_FIRST + (CORE_SLOW if vdd < 1.1 else 0.0)
+    return first, first + CORE_STEP
+
+
+def core_deck(vdd, bias_code, points):
+    """Both core-pair points in one transient.
+
+    points holds (band, capacitance, conductance, ground) for each. The run
+    stops after the first read, takes the second point's load values by
+    alter, and resumes; its band code follows with a real edge.
+    """
+    (band_first, *first), (band_second, *second) = points
+    first_end, second_end = core_times(vdd)
+
+    def band_source(bit):
+        before = vdd * model.code_bits(band_first, model.BAND_BITS)[bit]
+        after = vdd * model.code_bits(band_second, model.BAND_BITS)[bit]
+        return f"pwl(0 {before} {first_end + 10e-12:.9g} {before} {first_end + 10e-12 + EDGE:.9g} {after})"
+
+    lines = ["Gumtank model block run: core pair with ideal tank loads",
+             *fixture(vdd, *first, f"pulse(0 {vdd} {ENABLE_AT} {EDGE} {EDGE} 1 2)", band_source, bias_code),
+             f"vstrobe strobe 0 pwl(0 0 {first_end:.9g} 0 {first_end + STROBE:.9g} 1 {first_end + 2 * STROBE:.9g} 0)",
+             "rstrobe strobe 0 1meg"]
+    tails = " ".join(f"i(v.xdut.vsense_{tail})" for tail in TAILS)
     lines += [".control", "set num_threads=1",
-              "save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.vbv)",
-              f"tran 10p {CORE_END:.9g} 0 {MAX_STEP}",
-              "let ip = v(xdut.ip)", "let in = v(xdut.in)", "let qp = v(xdut.qp)", "let qn = v(xdut.qn)",
-              "let vbv = v(xdut.vbv)", "set wr_singlescale", "set wr_vecnames",
-              "wrdata waves.txt ip in qp qn vbv", ".endc", ".end"]
+              f"save v(strobe) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.vbv) v(xdut.itp) v(xdut.cmsi) {tails}",
+              "stop when v(strobe) gt 0.5",
+              f"tran 10p {second_end:.9g} 0 {MAX_STEP}"]
+    lines += [f"alter {name} = {value:.6e}" for name, value in load_values(*second).items()]
+
+    # the stop condition holds for a step or two, so resume until past it
+    lines += ["let last = time[length(time) - 1]", "let tries = 0",
+              f"while (last lt {second_end - 1e-12:.9g}) and (tries lt 100)",
+              "  resume", "  let last = time[length(time) - 1]", "  let tries = tries + 1", "end"]
+    lines += ["let ip = v(xdut.ip)", "let in = v(xdut.in)", "let qp = v(xdut.qp)", "let qn = v(xdut.qn)",
+              "let vbv = v(xdut.vbv)", "let itp = v(xdut.itp)", "let cmsi = v(xdut.cmsi)",
+              "let tail = i(v.xdut.vsense_itp) + i(v.xdut.vsense_itn)",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata waves.txt ip in qp qn vbv itp cmsi tail", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# Tail currents of the bias block alone at the operating point with EN
+# high: every bias bit at band 0, every band bit at bias 0, and all bits on
+# as a check that they add. Its tail and common-mode sense pins are held
+# where the core-pair run found them.
+TAIL_CODES = ([(code, 0) for code in range(1 << model.BIAS_BITS)]
+              + [(0, 1 << bit) for bit in range(model.BAND_BITS)] + [(7, 15)])
+
+
+def bias_instance(text=None):
+    lines = [line for line in spice.top_level(text).splitlines() if line.split()[:1] == ["xbias"]]
+    if len(lines) != 1:
+        raise BlockError(f"top level: {len(lines)} bias blocks, one expected")
+    return lines[0]
+
+
+def tail_deck(vdd, tail_voltage, sense_voltage):
+    lines = ["Gumtank model block run: tail currents against codes", *header(), bias_instance(),
+             f"vdd vdd 0 {vdd}", "vvss vss 0 0", "iref 0 iref dc 10u", "rref iref 0 1meg", "cref iref 0 1p",
+             f"ven en 0 {vdd}"]
+    lines += [f"vsense_{tail} {tail} 0 {tail_voltage:.6g}" for tail in TAILS]
+    lines += [f"vsense_{sense} {sense} 0 {sense_voltage:.6g}" for sense in ("cmsi", "cmsq")]
+    lines += [f"vk{bit} k{bit} 0 0" for bit in range(model.BAND_BITS)]
+    lines += [f"rk{bit} k{bit} band{bit} 1k" for bit in range(model.BAND_BITS)]
+    lines += [f"vt{bit} t{bit} 0 0" for bit in range(model.BIAS_BITS)]
+    lines += [f"rt{bit} t{bit} bias{bit} 1k" for bit in range(model.BIAS_BITS)]
+    lines += [".control", "set num_threads=1"]
+    for bias_code, band in TAIL_CODES:
+        for bit, level in enumerate(model.code_bits(band, model.BAND_BITS)):
+            lines.append(f"alter vk{bit} dc = {vdd * level}")
+        for bit, level in enumerate(model.code_bits(bias_code, model.BIAS_BITS)):
+            lines.append(f"alter vt{bit} dc = {vdd * level}")
+
+        # the sinks draw current out of the held nodes, so out of each source's plus pin
+        lines += ["op", "let tail = -(i(vsense_itp) + i(vsense_itn))",
+                  f'echo "tail {bias_code * 16 + band} $&tail"']
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def tail_result(log):
+    """The I core's tail current against codes; the largest misfit of the all-bits check."""
+    table = result_lines(log, "tail", 1)
+    expected = sorted(bias_code * 16 + band for bias_code, band in TAIL_CODES)
+    if sorted(int(key) for key in table) != expected:
+        raise BlockError(f"tail: codes {sorted(table)} printed, {expected} expected")
+    current = {(int(key) // 16, int(key) % 16): values[0] for key, values in table.items()}
+    base = current[0, 0]
+    try:
+        tail = model.TailBias(base, [current[1 << bit, 0] - base for bit in range(model.BIAS_BITS)],
+                              [current[0, 1 << bit] - base for bit in range(model.BAND_BITS)])
+    except model.ModelError as problem:
+        raise BlockError(f"tail: {problem}") from None
+    misfit = max(abs(tail.current(*code) - value) / value for code, value in current.items())
+    return tail, misfit
 
 
 # -----------------------------------------------------------------------------
 # Core-pair reading
 # -----------------------------------------------------------------------------
-def core_reading(waves, window=CORE_WINDOW):
-    """Frequency, I tank amplitude, tank common mode and VBV over the settled window."""
-    time = waves["time"]
+def core_reading(waves, end, window=CORE_WINDOW):
+    """Frequency, I tank amplitude, tank common mode, VBV and tail current over the window ending at end."""
+    if waves["time"][-1] < end - 1e-12:
+        raise BlockError(f"core pair: record ends at {waves['time'][-1] * 1e9:.1f} ns, before the read at "
+                         f"{end * 1e9:.1f} ns")
+    kept = waves["time"] <= end + 1e-12
+    time = waves["time"][kept]
+    ip, in_, qp, qn = (waves[name][kept] for name in ("ip", "in", "qp", "qn"))
     try:
-        reading = measure.tank_reading(time, waves["ip"], waves["in"], waves["qp"], waves["qn"], window)
+        reading = measure.tank_reading(time, ip, in_, qp, qn, window)
+        part = time >= time[-1] - window
+        _, frequencies = measure.cycle_frequencies(time[part], ip[part], in_[part])
+        _, amplitudes = measure.cycle_amplitudes(time[part], ip[part], in_[part])
     except measure.MeasureError as problem:
         raise BlockError(f"core pair: {problem}") from None
-    part = time >= time[-1] - window
-    _, frequencies = measure.cycle_frequencies(time[part], waves["ip"][part], waves["in"][part])
     third = len(frequencies) // 3
     drift = frequencies[-third:].mean() / frequencies[:third].mean() - 1
     if abs(drift) > SETTLED:
         raise BlockError(f"core pair: frequency still moving by {drift:+.2e} over the window")
-    return {"frequency": reading["freq_mhz"] * 1e6,
-            "amplitude": reading["amp_i"],
-            "common_mode": float(np.mean(waves["ip"][part] + waves["in"][part]) / 2),
-            "vbv": float(np.mean(waves["vbv"][part]))}
+    third = len(amplitudes) // 3
+    drift = amplitudes[-third:].mean() / amplitudes[:third].mean() - 1
+    if abs(drift) > SETTLED_AMPLITUDE:
+        raise BlockError(f"core pair: amplitude still moving by {drift:+.2%} over the window")
+    reading = {"frequency": reading["freq_mhz"] * 1e6,
+               "amplitude": reading["amp_i"],
+               "common_mode": float(np.mean(ip[part] + in_[part]) / 2),
+               "vbv": float(np.mean(waves["vbv"][kept][part]))}
+    for name in ("tail", "itp", "cmsi"):
+        if name in waves:
+            reading[name] = float(np.mean(waves[name][kept][part]))
+    return reading
 
 
 # -----------------------------------------------------------------------------
@@ -318,38 +453,43 @@ def calibrate(folder, vdd, bias_code, corner="", temperature=float("nan"), repor
            + ", ".join(f"{step * 1e15:.2f}" for step in bank.bit_capacitance)
            + f" fF, largest misfit of the other codes {residual * 1e15:.3f} fF")
 
-    # core pair with ideal loads at both ends of the tuning range
-    loads, jobs = [], []
+    # core pair with ideal loads at both ends of the tuning range, beside the tail currents
+    loads = []
     for band, vtune in CORE_POINTS:
         load_cap = bank.capacitance(band) + guess.capacitance(vtune)
         load_loss = bank.conductance(band) + guess.conductance(vtune)
         ground = bank_ground[0][band] + float(np.interp(vtune, VTUNE_POINTS, guess_ground[0]))
-        loads.append((band, vtune, load_cap, load_loss))
-        name = f"core_band{band}"
-        jobs.append(spice.start(folder / name, name, core_deck(vdd, band, bias_code, load_cap, load_loss, ground)))
-    _wait(jobs)
+        loads.append((band, load_cap, load_loss, ground))
+    spice.run(folder / "core", "core", core_deck(vdd, bias_code, loads))
+    waves = read_waves(folder / "core" / "waves.txt", ["ip", "in", "qp", "qn", "vbv", "itp", "cmsi", "tail"])
     core_runs, readings = [], []
-    for (band, vtune, load_cap, load_loss), (name, path, _) in zip(loads, jobs):
-        reading = core_reading(read_waves(path / "waves.txt", ["ip", "in", "qp", "qn", "vbv"]))
+    for (band, load_cap, load_loss, _), end in zip(loads, core_times(vdd)):
+        reading = core_reading(waves, end)
         readings.append(reading)
         core_runs.append(model.CoreRun(band, bias_code, load_cap, load_loss, reading["frequency"],
                                        reading["amplitude"]))
         report(f"core pair, band {band} load ({load_cap * 1e15:.1f} fF, {1e-3 / load_loss:.2f} kohm): "
                f"{reading['frequency'] / 1e6:.3f} MHz, {reading['amplitude'] * 1e3:.1f} mV, "
-               f"common mode {reading['common_mode']:.3f} V, VBV {reading['vbv']:.3f} V")
+               f"common mode {reading['common_mode']:.3f} V, VBV {reading['vbv']:.3f} V, "
+               f"tail {reading['tail'] * 1e6:.1f} uA at {reading['itp']:.3f} V")
 
-    # varactor at the read VBV, small signal and at both tank amplitudes
+    # varactor at the read VBV, small signal and at the mean tank amplitude, beside the tail currents;
+    # its capacitance moves by about 0.1% between the two core-pair amplitudes
     vbv = float(np.mean([reading["vbv"] for reading in readings]))
-    amplitudes = [0.0] + sorted(reading["amplitude"] for reading in readings)
-    if amplitudes[2] - amplitudes[1] < 1e-3:
-        amplitudes = amplitudes[:2]
-    parts = [amplitudes[:2], amplitudes[2:]]
-    names = [f"varactor{index}" for index, part in enumerate(parts) if part]
-    logs = _wait([spice.start(folder / name, name, varactor_deck(name, vbv, part, VTUNE_POINTS))
-                  for name, part in zip(names, parts)])
-    tables = [varactor_result(log, name, part, VTUNE_POINTS) for name, part, log in zip(names, parts, logs)]
-    rows_cap = np.vstack([cap for cap, _, _ in tables])
-    rows_loss = np.vstack([loss for _, loss, _ in tables])
+    amplitudes = [0.0, float(np.mean([reading["amplitude"] for reading in readings]))]
+    tail_voltage = float(np.mean([reading["itp"] for reading in readings]))
+    sense_voltage = float(np.mean([reading["cmsi"] for reading in readings]))
+    logs = _wait([spice.start(folder / "tail", "tail", tail_deck(vdd, tail_voltage, sense_voltage)),
+                  spice.start(folder / "varactor", "varactor", varactor_deck("varactor", vbv, amplitudes,
+                                                                             VTUNE_POINTS))])
+    tail, tail_misfit = tail_result(logs[0])
+    report(f"tail current of a core at {tail_voltage:.3f} V: {tail.base * 1e6:.2f} uA at codes 0, bias steps "
+           + ", ".join(f"{step * 1e6:.2f}" for step in tail.bias_steps) + " uA, band slices "
+           + ", ".join(f"{step * 1e6:.2f}" for step in tail.band_steps)
+           + f" uA, all bits on {tail_misfit:.2%} off the sum; "
+           + ", ".join(f"{tail.current(bias_code, band) * 1e6:.1f}" for band, *_ in loads)
+           + " uA at the core-pair points")
+    rows_cap, rows_loss, _ = varactor_result(logs[1], "varactor", amplitudes, VTUNE_POINTS)
     varactor = model.Varactor(VTUNE_POINTS, amplitudes, rows_cap, rows_loss)
     report("varactor at VBV {:.3f} V, fF at VTUNE 0.2 and 1.0 V: ".format(vbv)
            + "; ".join(f"{amplitude * 1e3:.0f} mV {row[0] * 1e15:.1f} to {row[-1] * 1e15:.1f}"
@@ -357,9 +497,10 @@ def calibrate(folder, vdd, bias_code, corner="", temperature=float("nan"), repor
 
     # fits
     core, coupling = model.fit_core(inductance, resistance, core_runs)
-    gain, gains = model.fit_amplitude(inductance, resistance, core, core_runs)
+    gain, gains = model.fit_amplitude(inductance, resistance, core, core_runs, tail)
     report(f"tank coil {inductance * 1e9:.3f} nH, {resistance:.3f} ohm; core capacitance {core * 1e15:.1f} fF, "
            f"coupling m {coupling:+.4f}, amplitude gain {gain:.4e} ("
            + ", ".join(f"{value:.4e}" for value in gains) + ")")
-    return model.Model(corner, temperature, inductance, resistance, bank, varactor, core, coupling, gain,
-                       notes={"bank_misfit": residual, "core_runs": core_runs, "readings": readings})
+    return model.Model(corner, temperature, inductance, resistance, bank, varactor, core, coupling, gain, tail,
+                       notes={"bank_misfit": residual, "tail_misfit": tail_misfit, "core_runs": core_runs,
+                              "readings": readings})

@@ -2,14 +2,13 @@
 # blocks.py  Figures of the block benches
 # =============================================================================
 
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from gumtank import cli
 from gumtank.measure import MeasureError, NoFigure, SupplySignError, rising_edges, window_mean
 from gumtank.waves import MIN_POINTS, WaveformError, read_waves
 
@@ -77,6 +76,40 @@ def admittance(time, voltage, current, freq):
     if not abs(volts) > 1e-6 * scale:
         raise NoFigure(f"no voltage at {freq / 1e6:.1f} MHz to divide by")
     return amps / volts
+
+
+def cycle_admittances(time, voltage, current, freq):
+    """Admittance over each whole cycle that ends the record, earliest first.
+
+    Each cycle is projected on its own, so a value that still moves
+    during the read shows as a spread between the cycles.
+    """
+    time, (voltage, current) = _arrays(time, voltage, current)
+    if not freq > 0:
+        raise MeasureError(f"frequency of {freq} Hz")
+    period = 1 / freq
+    cycles = math.floor((time[-1] - time[0]) * freq + CYCLE_SLACK)
+    if cycles < 2:
+        raise NoFigure(f"record of {(time[-1] - time[0]) * 1e9:.3f} ns holds fewer than two whole cycles")
+    values = []
+    for count in range(cycles, 0, -1):
+        end = time[-1] - (count - 1) * period
+        first = max(int(np.searchsorted(time, end - period, side="right")) - 1, 0)
+        last = min(int(np.searchsorted(time, end, side="left")), len(time) - 1)
+        part = slice(first, last + 1)
+        values.append(admittance(time[part], voltage[part], current[part], freq))
+    return values
+
+
+def spread_pct(values):
+    """Largest less smallest of a set of positive values, in percent of their mean."""
+    values = [_finite(value, "value") for value in values]
+    if len(values) < 2:
+        raise MeasureError(f"{len(values)} values given, a spread needs two")
+    mean = float(np.mean(values))
+    if not mean > 0:
+        raise MeasureError(f"mean of {mean:.4g} is not positive")
+    return (max(values) - min(values)) / mean * 100.0
 
 
 def capacitance_ff(value, freq):
@@ -320,6 +353,12 @@ def _large_signal(waves, name):
     return capacitance_ff(value, DRIVE_FREQ), quality(value)
 
 
+def _read_drift(waves, name):
+    """Spread in percent of the capacitance read cycle by cycle."""
+    values = cycle_admittances(waves["time"], waves[f"vdiff_{name}"], waves[f"ipin_{name}"], DRIVE_FREQ)
+    return spread_pct([capacitance_ff(value, DRIVE_FREQ) for value in values])
+
+
 def _small_signal(small):
     """Capacitance in fF and Q of every point of an AC sweep at the drive frequency."""
     values = small["conductance"] + 1j * small["susceptance"]
@@ -376,18 +415,25 @@ def varactor(data, vdd, out):
     out("cap_step_min_ff", smallest_step(caps))
 
     waves = data["waves"]
+    drifts = []
     for swing in SWINGS_MV:
-        caps, qs = [], []
+        caps, qs, moves = [], [], []
         for tune in TUNES_MV:
             cap, q = _large_signal(waves, f"{swing}_{tune}")
             caps.append(cap)
             qs.append(q)
+            moves.append(_read_drift(waves, f"{swing}_{tune}"))
         out(f"cap_{swing}mv_ff_vtune_0v2", caps[0])
         out(f"cap_{swing}mv_ff_vtune_0v6", caps[4])
         out(f"cap_{swing}mv_ff_vtune_1v0", caps[-1])
         out(f"cap_{swing}mv_range_ff", caps[-1] - caps[0])
         out(f"cap_{swing}mv_step_min_ff", smallest_step(caps))
         out(f"q_{swing}mv_min", smallest(qs))
+        out(f"cap_{swing}mv_drift_pct", max(moves))
+        drifts += moves
+
+    # worst point of both swings
+    out("cap_read_drift_pct", max(drifts))
 
 
 def _load(load, suffix=""):
@@ -521,27 +567,15 @@ BENCHES = {
 # Command line
 # -----------------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m gumtank.blocks",
-                                     description="Print the figures of one block bench run.")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder holding waves.txt (default $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"),
-                        help="supply voltage in V (default $SIGNOFF_VDD)")
-    arguments = parser.parse_args(argv)
+    try:
+        arguments, vdd = cli.bench_arguments("python3 -m gumtank.blocks", "Print the figures of one block bench run.", BENCHES, "waves.txt", argv)
+    except cli.UsageError as error:
+        print(error, file=sys.stderr)
+        return 2
 
     def fail(message):
         print(f"{arguments.bench}: {message}", file=sys.stderr)
         return 2
-
-    if not arguments.folder:
-        return fail("no run folder given and SIGNOFF_DIR is not set")
-    try:
-        vdd = float(arguments.vdd)
-    except (TypeError, ValueError):
-        return fail(f"supply voltage {arguments.vdd!r} is not a number (set SIGNOFF_VDD or --vdd)")
-    if not vdd > 0:
-        return fail(f"supply voltage {vdd} V is not positive")
 
     bench, files = BENCHES[arguments.bench]
     data = {}

@@ -14,14 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 BAND_BITS = 4
 BIAS_BITS = 3
 
-# -----------------------------------------------------------------------------
-# Tail current in trim units of the bias block's mirror
-# -----------------------------------------------------------------------------
-BASE_UNITS  = 11.0
-BIAS_UNITS  = (1.0, 2.0, 4.0)                # BIAS[2:0], LSB first
-SLICE_UNITS = (0.342, 0.683, 1.367, 2.733)   # band-tracking slices, BAND[3:0], LSB first
-
-
 class ModelError(Exception):
     pass
 
@@ -43,10 +35,26 @@ def code_from_bits(text):
     return int(text, 2)
 
 
-def tail_units(bias_code, band):
-    return (BASE_UNITS
-            + sum(unit * bit for unit, bit in zip(BIAS_UNITS, code_bits(bias_code, BIAS_BITS)))
-            + sum(unit * bit for unit, bit in zip(SLICE_UNITS, code_bits(band, BAND_BITS))))
+@dataclass
+class TailBias:
+    """Tail current of one core in A: a base, then a step for each BIAS and BAND bit, LSB first.
+
+    The band bits switch the band-tracking slices of the mirror.
+    """
+    base: float
+    bias_steps: list
+    band_steps: list
+
+    def __post_init__(self):
+        if len(self.bias_steps) != BIAS_BITS or len(self.band_steps) != BAND_BITS:
+            raise ModelError(f"tail bias needs {BIAS_BITS} bias and {BAND_BITS} band steps")
+        if not self.base > 0 or any(not step > 0 for step in (*self.bias_steps, *self.band_steps)):
+            raise ModelError("tail base and steps must be positive")
+
+    def current(self, bias_code, band):
+        return (self.base
+                + sum(step * bit for step, bit in zip(self.bias_steps, code_bits(bias_code, BIAS_BITS)))
+                + sum(step * bit for step, bit in zip(self.band_steps, code_bits(band, BAND_BITS))))
 
 
 # -----------------------------------------------------------------------------
@@ -114,6 +122,25 @@ def tank_quality(inductance, resistance, capacitance, conductance, frequency):
 def quadrature_offset(frequency, coupling, quality):
     """Shift of a QVCO's oscillation off its tank resonance, f0*m/2Q; the sign is the coupling's."""
     return frequency * coupling / (2 * quality)
+
+
+def quadrature_error(detuning, coupling, quality):
+    """Phase error in degrees that a detuning between the two tanks leaves.
+
+    detuning is the relative difference of the tanks' resonances, and the
+    error is about 2Q/m times it, with the detuning's sign.
+    """
+    if not (coupling != 0 and quality > 0):
+        raise ModelError(f"no quadrature error with coupling {coupling} and Q {quality}")
+    return math.degrees(2 * quality / abs(coupling) * detuning)
+
+
+def quadrature_sigma(shares):
+    """One sigma of the phase error from independent shares, each one sigma in degrees."""
+    shares = list(shares)
+    if not shares or any(not (math.isfinite(share) and share >= 0) for share in shares):
+        raise ModelError(f"shares {shares} are not finite and non-negative")
+    return math.sqrt(sum(share ** 2 for share in shares))
 
 
 # -----------------------------------------------------------------------------
@@ -190,9 +217,10 @@ class Model:
     (core pair, fixed MIM, detector and buffer inputs), and coupling is the
     m of the quadrature offset. Both are fitted to the two core-pair runs,
     so m also carries what the core pair adds beyond the coupling (its own
-    loss, harmonic shifts). amplitude_gain is the differential peak per tail
-    unit and ohm of parallel resistance, the mean of the same two runs. That
-    form holds only while the tail current sets the swing.
+    loss, harmonic shifts). amplitude_gain is the differential peak per
+    ampere of tail current and ohm of parallel resistance, the mean of the
+    same two runs. That form holds only while the tail current sets the
+    swing.
     """
     corner: str
     temperature: float
@@ -203,6 +231,7 @@ class Model:
     core_capacitance: float
     coupling: float
     amplitude_gain: float
+    tail: TailBias
     notes: dict = field(default_factory=dict)
 
     def loads(self, band, vtune, amplitude):
@@ -229,7 +258,7 @@ class Model:
         """Differential tank peak in volts; two passes, since the loads depend on it."""
         amplitude = 0.0
         for _ in range(2):
-            amplitude = (self.amplitude_gain * tail_units(bias_code, band)
+            amplitude = (self.amplitude_gain * self.tail.current(bias_code, band)
                          * self.parallel_resistance(band, vtune, amplitude))
         return amplitude
 
@@ -237,6 +266,27 @@ class Model:
         amplitude = self.amplitude(bias_code, band, vtune)
         f0 = self.resonance(band, vtune, amplitude)
         return f0 + quadrature_offset(f0, self.coupling, self.quality(band, vtune, amplitude))
+
+    def quadrature_sensitivity(self, band, vtune, bias_code):
+        """Phase error in degrees for 1% of capacitance more on one tank, an estimate.
+
+        1% of capacitance detunes the resonance by 0.5%.
+        """
+        amplitude = self.amplitude(bias_code, band, vtune)
+        return quadrature_error(-0.005, self.coupling, self.quality(band, vtune, amplitude))
+
+
+class Part:
+    """The model as a part on the tester: AMP as the differential tank peak in V, frequency in MHz."""
+
+    def __init__(self, tank):
+        self.tank = tank
+
+    def amp(self, band, bias, vtune):
+        return self.tank.amplitude(bias, band, vtune)
+
+    def frequency(self, band, bias, vtune):
+        return self.tank.frequency(band, vtune, bias) / 1e6
 
 
 # -----------------------------------------------------------------------------
@@ -289,13 +339,13 @@ def fit_core(inductance, resistance, runs):
     return core, coupling(low_run, core)
 
 
-def fit_amplitude(inductance, resistance, core, runs):
-    """Mean differential peak per volt of tail units times parallel resistance over the core-pair runs."""
+def fit_amplitude(inductance, resistance, core, runs, tail):
+    """Mean differential peak per tail current times parallel resistance over the core-pair runs."""
     gains = []
     for run in runs:
         f0 = resonance(inductance, resistance, core + run.capacitance)
         resistance_parallel = 1.0 / (coil_conductance(inductance, resistance, f0) + run.conductance)
-        gains.append(run.amplitude / (tail_units(run.bias_code, run.band) * resistance_parallel))
+        gains.append(run.amplitude / (tail.current(run.bias_code, run.band) * resistance_parallel))
     return float(np.mean(gains)), gains
 
 

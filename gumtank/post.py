@@ -2,14 +2,12 @@
 # post.py  Figures of the quadrature, startup and core benches
 # =============================================================================
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from gumtank import measure
+from gumtank import cli, measure
 from gumtank.waves import WaveformError, read_waves
 
 # printed figures and their formats
@@ -194,27 +192,15 @@ BENCHES = {
 # Command line
 # -----------------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m gumtank.post",
-                                     description="Print the figures of one bench run.")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder holding waves.txt (default $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"),
-                        help="supply voltage in V (default $SIGNOFF_VDD)")
-    arguments = parser.parse_args(argv)
+    try:
+        arguments, vdd = cli.bench_arguments("python3 -m gumtank.post", "Print the figures of one bench run.", BENCHES, "waves.txt", argv)
+    except cli.UsageError as error:
+        print(error, file=sys.stderr)
+        return 2
 
     def fail(message):
         print(f"{arguments.bench}: {message}", file=sys.stderr)
         return 2
-
-    if not arguments.folder:
-        return fail("no run folder given and SIGNOFF_DIR is not set")
-    try:
-        vdd = float(arguments.vdd)
-    except (TypeError, ValueError):
-        return fail(f"supply voltage {arguments.vdd!r} is not a number (set SIGNOFF_VDD or --vdd)")
-    if not vdd > 0:
-        return fail(f"supply voltage {vdd} V is not positive")
 
     bench, columns = BENCHES[arguments.bench]
     folder = Path(arguments.folder)

@@ -70,6 +70,58 @@ def test_admittance_whole_cycles_only():
     assert blocks.capacitance_ff(value, FREQ) == pytest.approx(136.7, abs=0.002)
 
 
+def ramp_pin(time, start_cap, end_cap, resistance=20e3, peak=0.3):
+    """Pin voltage and current of a capacitance that moves linearly over the record."""
+    cap = start_cap + (end_cap - start_cap) * (time - time[0]) / (time[-1] - time[0])
+    voltage = peak * np.sin(OMEGA * time)
+    return voltage, cap * peak * OMEGA * np.cos(OMEGA * time) + voltage / resistance, cap
+
+
+def test_cycle_admittances_known():
+    time = drive_grid()
+    values = blocks.cycle_admittances(time, *pin(time, 424.8e-15, 5e3), FREQ)
+    assert len(values) == 7
+    for value in values:
+        assert blocks.capacitance_ff(value, FREQ) == pytest.approx(424.8, rel=1e-4)
+        assert value.real == pytest.approx(1 / 5e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("start_cap, end_cap", [(423.05e-15, 425.99e-15), (425.99e-15, 423.05e-15)])
+def test_cycle_spread_of_moving_capacitance(start_cap, end_cap):
+    # Each cycle reads the capacitance near its middle, so seven cycles span
+    # six periods of the ramp.
+    time = drive_grid()
+    voltage, current, cap = ramp_pin(time, start_cap, end_cap)
+    caps = [blocks.capacitance_ff(value, FREQ) for value in blocks.cycle_admittances(time, voltage, current, FREQ)]
+    assert (caps[-1] - caps[0]) * (end_cap - start_cap) > 0
+    period = 1 / FREQ
+    middles = time[-1] - period * (np.arange(7)[::-1] + 0.5)
+    expected = np.interp(middles, time, cap) * 1e15
+    assert caps == pytest.approx(expected, abs=0.02)
+    assert blocks.spread_pct(caps) == pytest.approx(abs(expected[-1] - expected[0]) / np.mean(expected) * 100,
+                                                    abs=0.005)
+
+
+def test_cycle_admittances_need_two_cycles():
+    time = 4.4444e-9 + 2e-12 * np.arange(800)
+    with pytest.raises(NoFigure, match="fewer than two"):
+        blocks.cycle_admittances(time, *pin(time, 424.8e-15, 5e3), FREQ)
+
+
+@pytest.mark.parametrize("values, expected", [([398.0, 402.0, 400.0], 1.0), ([402.0, 398.0, 400.0], 1.0)])
+def test_spread_pct_known(values, expected):
+    assert blocks.spread_pct(values) == pytest.approx(expected)
+
+
+def test_spread_pct_refused():
+    with pytest.raises(MeasureError):
+        blocks.spread_pct([400.0])
+    with pytest.raises(MeasureError):
+        blocks.spread_pct([400.0, float("nan")])
+    with pytest.raises(MeasureError, match="not positive"):
+        blocks.spread_pct([-400.0, -404.0])
+
+
 def test_fundamental_short_record():
     time = 2e-12 * np.arange(400)
     with pytest.raises(NoFigure, match="no whole cycle"):
@@ -225,7 +277,8 @@ VARACTOR_QS = {300: [23.0, 25.0, 28.0, 30.0, 31.0, 35.0, 38.0, 40.0, 41.5],
                600: [41.3, 38.0, 35.0, 30.0, 29.7, 28.0, 26.0, 24.0, 22.9]}
 
 
-def varactor_folder(folder, caps=VARACTOR_CAPS, qs=VARACTOR_QS):
+def varactor_folder(folder, caps=VARACTOR_CAPS, qs=VARACTOR_QS, moving=None):
+    """moving: a point (swing, tune) whose capacitance ramps from 0.7% low to its value over the record."""
     write_small(folder, np.arange(200, 1001, 50) / 1e3, "vtune_v", VARACTOR_SMALL_CAPS, VARACTOR_SMALL_QS)
     time = drive_grid()
     columns = {"time": time}
@@ -234,7 +287,11 @@ def varactor_folder(folder, caps=VARACTOR_CAPS, qs=VARACTOR_QS):
             cap = caps[swing][index] * 1e-15
             resistance = qs[swing][index] / (OMEGA * cap)
             name = f"{swing}_{tune}"
-            columns[f"vdiff_{name}"], columns[f"ipin_{name}"] = pin(time, cap, resistance, peak=swing / 1e3)
+            if (swing, tune) == moving:
+                columns[f"vdiff_{name}"], columns[f"ipin_{name}"], _ = ramp_pin(time, cap * 0.993, cap, resistance,
+                                                                                peak=swing / 1e3)
+            else:
+                columns[f"vdiff_{name}"], columns[f"ipin_{name}"] = pin(time, cap, resistance, peak=swing / 1e3)
     write_waves(folder / "waves.txt", columns)
     return folder
 
@@ -248,10 +305,22 @@ def test_varactor_known(tmp_path, capsys):
                 "cap_300mv_ff_vtune_0v2": 329.3, "cap_300mv_ff_vtune_0v6": 441.3, "cap_300mv_ff_vtune_1v0": 510.3,
                 "cap_300mv_range_ff": 181.0, "cap_300mv_step_min_ff": 10.0, "q_300mv_min": 23.0,
                 "cap_600mv_ff_vtune_0v2": 330.1, "cap_600mv_ff_vtune_0v6": 424.8, "cap_600mv_ff_vtune_1v0": 514.0,
-                "cap_600mv_range_ff": 183.9, "cap_600mv_step_min_ff": 4.7, "q_600mv_min": 22.9}
+                "cap_600mv_range_ff": 183.9, "cap_600mv_step_min_ff": 4.7, "q_600mv_min": 22.9,
+                "cap_300mv_drift_pct": 0.0, "cap_600mv_drift_pct": 0.0, "cap_read_drift_pct": 0.0}
     assert set(figures) == set(expected)
     for name, value in expected.items():
         assert figures[name][0] == pytest.approx(value, abs=0.01), name
+
+
+@pytest.mark.parametrize("moving, other", [((600, 600), 300), ((300, 200), 600)])
+def test_varactor_moving_read(tmp_path, capsys, moving, other):
+    # The ramp covers 0.7% over the 7.999 periods of the record, and the first
+    # and last cycle middles are six periods apart, against a mean 0.35% low.
+    code, figures, err = run(varactor_folder(tmp_path, moving=moving), "varactor", capsys)
+    assert code == 0, err
+    assert figures["cap_read_drift_pct"][0] == pytest.approx(0.7 * 6 / 7.999 / 0.9965, abs=0.005)
+    assert figures[f"cap_{moving[0]}mv_drift_pct"][0] == figures["cap_read_drift_pct"][0]
+    assert figures[f"cap_{other}mv_drift_pct"][0] < 1e-3
 
 
 def test_varactor_falling_step(tmp_path, capsys):

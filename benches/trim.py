@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+# =============================================================================
+# trim.py  Tester's trim procedure on the tank model
+# =============================================================================
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from gumtank import block_runs, model, spice, trim  # noqa: E402
+from gumtank.waves import WaveformError  # noqa: E402
+
+MODEL_BIAS = 4     # core-pair runs at the nominal bias code
+
+
+def cpu_note():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU time {usage.ru_utime + usage.ru_stime:.0f} s")
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        tank = block_runs.calibrate(Path(os.environ["SIGNOFF_DIR"]) / "model", vdd, MODEL_BIAS,
+                                    os.environ.get("SIGNOFF_CORNER", ""), float(os.environ.get("SIGNOFF_TEMP", "nan")))
+    except (block_runs.BlockError, model.ModelError, spice.SpiceError, WaveformError) as error:
+        cpu_note()
+        raise SystemExit(f"trim: model: {error}")
+    cpu_note()
+
+    # every figure below is a model estimate
+    for band in (0, 8, 15):
+        print(f"quadrature sensitivity at band {band}, VTUNE 0.6 V, bias {MODEL_BIAS}: "
+              f"{tank.quadrature_sensitivity(band, 0.6, MODEL_BIAS):+.2f} deg for 1% more capacitance on the Q tank")
+
+    try:
+        result = trim.trim(model.Part(tank))
+    except trim.TrimError as error:
+        for question in error.log:
+            print(f"  {question}")
+        raise SystemExit(f"trim: {error}")
+    for question in result.log:
+        value = f"{question.answer * 1e3:8.1f} mV" if question.quantity == "amp" else f"{question.answer:8.3f} MHz"
+        print(f"{question.step:>14s}: {question.quantity:9s} band {question.band:2d}, bias {question.bias}, "
+              f"VTUNE {question.vtune:.1f} V: {value}")
+    print(f"trimmed codes (model estimate): band {result.band}, bias {result.bias}")
+    print(f"freq_measurements = {result.frequency_measurements}")
+    print(f"margin_mhz = {result.margin_mhz:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -148,19 +148,21 @@ off; `SIGNOFF OPEN` means that what failed is listed in signoff/pending.
 | `make` | installs the packages of requirements.txt once, draws the core, then runs the whole circuit at typical, nominal codes; prints frequency, phase error, amplitude, LO swing and power |
 | `make test` | the measurement tests, then `signoff run` on every configuration in signoff/ |
 | `make size` | the gm/ID tables of sg13_lv devices at each corner, the first-cut sizes and the slow-corner stack |
-| `make blocks` | the block benches (band bank, varactor, buffer, buffer pair, detector) at tt, slow and fast |
+| `make blocks` | the block benches (band bank, varactor, buffer, buffer pair, detector) and the self-biased start-up benches at tt, slow and fast |
 | `make power` | supply power by block, one transient at typical |
 | `make layout` | draws build/layout/qvco_core.gds from layout/qvco_core.py |
 | `make plot` | doc/layout.png from the drawn core |
+| `make datasheet-plots RUN=L` | the datasheet's curves (doc/*.png) from the last sign-off run's folder |
+| `make sim BENCH=trim CORNER=slow` | one bench at one corner, here the trim procedure on the model |
 
 ## 5 Files
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level gumtank.sp |
-| benches/ | ngspice decks and the command benches (tuning, headroom, power) |
+| benches/ | ngspice decks and the command benches (tuning and trim confirmation, trim, phase noise, headroom, power) |
 | design/ | gm/ID sweep and sizing scripts |
-| gumtank/ | measurements, the production trim procedure and the ngspice runner that the benches use |
+| gumtank/ | the tank model and its block runs, the production trim procedure, the phase-noise estimate, measurements and the ngspice runner that the benches use |
 | signoff/ | the configuration, the locked rows and the pending list |
 | tests/ | measurement tests, their cases, and the planted faults |
-| doc/ | design review and design notes |
+| doc/ | datasheet with its curves and their script, design review and design notes |
