@@ -140,13 +140,10 @@ xmbny nbny en vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16
 * -----------------------------------------------------------------------------
 * Each core has its own loop, because one loop on the mean of both tanks
 * leaves their difference to settle through the MP gate resistors over about
-* 500 ns. The pair steers the VBP diode's current to hold the tank common mode
-* at VREF, 0.375 V below VDD. Before the tanks oscillate MP needs its whole DC
-* density from VBP, and once they do the swing on its gates raises the mean
-* current, so MP needs less. The diodes balance near two thirds of MP's density,
-* between the two states. At a third, the damped state cut off one diode at
-* slow, -40 C, and the common mode settled through that high-impedance side in
-* 490 ns.
+* 500 ns. VBP is a pmos diode at a third of MP's density when a pair is
+* balanced, because the swing on the MP gates raises their mean current above
+* the DC one. The pair steers the diode's current to hold the tank common mode
+* at VREF, 0.375 V below VDD.
 xrcm vdd vref vss rppd w=0.5u l=63.4u  $ 37.5 kohm at 10 uA, length from simulation
 xmcm vref en ncm vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmcs ncm nref vss vss sg13_lv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u  $ 10 uA from the reference
@@ -155,10 +152,10 @@ xmcs ncm nref vss vss sg13_lv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58
 xmoti oti vgm vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=40.58u ps=40.58u  $ 22 uA at bias 4, band 8, tracks the tails
 xmo1i oai cmsi oti vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xmo2i vbpi vref oti vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-xmd1i oai oai nsi vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.16p as=1.16p pd=12.58u ps=12.58u
-xmd2i vbpi vbpi nsi vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.16p as=1.16p pd=12.58u ps=12.58u  $ with the cross pair, about 1 uA/um balanced
-xmx1i oai vbpi nsi vdd sg13_lv_pmos w=4.5u l=0.13u ad=1.305p as=1.305p pd=9.58u ps=9.58u  $ cross pair at three quarters of the diodes quadruples the gain
-xmx2i vbpi oai nsi vdd sg13_lv_pmos w=4.5u l=0.13u ad=1.305p as=1.305p pd=9.58u ps=9.58u
+xmd1i oai oai nsi vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.32p as=2.32p pd=25.16u ps=25.16u
+xmd2i vbpi vbpi nsi vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.32p as=2.32p pd=25.16u ps=25.16u  $ with the cross pair, 0.55 uA/um balanced
+xmx1i oai vbpi nsi vdd sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u  $ cross pair at half the diodes doubles the gain
+xmx2i vbpi oai nsi vdd sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 xmsi nsi enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16u ps=41.16u  $ opens the diodes while VBP is parked
 xmpki vbpi enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
@@ -166,10 +163,10 @@ xmpki vbpi enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2
 xmotq otq vgm vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=40.58u ps=40.58u
 xmo1q oaq cmsq otq vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xmo2q vbpq vref otq vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-xmd1q oaq oaq nsq vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.16p as=1.16p pd=12.58u ps=12.58u
-xmd2q vbpq vbpq nsq vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.16p as=1.16p pd=12.58u ps=12.58u
-xmx1q oaq vbpq nsq vdd sg13_lv_pmos w=4.5u l=0.13u ad=1.305p as=1.305p pd=9.58u ps=9.58u  $ cross pair at three quarters of the diodes quadruples the gain
-xmx2q vbpq oaq nsq vdd sg13_lv_pmos w=4.5u l=0.13u ad=1.305p as=1.305p pd=9.58u ps=9.58u
+xmd1q oaq oaq nsq vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.32p as=2.32p pd=25.16u ps=25.16u
+xmd2q vbpq vbpq nsq vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.32p as=2.32p pd=25.16u ps=25.16u
+xmx1q oaq vbpq nsq vdd sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u  $ cross pair at half the diodes doubles the gain
+xmx2q vbpq oaq nsq vdd sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 xmsq nsq enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16u ps=41.16u
 xmpkq vbpq enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 

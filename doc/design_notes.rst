@@ -478,15 +478,18 @@ runs are schematic runs at typical unless a corner is named.
        with VBC held at its final value by a source from EN gave the same
        common mode, and moving the boost replicas' hold switches to the drain
        side gave 481.5 ns (attempt 1), so neither VBC nor the hold sets it.
-     - Diodes of 6 um and a cross pair of 4.5 um (three quarters of the
-       diodes), so the amplifier balances between the damped and the
-       oscillating state. In scratch runs it settles in 204.4 and 197.1 ns at
-       slow, -40 C, bias 0 and 7, the loop has 28.8 to 31.2 dB of gain and
-       80.2 degrees of phase margin at least, the slow start-up t90 read
-       230.4 and 253.9 ns, and the nominal phase error 0.674 against 0.662
-       degree (attempt 3). Diodes of 6 um with a 3 um cross pair (attempt 2)
-       settled in 220.7 ns but left the common mode 10 mV further above VREF
-       in oscillation and the t90 at slow, 105 C 2.7 ns longer.
+     - Not fixed, listed in signoff/pending. Diodes of 6 um with a cross
+       pair of 4.5 um, three quarters of the diodes (attempt 3), balance the
+       amplifier between the damped and the oscillating state. In scratch
+       runs they settled in 204.4 and 197.1 ns at slow, -40 C, bias 0 and 7,
+       with 28.8 to 31.2 dB of loop gain and 80.2 degrees of phase margin at
+       least, but in CI run L1 the tuning bench's step from band 15 into
+       band 0 at slow then left the Q tank settling with a 387 ns time
+       constant (2.44% off its settled value 588 ns before it came within
+       1%). The change was taken out again. Diodes of 6 um with
+       a 3 um cross pair (attempt 2) settled in 220.7 ns but left the common
+       mode 10 mV further above VREF in oscillation and the t90 at slow,
+       105 C 2.7 ns longer; the tuning bench was not run on it.
 
 
 2 Simulation cost
@@ -798,7 +801,7 @@ the 2% amplitude gate still spans the last 200 ns. Runs of 400 ns passed
 everywhere but tt, band 0 (note 50), so the quadrature runs are 450 ns
 (500 ns at slow). The forced sense is released at 180 ns (250 ns at slow),
 once the tanks have grown in the leading sense (548 of 570 mV at tt, band 0,
-bias 7 before release), and its runs end 400 ns after the release. The
+bias 7 before release), and its runs ended 400 ns after the release. The
 start-up runs are 500 ns (600 ns at slow, note 51) and the headroom runs
 450 ns.
 
@@ -853,9 +856,19 @@ frequency at tt, band 8 read 870.98 MHz (-0.064%) and the phase error
      - 1005.96 and 1005.5 MHz (-0.045%)
      - 0.883 and 0.880 degree
 
-Every whole-circuit bench and the model's core-pair run now use 26 ps. The
-core bench of the drawn core pair alone keeps 20 ps, and the phase-noise
-bench, which runs the same circuit, keeps it too.
+Every whole-circuit bench, the model's core-pair run and the phase-noise
+bench now use 26 ps; the phase-noise estimate at tt moved from -123.89 to
+-123.95 dBc/Hz with it (run pn1). The core bench of the drawn core pair
+alone keeps 20 ps.
+
+CI run L1 (section 12) still took about 222 CPU minutes once its failed
+runs are counted in full, so the forced-sense runs were cut next. Run L1's
+twelve forced-sense waveforms were cut short and read again by the post
+script (run L1t). Ending 290 ns after the release, the fast corner at band
+15 gave no figure (the amplitude still moved by 18.4 and 16.9% over the
+gated 200 ns), and from 300 ns on every run gave its figure, the phase
+error at 330 ns within 0.013 degree of the full run. The runs now end
+340 ns after the release, where they ended 400 ns after it.
 
 The tuning bench went through three schedules. Its runs at tt (run k0) gave
 the settling of every band step in binary order: within 1 to 3 ns for the
@@ -1927,9 +1940,14 @@ compared with.
        (0.001 to 0.004 fF misfit)
    * - Varactor, AC at 900 MHz, VTUNE 0.2 to 1.0 V in 50 mV steps
      - Small-signal capacitance and loss, first at a guessed VBV
+   * - Detector and buffer pairs, a transient at 900 MHz
+     - The capacitance and loss that they and their own loads put on a
+       tank, as the fundamental of a 450 mV sine drive around VREF, and their
+       capacitance to ground
    * - Core pair with ideal tank loads, one transient
-     - The top level with the banks and varactors replaced by fixed
-       capacitors and resistors, first at the band 0, VTUNE 0.2 V load,
+     - The top level with the banks, varactors, detector and buffer pairs
+       replaced by fixed capacitors and resistors, first at the band 0,
+       VTUNE 0.2 V load,
        then at the band 15, VTUNE 1.0 V load, each read over 50 ns once
        settled; gives the frequency, tank amplitude, VBV, tail node and
        common-mode sense voltage at both loads
@@ -1950,11 +1968,24 @@ points.
 The core-pair loads were first two transients of 600 ns, and a calibration
 took 358 CPU seconds at tt. The second load now follows the first in the
 same run through ngspice's alter at a stop, with its band code on the pins,
-and is read 150 ns later; the tank settles within 100 ns of the change at
-tt and slow (0.3% of amplitude). One large-signal varactor amplitude replaces two, since the
+and is read 200 ns later; the tank settles within 100 ns of the change at
+tt and slow (0.3% of amplitude). At fast it creeps on with a time constant
+near 35 ns, and a read 150 ns after the change moved by 0.42% and 0.52%
+over its window in runs m1 and L1 against the 0.5% allowed, so the read
+was moved to 200 ns. One large-signal varactor amplitude replaces two, since the
 capacitance moves by about 0.1% between the two tank amplitudes. A
-calibration now takes 108, 132 and 110 CPU seconds at tt, slow and fast
-(trim bench, run m1). On the model the trim procedure keeps band 9, bias 0
+calibration then took 108, 132 and 110 CPU seconds at tt, slow and fast
+(trim bench, run m1). The detector and buffer pairs cost 40% of the
+core-pair run (96 against 58 CPU seconds for the same run with and without
+them, 470 ns at tt), because their rail-to-rail edges take extra Newton
+iterations, so their load on the tanks now comes from a block run of their
+own and the core-pair run holds the core pair and the bias alone. Their
+load is 15.8 fF and 55.8 kohm differential at tt, and the core pair then
+read 1029.01 and 781.79 MHz against 1029.13 and 781.76 MHz with them in
+place (tuning bench, run m1). A calibration then takes 90, 104 and 92 CPU
+seconds at tt, slow and
+fast (run m2, ``signoff sim`` of the trim bench on the working tree over
+commit 8d2daba). On the model the trim procedure keeps band 9, bias 0
 at tt, band 6, bias 1 at slow and band 11, bias 0 at fast, with 15.53,
 15.17 and 18.58 MHz of margin, in eight frequency measurements each.
 

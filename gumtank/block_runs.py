@@ -15,6 +15,7 @@ FREQUENCY     = 900e6
 BAND_CODES    = 16
 VTUNE_POINTS  = [round(0.2 + 0.05 * index, 3) for index in range(17)]
 GUESS_VBV     = 0.15       # V, varactor gate bias before the core-pair runs read it
+INPUTS_SWING  = 0.45       # V, differential peak that drives the detector and buffer inputs
 DRIVE_CM      = 0.70       # V, drive common mode; the MIMs hold it off every switch and gate
 
 # -----------------------------------------------------------------------------
@@ -23,18 +24,20 @@ DRIVE_CM      = 0.70       # V, drive common mode; the MIMs hold it off every sw
 # The lowest and highest tank loads, each at its own band code so that the
 # band-tracking tail slices carry their own current. Both run in one
 # transient: the second load and its band code replace the first once the
-# first has been read, and the tank settles again within 100 ns.
+# first has been read. The tank amplitude then settles within 0.3% in about
+# 100 ns at tt and slow, but creeps on with a 35 ns time constant at fast.
 CORE_POINTS   = ((0, 0.2), (15, 1.0))
 ENABLE_AT     = 20e-9
 CORE_FIRST    = 300e-9     # EN to the end of the first read
-CORE_STEP     = 150e-9     # load change to the end of the second read
+CORE_STEP     = 200e-9     # load change to the end of the second read
 CORE_SLOW     = 130e-9     # added to the first below 1.1 V, where the hold is released last
 CORE_WINDOW   = 50e-9
 EDGE          = 200e-12
 MAX_STEP      = "26p"      # as the whole-circuit benches
 SETTLED       = 2e-4       # frequency, first third of the window against the last
 SETTLED_AMPLITUDE = 5e-3
-REPLACED      = ("xki", "xkq", "xvi", "xvq")
+REPLACED      = ("xki", "xkq", "xvi", "xvq", "xamp", "xbi", "xbq")
+INPUTS        = ("xamp", "xbi", "xbq")
 TAILS         = ("itp", "itn", "qtp", "qtn")
 STROBE        = 1e-12
 
@@ -213,6 +216,55 @@ def varactor_deck(tag, vbv, amplitudes, vtunes):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
+def inputs_deck(vdd, amplitude):
+    """The detector and both buffer pairs, with their own loads, driven as the tanks would drive them.
+
+    Each tank is a sine of the given differential peak around VDD - 0.375 V,
+    where the common-mode loop holds it, with Q lagging I. The fundamental
+    of the I pins' current gives the load on a tank, and an AC run with both
+    I pins driven together its capacitance to ground.
+    """
+    common = vdd - 0.375
+    lines = ["Gumtank model block run: detector and buffer inputs on the tanks", *header(),
+             f"vdd vdd 0 {vdd}", "vvss vss 0 0", f"ven en 0 {vdd}", f".param amp = {amplitude / 2:.6g}",
+             ".param dm = 1"]
+    for pin, delay, sign in (("ip", 0, 0.5), ("in", 180, "{0.5 - dm}"), ("qp", 90, 0), ("qn", 270, 0)):
+        lines += [f"vdrive{pin} drive_{pin} 0 dc {common:.6g} ac {sign} "
+                  f"sin({common:.6g} {{amp}} {FREQUENCY:g} 0 0 {-delay})", f"rdrive{pin} drive_{pin} {pin} 1"]
+    found = [line for line in spice.top_level().splitlines() if line.split()[:1] and line.split()[0] in INPUTS]
+    if sorted(line.split()[0] for line in found) != sorted(INPUTS):
+        raise BlockError(f"top level: detector and buffer pairs {INPUTS} not all found once")
+    lines += found
+    lines += ["ramp amp 0 1meg", "camp amp 0 10p"]
+    for output in ("lo_ip", "lo_in", "lo_qp", "lo_qn"):
+        lines += [f"xm{output} 0 {output} 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=2.9p pd=13.16u ps=13.16u",
+                  f"xw{output} {output} 0 cparasitic c=15f"]
+    lines += [".option method=gear reltol=1e-4", ".control", "set num_threads=1",
+              f"let omega = 2*pi*{FREQUENCY:g}"]
+
+    lines += [line.replace("v(p)", "v(ip)").replace("v(n)", "v(in)").replace("vdrivep#branch", "vdriveip#branch")
+              for line in FUNDAMENTAL]
+    lines += ["set held_cap = $&cap", "set held_loss = $&loss",
+              "alterparam dm = 0", "alterparam amp = 0", "reset",
+              f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+              "let admittance = -i(vdriveip)/v(ip)",
+              "let cap_cm = imag(admittance)/omega*1e15",
+              f'echo "inputs 0 $held_cap $held_loss $&cap_cm"']
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def inputs_result(log):
+    """Differential capacitance and loss that the detector and a buffer pair put on a tank, and the
+    capacitance from each pin to ground."""
+    table = result_lines(log, "inputs", 3)
+    if sorted(table) != [0]:
+        raise BlockError(f"inputs: {len(table)} lines printed, one expected")
+    capacitance, conductance, ground = table[0]
+    if not (capacitance > 0 and conductance >= 0 and ground >= 0):
+        raise BlockError(f"inputs: {capacitance} fF, {conductance} S, {ground} fF to ground out of range")
+    return capacitance * 1e-15, conductance, ground * 1e-15
+
+
 def core_top_level(capacitance, conductance, ground, text=None):
     """The top level with ideal loads in place of the band banks and varactors.
 
@@ -274,12 +326,9 @@ def fixture(vdd, capacitance, conductance, ground, enable, band_source, bias_cod
         lines += [f"vk{bit} k{bit} 0 {band_source(bit)}", f"rk{bit} k{bit} band{bit} 1k"]
     for bit, level in enumerate(model.code_bits(bias_code, model.BIAS_BITS)):
         lines += [f"vt{bit} t{bit} 0 {vdd * level}", f"rt{bit} t{bit} bias{bit} 1k"]
+    # AMP and the LO outputs are left open, since the detector and buffers are replaced too
     lines += ["vtn vtx 0 0.6", "rtn vtx vtune 10k",
-              "xdut vdd 0 en iref vtune band3 band2 band1 band0 bias2 bias1 bias0 amp lo_ip lo_in lo_qp lo_qn gumtank",
-              "ramp amp 0 1meg", "camp amp 0 10p"]
-    for output in ("lo_ip", "lo_in", "lo_qp", "lo_qn"):
-        lines += [f"xm{output} 0 {output} 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=2.9p pd=13.16u ps=13.16u",
-                  f"xw{output} {output} 0 cparasitic c=15f"]
+              "xdut vdd 0 en iref vtune band3 band2 band1 band0 bias2 bias1 bias0 amp lo_ip lo_in lo_qp lo_qn gumtank"]
     return lines
 
 
@@ -439,26 +488,32 @@ def calibrate(folder, vdd, bias_code, corner="", temperature=float("nan"), repor
     folder = Path(folder)
     inductance, resistance = model.inductor()
 
-    # bank and small-signal varactor
-    bank_log, small_log = _wait([
+    # bank, small-signal varactor, and the detector and buffer inputs
+    bank_log, small_log, inputs_log = _wait([
         spice.start(folder / "bank", "bank", bank_deck(vdd)),
         spice.start(folder / "varactor_guess", "varactor_guess",
                     varactor_deck("varactor_guess", GUESS_VBV, [0.0], VTUNE_POINTS)),
+        spice.start(folder / "inputs", "inputs", inputs_deck(vdd, INPUTS_SWING)),
     ])
     capacitance, conductance, bank_ground = bank_result(bank_log)
     bank, residual = bank_model(capacitance, conductance)
     guess_cap, guess_loss, guess_ground = varactor_result(small_log, "varactor_guess", [0.0], VTUNE_POINTS)
     guess = model.Varactor(VTUNE_POINTS, [0.0], guess_cap, guess_loss)
+    inputs_cap, inputs_loss, inputs_ground = inputs_result(inputs_log)
+    inputs = model.Inputs(inputs_cap, inputs_loss)
     report(f"bank: off {bank.off_capacitance * 1e15:.2f} fF, bit steps "
            + ", ".join(f"{step * 1e15:.2f}" for step in bank.bit_capacitance)
            + f" fF, largest misfit of the other codes {residual * 1e15:.3f} fF")
+    report(f"detector and buffer pair on a tank at {INPUTS_SWING * 1e3:.0f} mV: {inputs_cap * 1e15:.2f} fF, "
+           f"{1e-3 / inputs_loss if inputs_loss > 0 else float('inf'):.1f} kohm, "
+           f"{inputs_ground * 1e15:.2f} fF from each pin to ground")
 
     # core pair with ideal loads at both ends of the tuning range, beside the tail currents
     loads = []
     for band, vtune in CORE_POINTS:
-        load_cap = bank.capacitance(band) + guess.capacitance(vtune)
-        load_loss = bank.conductance(band) + guess.conductance(vtune)
-        ground = bank_ground[0][band] + float(np.interp(vtune, VTUNE_POINTS, guess_ground[0]))
+        load_cap = bank.capacitance(band) + guess.capacitance(vtune) + inputs.capacitance
+        load_loss = bank.conductance(band) + guess.conductance(vtune) + inputs.conductance
+        ground = bank_ground[0][band] + float(np.interp(vtune, VTUNE_POINTS, guess_ground[0])) + inputs_ground
         loads.append((band, load_cap, load_loss, ground))
     spice.run(folder / "core", "core", core_deck(vdd, bias_code, loads))
     waves = read_waves(folder / "core" / "waves.txt", ["ip", "in", "qp", "qn", "vbv", "itp", "cmsi", "tail"])
@@ -501,6 +556,6 @@ def calibrate(folder, vdd, bias_code, corner="", temperature=float("nan"), repor
     report(f"tank coil {inductance * 1e9:.3f} nH, {resistance:.3f} ohm; core capacitance {core * 1e15:.1f} fF, "
            f"coupling m {coupling:+.4f}, amplitude gain {gain:.4e} ("
            + ", ".join(f"{value:.4e}" for value in gains) + ")")
-    return model.Model(corner, temperature, inductance, resistance, bank, varactor, core, coupling, gain, tail,
+    return model.Model(corner, temperature, inductance, resistance, bank, varactor, core, coupling, gain, tail, inputs,
                        notes={"bank_misfit": residual, "tail_misfit": tail_misfit, "core_runs": core_runs,
                               "readings": readings})

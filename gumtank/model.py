@@ -206,6 +206,16 @@ class Varactor:
         return self._lookup(self.conductance_table, vtune, amplitude)
 
 
+@dataclass
+class Inputs:
+    """Differential capacitance and loss that the detector and a buffer pair put on a tank.
+
+    Read at one drive amplitude and held there.
+    """
+    capacitance: float
+    conductance: float
+
+
 # -----------------------------------------------------------------------------
 # Oscillator
 # -----------------------------------------------------------------------------
@@ -213,8 +223,8 @@ class Varactor:
 class Model:
     """Oscillation frequency and tank amplitude at one corner and temperature.
 
-    core_capacitance is all that stays on a tank without bank and varactor
-    (core pair, fixed MIM, detector and buffer inputs), and coupling is the
+    core_capacitance is all that stays on a tank without bank, varactor,
+    detector and buffers (core pair, fixed MIM), and coupling is the
     m of the quadrature offset. Both are fitted to the two core-pair runs,
     so m also carries what the core pair adds beyond the coupling (its own
     loss, harmonic shifts). amplitude_gain is the differential peak per
@@ -232,12 +242,14 @@ class Model:
     coupling: float
     amplitude_gain: float
     tail: TailBias
+    inputs: Inputs = field(default_factory=lambda: Inputs(0.0, 0.0))
     notes: dict = field(default_factory=dict)
 
     def loads(self, band, vtune, amplitude):
         capacitance = (self.core_capacitance + self.bank.capacitance(band)
-                       + self.varactor.capacitance(vtune, amplitude))
-        conductance = self.bank.conductance(band) + self.varactor.conductance(vtune, amplitude)
+                       + self.varactor.capacitance(vtune, amplitude) + self.inputs.capacitance)
+        conductance = (self.bank.conductance(band) + self.varactor.conductance(vtune, amplitude)
+                       + self.inputs.conductance)
         return capacitance, conductance
 
     def resonance(self, band, vtune, amplitude):

@@ -259,7 +259,7 @@ def test_core_deck_steps_to_the_second_load_after_the_first_read(monkeypatch):
     points = [(0, 500e-15, 1e-4, 200e-15), (9, 1500e-15, 2e-4, 600e-15)]
     lines = block_runs.core_deck(1.2, 1, points).splitlines()
     first, second = block_runs.core_times(1.2)
-    assert (first, second) == pytest.approx((320e-9, 470e-9))
+    assert (first, second) == pytest.approx((320e-9, 520e-9))
     assert block_runs.core_times(1.08)[0] == pytest.approx(450e-9)
 
     # first load in the netlist, the second by alter once the strobe stops the run
@@ -479,6 +479,36 @@ def test_bank_deck_known_answer(ideal_blocks):
     assert capacitance[on] == pytest.approx(np.full(8, 650e-15), rel=1e-4, abs=0)
     assert conductance == pytest.approx(np.full(16, 1e-4), rel=1e-3)
     assert ground[0] == pytest.approx(np.full(16, 100e-15), rel=1e-4, abs=0)
+
+
+def test_inputs_deck_known_answer(ideal_blocks):
+    log = spice.run(ideal_blocks, "inputs", block_runs.inputs_deck(1.2, 0.45))
+    capacitance, conductance, ground = block_runs.inputs_result(log)
+    # 150 fF between the pins and 25 fF from each to ground read 162.5 fF differential
+    assert capacitance == pytest.approx(162.5e-15, rel=1e-3, abs=0)
+    assert conductance == pytest.approx(5e-5, rel=1e-3, abs=0)
+    assert ground == pytest.approx(25e-15, rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("inputs 0 150.0 5e-05 25.0\ninputs 0 150.0 5e-05 25.0\n", "printed twice"),
+    ("inputs 0 150.0 5e-05\n", "fields"),
+    ("inputs 0 -150.0 5e-05 25.0\n", "out of range"),
+    ("inputs 0 nan 5e-05 25.0\n", "not finite"),
+    ("no result\n", "one expected"),
+])
+def test_bad_inputs_log_fails(log, message):
+    with pytest.raises(block_runs.BlockError, match=message):
+        block_runs.inputs_result(log)
+
+
+def test_model_adds_the_inputs_to_each_tank():
+    made_up = made_up_model()
+    before = made_up.resonance(8, 0.6, 0.0)
+    made_up.inputs = model.Inputs(100e-15, 0.0)
+    f0 = model.resonance(10e-9, 6.283185, 300e-15 + made_up.bank.capacitance(8) + 400e-15 + 100e-15)
+    assert made_up.resonance(8, 0.6, 0.0) == pytest.approx(f0, rel=1e-9)
+    assert made_up.resonance(8, 0.6, 0.0) < before
 
 
 # -----------------------------------------------------------------------------
