@@ -22,14 +22,14 @@ bfqn 0 xdut.qn i={-kick*force_amp}*v(fg)*cos(6.2831853*force_freq*time)
 rfg fg 0 1meg
 
 * The tanks settle about 250 ns after the hold lets go (band 0 at typical
-* overshoots and returns by 250 ns), and the settled window of 200 ns
-* follows. After a forced sense is released the slowest return is at fast,
-* band 15, whose window still failed the amplitude gate 290 ns after the
-* release, so those runs end 340 ns after it.
+* overshoots and returns by 250 ns), and 130 ns after a forced sense is
+* released; the settled window of 200 ns follows. Forced-sense runs ending
+* 340 ns after the release left the Q tank at fast, band 0, bias 7 still
+* moving by 3% over that window.
 * 26 ps steps read the frequency 0.03 to 0.05% lower than 23 ps and the phase
 * error within 0.01 degree (tt and fast, bands 0 and 8); the step limit sets
 * nearly every timepoint.
-.tran 10p {abs(kick) > 0 ? release + 340n : (vdd < 1.1 ? 500n : 450n)} 0 26p
+.tran 10p {abs(kick) > 0 ? release + 400n : (vdd < 1.1 ? 500n : 450n)} 0 26p
 
 .control
 set num_threads=1

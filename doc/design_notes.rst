@@ -801,7 +801,7 @@ the 2% amplitude gate still spans the last 200 ns. Runs of 400 ns passed
 everywhere but tt, band 0 (note 50), so the quadrature runs are 450 ns
 (500 ns at slow). The forced sense is released at 180 ns (250 ns at slow),
 once the tanks have grown in the leading sense (548 of 570 mV at tt, band 0,
-bias 7 before release), and its runs ended 400 ns after the release. The
+bias 7 before release), and its runs end 400 ns after the release. The
 start-up runs are 500 ns (600 ns at slow, note 51) and the headroom runs
 450 ns.
 
@@ -867,8 +867,12 @@ twelve forced-sense waveforms were cut short and read again by the post
 script (run L1t). Ending 290 ns after the release, the fast corner at band
 15 gave no figure (the amplitude still moved by 18.4 and 16.9% over the
 gated 200 ns), and from 300 ns on every run gave its figure, the phase
-error at 330 ns within 0.013 degree of the full run. The runs now end
-340 ns after the release, where they ended 400 ns after it.
+error at 330 ns within 0.013 degree of the full run. Run L1 had the
+common-mode amplifier change of note 53 in it, though. With that change
+taken out, CI run L2 ended the forced-sense runs 340 ns after the release,
+and the Q tank at fast, band 0, bias 7 was still moving by 3.0% over the
+gated 200 ns for both kicks, so the runs end 400 ns after the release
+again.
 
 The tuning bench went through three schedules. Its runs at tt (run k0) gave
 the settling of every band step in binary order: within 1 to 3 ns for the
