@@ -10,12 +10,13 @@ Gumtank datasheet
 
 Gumtank is a hard-macro quadrature VCO on IHP SG13G2 for the sub-GHz radio of
 a battery-powered sensor node. It delivers I and Q local-oscillator edges from
-840 to 940 MHz at 1.93 mW at typical, LO buffers included. Two current-switching,
-gm-enhanced differential Colpitts cores run in anti-phase injection lock. The
-NMOS switching pair under each core takes its gates from the core's own tank,
-which raises the loop gain by (CA+CB)/CA, and the Colpitts devices of each core
-are driven from the other core through an RC lag, so that they also couple the
-cores and only the sense with Q lagging I settles.
+840 to 940 MHz at 1.93 mW at typical (run L3), LO buffers included. Two
+current-switching, gm-enhanced differential Colpitts cores run in anti-phase
+injection lock. The NMOS switching pair under each core takes its gates from
+the core's own tank, which raises the loop gain by (CA+CB)/CA, and the
+Colpitts devices of each core are driven from the other core through an RC
+lag, so that they also couple the cores and only the sense with Q lagging I
+settles.
 
 A 4-bit band bank and MOS varactors tune the tanks, and a 3-bit trim of the
 tail current sets the amplitude. The AMP pin reports the tank amplitude to the
@@ -25,9 +26,13 @@ core.
 
 Every figure below names its source and its run. Extracted means that the
 bench simulates the C-only extraction of the drawn core pair, with the other
-blocks as schematics carrying estimated wire loads. Runs K (commit ffe3103) and
-K2 (commit 3ac6d9b) are clean-clone runs of the project's CI, and K2 printed
-the same figures as K. The limits are the specification's.
+blocks as schematics carrying estimated wire loads. Schematic means a block
+bench of a schematic block, and model means the tank model, the trim procedure
+run on it or the phase-noise estimate. Run L3 is the clean-clone run of the
+project's CI (``.ci/run``) at commit d48b03f on 2026-12-24, on eight cores.
+Its sign-off table prints every row as judged on the schematic, so the source
+given here is the netlist that each bench simulates. The limits are the
+specification's.
 
 2 Pins
 ------
@@ -159,9 +164,7 @@ supply.
 
 The table gives the smallest figure over the corners (and the mismatch run,
 where one is named), the figure at tt and the largest. Bias is trimmed where
-the condition says so and set to the code given otherwise. The last five rows
-are carried by the model, the trim procedure and the phase-noise estimate,
-which run K did not have.
+the condition says so and set to the code given otherwise.
 
 .. list-table:: Electrical characteristics
    :header-rows: 1
@@ -177,100 +180,108 @@ which run K did not have.
      - Source, run
    * - Frequency
      - band 8, bias 4, VTUNE 0.6 V
-     - 854.27 (slow)
-     - 871.54
-     - 892.29 (fast)
+     - 854.13 (slow)
+     - 871.22
+     - 891.95 (fast)
      - MHz
      - 840 to 940 at tt
-     - extracted, K (typ), K2
+     - extracted, L3
    * - Lowest frequency
      - band 15, VTUNE 1.0 V, trimmed
-     - 755.90 (slow)
-     - 781.46
-     - 810.75 (fast)
+     - 755.69 (slow)
+     - 781.23
+     - 810.49 (fast)
      - MHz
      -
-     - extracted, K2
+     - extracted, L3
    * - Highest frequency
      - band 0, VTUNE 0.2 V, trimmed
      - 1002.99 (slow)
-     - 1028.61
-     - 1056.61 (fast)
+     - 1028.10
+     - 1056.04 (fast)
      - MHz
      -
-     - extracted, K2
+     - extracted, L3
    * - Cover margin, 840 to 940 MHz
      - every band, VTUNE 0.2 to 1.0 V, trimmed
-     - 13.39 (fast)
-     - 13.95
-     - 13.95
+     - 13.38 (fast)
+     - 13.94
+     - 13.94 (tt)
      - MHz
      - at least 0
-     - extracted, K (min), K2
+     - extracted, L3
    * - Fine-tune fall, smallest band
      - VTUNE 0.2 to 1.0 V, trimmed
-     - 30.41 (slow)
-     - 32.99
-     - 35.12 (fast)
+     - 30.39 (slow)
+     - 32.96
+     - 35.09 (fast)
      - MHz
      - at least 0
-     - extracted, K2
+     - extracted, L3
    * - Fine range
      - every band, over the larger neighbouring band step
-     - 2.828 (slow)
-     - 3.070
+     - 2.851 (slow)
+     - 3.069
      - 3.281 (fast)
      - LSB
      - at least 2.6
-     - extracted, K
+     - extracted, L3
    * - Phase error
      - bands 0, 8 and 15, bias 4
-     - 0.393 (slow, band 15)
-     - 0.662 (band 8)
-     - 1.058 (tt, band 0)
+     - 0.389 (slow, band 15)
+     - 0.656 (band 8)
+     - 1.060 (tt, band 0)
      - deg
      - at most 2
-     - extracted, K
+     - extracted, L3
    * - Phase error after an opposing start-up kick
-     - band 0, bias 7 and band 15, bias 0, both kicks
-     - 0.202 (slow)
-     - 0.509 to 0.659
-     - 0.659 (tt)
+     - band 0, bias 7, both kicks
+     - 0.208 (slow)
+     - 0.623 (tt)
+     - 0.647 (fast)
      - deg
      - at most 2
-     - extracted, K, K2 (typ)
+     - extracted, L3
+   * - Phase error after an opposing start-up kick
+     - band 15, bias 0, both kicks
+     - 0.375 (slow)
+     - 0.512 (tt)
+     - 0.512 (tt)
+     - deg
+     - at most 2
+     - extracted, L3
    * - Phase error, mismatch run
      - 20 samples, tt, band 8, bias 4, untrimmed
-     - 1.703
-     - 2.45 sigma
-     - 9.643 (sample 1)
+     - 1.692
+     - 4.59 mean, 2.45 sigma
+     - 9.633 (sample 1)
      - deg
      - at most 4 (stretch 2)
-     - extracted, K, unmet
+     - extracted, L3, unmet
    * - Tank quadrature, core pair alone
      - band 8
+     - 0.140
      -
-     -
-     - 0.16
+     - 0.159
      - deg
      - at most 2
-     - extracted, K (core)
+     - extracted, L3 (core)
    * - LO swing
      - bands 0, 8 and 15, bias 4
-     - 101.61 (fast)
-     - 102.95 (band 8)
-     - 104.41 (slow)
+     - 101.57 (fast)
+     - 102.92 (band 8)
+     - 104.36 (slow)
      - %
      - at least 90
-     - extracted, K (min), K2
+     - extracted, L3
    * - Supply power
      - band 8, bias 4
      - 1.399 (slow)
      - 1.930
-     - 2.652 (fast)
+     - 2.653 (fast)
      - mW
      - at most 2.0 at tt
-     - extracted, K (typ), K2
+     - extracted, L3
    * - Supply current, EN low
      - band 15, bias 0
      -
@@ -278,7 +289,7 @@ which run K did not have.
      - 28.7 (fast, 105 C)
      - uA
      -
-     - extracted, K
+     - extracted, L3
    * - Start-up time to 90% amplitude
      - band 15, bias 0, -40 and 105 C
      - 120.2 (fast, -40 C)
@@ -286,7 +297,32 @@ which run K did not have.
      - 260.5 (slow, 105 C)
      - ns
      - at most 1000
-     - extracted, K
+     - extracted, L3
+   * - Common-mode start-up, settled within 1%
+     - from EN, bias block and core pair with damped tanks, band 8, bias 0
+       and 7, -40 and 105 C
+     - 77.5 (fast, -40 C)
+     - 139.4 to 162.3
+     - 490.6 (slow, -40 C, bias 0)
+     - ns
+     - at most 350
+     - extracted, L3, unmet
+   * - Detector start-up, settled within 1%
+     - from EN, tester load, -40 and 105 C
+     - 137.1 (fast, 105 C)
+     - 168.1 to 195.1
+     - 235.0 (slow, -40 C)
+     - ns
+     - at most 350
+     - schematic, L3
+   * - Buffer start-up, settled within 1%
+     - from EN, buffer pair and single buffer, mixer loads, -40 and 105 C
+     - 25.9 (fast, 105 C)
+     - 36.9 to 48.2
+     - 80.1 (slow, -40 C)
+     - ns
+     - at most 350
+     - schematic, L3
    * - Trimmed bias code
      - band 15, VTUNE 1.0 V
      - 0
@@ -294,15 +330,15 @@ which run K did not have.
      - 1 (slow)
      -
      -
-     - extracted, K2
+     - extracted, L3
    * - Tank amplitude after trim
      - every band, VTUNE 0.2 and 1.0 V
      - 312.3 (slow)
      - 316.5 to 359.3
-     - 383.9 (fast)
+     - 384.0 (fast)
      - mV
      - 300 to 600
-     - extracted, K (min, max), K2
+     - extracted, L3
    * - Amplitude spread
      - every band, VTUNE 0.2 and 1.0 V
      - 1.126 (tt)
@@ -310,7 +346,7 @@ which run K did not have.
      - 1.187 (slow)
      -
      - at most 1.23
-     - extracted, K
+     - extracted, L3
    * - AMP error against the tank peak
      - every trim read
      - 1.24 (slow)
@@ -318,7 +354,7 @@ which run K did not have.
      - 4.44 (fast)
      - %
      - at most 5
-     - extracted, K (max), K2
+     - extracted, L3
    * - AMP at bias 7
      - slow, 105 C, band 15, VTUNE 1.0 V
      - 446.8
@@ -326,15 +362,16 @@ which run K did not have.
      -
      - mV
      - at least 315
-     - extracted, K
+     - extracted, L3
    * - Loop gain, Q-lagging mode
-     - weakest (slow, 105 C, band 15, bias 0, VTUNE 1.0 V); tt, band 8, bias 4; fast, band 0, bias 7
+     - weakest (slow, 105 C, band 15, bias 0, VTUNE 1.0 V); tt, band 8,
+       bias 4; fast, band 0, bias 7
      - 1.311 (slow)
      - 1.861
      - 1.958 (fast)
      -
      - at least 1.3 (1 at tt)
-     - extracted, K
+     - extracted, L3
    * - Detector loop phase margin
      - AMP at 200, 310 and 660 mV, tester load
      - 72.5 (slow)
@@ -342,7 +379,7 @@ which run K did not have.
      - 80.2 (fast)
      - deg
      - at least 45
-     - schematic, K (min), K2
+     - schematic, L3
    * - Common-mode loop phase margin
      - band 8, bias 0, 4 and 7
      - 88.9 (fast)
@@ -350,51 +387,92 @@ which run K did not have.
      - 106.7 (slow)
      - deg
      - at least 45
-     - extracted, K (min), K2
+     - extracted, L3
+   * - Varactor capacitance drift, cycle by cycle
+     - every VTUNE point, 300 and 600 mV drive
+     - 0.031 (fast)
+     - 0.042
+     - 0.042 (tt)
+     - %
+     - at most 0.1
+     - schematic, L3
    * - Model frequency against transistors
-     - every band code
-     -
-     - to be measured in the clean-clone run of this release
-     -
+     - every band, VTUNE 0.2 and 1.0 V, trimmed
+     - 0.116 (slow)
+     - 0.160
+     - 0.160 (tt)
      - %
      - at most 1
-     - model and extracted
+     - model and extracted, L3
    * - Trim frequency measurements
      - every corner
-     -
-     - to be measured in the clean-clone run of this release
-     -
+     - 8
+     - 8
+     - 8
      -
      - at most 8
-     - model
+     - model, L3
+   * - Trimmed band code
+     - every corner
+     - 6 (slow)
+     - 9
+     - 11 (fast)
+     -
+     -
+     - model, L3
    * - Trim margin, 868 MHz inside the trimmed band
      - every corner
-     -
-     - to be measured in the clean-clone run of this release
-     -
+     - 15.155 (slow)
+     - 15.518
+     - 18.552 (fast)
      - MHz
      - at least 0
-     - model
+     - model, L3
    * - Trim confirmed on transistors
-     - trimmed codes, slow and fast
+     - the model's codes, slow and fast
+     - 15.594 (slow)
      -
-     - to be measured in the clean-clone run of this release
-     -
+     - 19.172 (fast)
      - MHz
      - at least 0
-     - extracted
-   * - Phase noise at 1 MHz from 900 MHz
-     - every corner
-     -
-     - to be measured in the clean-clone run of this release
-     -
+     - extracted, L3
+   * - Phase noise at 1 MHz offset
+     - band 8, bias 4, ISF and .noise
+     - -124.80 (slow)
+     - -123.95
+     - -122.34 (fast)
      - dBc/Hz
      - at most -108 (stretch -115)
-     - model estimate
+     - model estimate, L3
+   * - Phase noise at 1 MHz offset, Leeson
+     - same runs, Leeson's formula
+     - -124.66 (slow)
+     - -123.93
+     - -122.39 (fast)
+     - dBc/Hz
+     -
+     - model estimate, L3
 
 Supply power is limited at typical only. At fast (1.32 V, 105 C) it reaches
-2.652 mW. The stack margins at slow are listed with the other unmet rows in
-section 7.
+2.653 mW. The core pair's own tank quadrature row is judged in the drawn
+core's configuration, in the same run L3. The common-mode start-up, the
+mismatch run and the
+stack margins at slow are listed with the other unmet rows in section 7.
+
+The model's frequency lies within -0.053 and +0.160% of the transistors' at
+every band code and both VTUNE ends over the three corners. The tuning bench
+trims the same bias code on transistors as the model does at every corner,
+and the model's codes give 15.594 and 19.172 MHz of margin on transistors at
+slow and fast, where the model gives 15.155 and 18.552 MHz.
+
+The phase-noise estimate combines the short-circuit noise current across
+each tank from .noise with an impulse-sensitivity function read by charge
+injection into the core pair with lumped tanks. It is made at the core
+pair's own frequency at band 8, bias 4 (860.5 MHz at tt, 826.1 MHz at slow
+and 899.6 MHz at fast) and is not scaled to 900 MHz. Leeson's formula on the
+same runs' swing, tank Q and noise factor agrees within 0.2 dB. Tail
+flicker up-conversion and cyclostationary noise are outside the estimate
+(Gumtank design notes, section 12).
 
 5 Trim procedure
 ----------------
@@ -435,47 +513,45 @@ every reading taken up to then.
 6 Curves
 --------
 
-The curves below are drawn by ``make datasheet-plots`` from the run folder of
-run K2 (commit 3ac6d9b). The phase-noise estimate and the model's tuning curves
-are not in that run.
+The curves below are drawn by ``doc/plots.py`` (``make datasheet-plots``)
+from the run folder of run L3.
 
 .. figure:: tuning.png
    :width: 600
 
    Figure 1. Frequency against VTUNE for every band at the trimmed bias code,
-   tt, slow and fast, extracted core, run K2. The lines at 840 and 940 MHz mark
-   the band and the dashed line the 868 MHz trim target. Run K2 has no model
-   curve, so each band's two transistor points are joined.
+   tt, slow and fast, run L3. The points are the extracted core's
+   frequencies at both VTUNE ends and the lines are the model's curves. The
+   lines at 840 and 940 MHz mark the band and the dashed line the 868 MHz
+   trim target.
 
 .. figure:: startup.png
    :width: 600
 
    Figure 2. Start-up envelope, the differential I tank peak of each cycle
    against time from the EN edge, band 15, bias 0, three corners at -40 and
-   105 C, extracted core, run K2.
+   105 C, extracted core, run L3.
 
 .. figure:: mismatch.png
    :width: 600
 
    Figure 3. Phase error of each of the 20 mismatch samples at tt, band 8,
-   bias 4, untrimmed, extracted core, run K2, against the 4 degree limit. Ten
+   bias 4, untrimmed, extracted core, run L3, against the 4 degree limit. Ten
    samples are outside it (section 7).
 
 .. figure:: phase_noise.png
    :width: 600
 
-   Figure 4. Phase noise against offset from the carrier, model estimate, with
-   the -108 dBc/Hz row and the -115 dBc/Hz stretch row at 1 MHz. Run K2 has no
-   phase-noise bench, so the figure holds only the two marks until the
-   clean-clone run of this release.
+   Figure 4. Phase noise against offset from the carrier at band 8, bias 4,
+   model estimate at the three corners, run L3, with the -108 dBc/Hz limit
+   and the -115 dBc/Hz stretch row marked at 1 MHz.
 
 .. figure:: layout.png
    :width: 600
 
-   Figure 5. The drawn core pair qvco_core, plotted by ``make plot`` at commit
-   275b3ca. The MC gate feed resistors were halved in length afterwards
-   (commit 656c2cd, 25 kohm) and the plot was not redrawn. Runs K and K2
-   extract the later layout.
+   Figure 5. The drawn core pair qvco_core, plotted by ``make plot`` from the
+   layout of commit 8588f4d, which commit d48b03f leaves unchanged. It is
+   the layout that run L3 extracts.
 
 7 Unmet rows
 ------------
@@ -483,45 +559,60 @@ are not in that run.
 The rows below are missed by the design as built. Each stays in the pending
 list that CI prints, with the figure given here.
 
-.. list-table:: Unmet rows, run K
+.. list-table:: Unmet rows, run L3
    :header-rows: 1
-   :widths: 24 30 12 34
+   :widths: 16 20 10 26 28
 
    * - Row
      - Condition
      - Limit
      - Figure
+     - Cause
    * - Phase error, mismatch run
      - 20 samples, tt, band 8, bias 4, untrimmed
-     - at most 4 deg
-     - 9.643 deg worst (sample 1), 10 of 20 samples outside, 2.45 deg sigma
+     - at most 4 deg (stretch 2 deg)
+     - 9.633 deg worst (sample 1), 10 of 20 samples outside 4 deg and 17
+       outside 2 deg, 2.45 deg sigma
+     - The kit draws one length offset for each varactor instance whatever
+       its m, so the 200 fingers of a varactor share one draw, and twenty
+       repeated instances, which cut the tank error by four, cost 62% more
+       CPU time (Gumtank design notes, section 3).
+   * - Common-mode start-up
+     - slow, -40 and 105 C, band 8, bias 0 and 7
+     - at most 350 ns
+     - 490.6 ns (-40 C, bias 0), 454.9 ns at -40 C, bias 7
+     - The VBP diodes balance the common-mode amplifier for the oscillating
+       tank, so with the tanks damped one side's diode turns off at slow,
+       -40 C and the loop keeps only about 10 dB of gain (Gumtank design
+       notes, section 1, note 53).
    * - MP margin above vdsat
      - slow, -40 and 105 C, bias 0 and 7
      - at least 50 mV
-     - -135.3 mV (105 C, bias 7), 38.1 mV at -40 C, bias 0
+     - -135.29 mV (105 C, bias 7), -121.86 mV at -40 C, bias 7 and 38.12 mV
+       at -40 C, bias 0
+     - The three NMOS devices of the stack take about 0.6 V and MP another
+       0.2 V, so the 1.08 V supply leaves MP too little at the extreme of
+       the swing, most at bias 7 (Gumtank design notes, section 6).
    * - MC margin above vdsat
      - slow, -40 and 105 C, bias 0 and 7
      - at least 50 mV
-     - -36.4 mV (105 C, bias 7), 22.2 mV at 105 C, bias 0
+     - -36.35 mV (105 C, bias 7), 22.01 mV at 105 C, bias 0
+     - The model's vdsat of MC at ss and 105 C is about 0.15 V, where the
+       headroom budget assumed about 0.11 V (Gumtank design notes, section 6).
    * - MN margin above vdsat
      - slow, -40 and 105 C, bias 0 and 7
      - at least 50 mV
-     - -138.7 mV (105 C, bias 7), -25.2 to -41.0 mV at bias 0
+     - -138.79 mV (105 C, bias 7), -25.14 to -41.32 mV at bias 0
+     - The three NMOS devices of the stack need about 0.6 V with their
+       margins at a vdsat near 0.15 V each, and the trough of the swing at
+       bias 7 leaves about 0.25 V too little (Gumtank design notes, section 6).
    * - Tail sink margin above vdsat
      - slow, -40 and 105 C, bias 0 and 7
      - at least 50 mV
-     - 1.9 mV (105 C, bias 7), 35.5 mV at 105 C, bias 0
+     - 1.92 mV (105 C, bias 7), 35.54 mV at 105 C, bias 0
+     - The sink's vdsat at ss and 105 C is about 0.15 V, which the stack
+       above it leaves no room for at the trough of the swing (Gumtank design
+       notes, section 6).
 
-The mismatch error is set by the varactors. The PDK draws one 2 nm length
-offset for each instance whatever its m, so the 200 fingers of a varactor
-share one length, and the tank quadrature alone reaches 8.13 deg (4.35 deg
-rms) in run K. Twenty repeated unit instances cut that by four in a scratch
-run but cost 62% more CPU time (Gumtank design notes, section 3). The stretch row of 2 deg is
-missed too.
-
-The stack margins are set by the model's vdsat at ss and 105 C, about 0.15 V
-for each of MC, MN and the sink, where the headroom budget assumed about
-0.11 V. The
-three NMOS devices then need about 0.6 V with their margins, and the trough of
-the swing at bias 7 leaves about 0.25 V too little. Three attempts are
-recorded (Gumtank design notes, section 6).
+The attempts and the analysis behind each row are recorded in the sections
+cited.

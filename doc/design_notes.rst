@@ -861,8 +861,10 @@ bench now use 26 ps; the phase-noise estimate at tt moved from -123.89 to
 -123.95 dBc/Hz with it (run pn1). The core bench of the drawn core pair
 alone keeps 20 ps.
 
-CI run L1 (section 12) still took about 222 CPU minutes once its failed
-runs are counted in full, so the forced-sense runs were cut next. Run L1's
+Runs L1, L2 and L3 are clean-clone runs of ``.ci/run`` on 2026-12-24 at
+commits 8d2daba, 8588f4d and d48b03f. Run L1 printed 202.6 CPU minutes,
+but three of its model runs failed early (section 12), and counted in full
+it would have taken about 222, so the forced-sense runs were cut next. Run L1's
 twelve forced-sense waveforms were cut short and read again by the post
 script (run L1t). Ending 290 ns after the release, the fast corner at band
 15 gave no figure (the amplitude still moved by 18.4 and 16.9% over the
@@ -870,9 +872,22 @@ gated 200 ns), and from 300 ns on every run gave its figure, the phase
 error at 330 ns within 0.013 degree of the full run. Run L1 had the
 common-mode amplifier change of note 53 in it, though. With that change
 taken out, CI run L2 ended the forced-sense runs 340 ns after the release,
-and the Q tank at fast, band 0, bias 7 was still moving by 3.0% over the
-gated 200 ns for both kicks, so the runs end 400 ns after the release
-again.
+and at fast, band 0, bias 7 the tanks were still moving over the gated
+200 ns, the Q tank by 3.0% with kick +1 and the I and Q tanks by 16.1 and
+9.4% with kick -1, so the runs end 400 ns after the release again.
+
+Run L2 took 238.7 CPU minutes (14239 s user, 83 s system, 2169 s of wall
+time), and run L3 223.5 (13332 s user, 79 s system, 2035 s of wall time). The same benches cost more in CI than while
+designing, where fewer jobs ran beside them: the phase-noise bench at tt
+took 152 CPU seconds in run L2 against 119 in run pn1, and the trim bench
+at tt 130 against 90 in run m2. Run K's quadrature decks added up to 98.4
+CPU minutes at 23 ps and run L2's to 101.4 at 26 ps, so the step's saving
+is smaller than the run-to-run spread of CI. The budget stays open
+(ci_cpu_budget in signoff/pending). The model's block runs cost 1.5 to 2
+CPU minutes a bench and corner, eleven times a CI run (tuning, trim and the
+model fault's trim runs at three corners, trim_confirm at two). The larger
+levers left are fewer core fingers and cheaper LO buffers, whose
+rail-to-rail edges cost 40% of a core-pair run (section 12).
 
 The tuning bench went through three schedules. Its runs at tt (run k0) gave
 the settling of every band step in binary order: within 1 to 3 ns for the
@@ -2004,13 +2019,33 @@ lower than a part would. At slow the model trimmed bias 1 and band 6 with
 852.41 MHz at the two VTUNE ends against 896.85 and 852.81 MHz from the
 model, a margin of 15.59 MHz.
 
+Run L3 repeats these at every corner: the model reads 0.160, 0.116 and
+0.143% high at most against the tuning bench at tt, slow and fast, the
+trim keeps band 9, bias 0 (15.52 MHz), band 6, bias 1 (15.16 MHz) and band
+11, bias 0 (18.55 MHz) in eight frequency measurements, and the trimmed
+codes on transistors give 15.59 MHz of margin at slow and 19.17 MHz at
+fast, the model 0.04 to 0.07% above them.
+
+The model also estimates the quadrature error that a detuning between the
+two tanks causes, about 2Q/m times the relative detuning of the
+resonances (Gumtank QVCO architecture, section 4). With its fitted Q and
+m it gives 51.5 degrees for 1% more capacitance on the Q tank at tt, band
+8 (41.7 at fast, 55.3 at slow, run L3). The varactor's 1% length draw moves
+a tank's capacitance by about 0.18% at band 8, so the two tanks differ by
+about 0.26% (one sigma), which the estimate turns into some 13 degrees,
+three times the 4.35 degrees rms of tank quadrature that run K's mismatch
+samples gave. The rule therefore overstates the sensitivity of this
+circuit, whose coupling phase shift the m of the frequency fit does not
+carry; the detuning bench of the mismatch work will measure it.
+
 The planted model fault declares the band bank's bit pins MSB first. The
 bank's block run carries the slip into the model, whose frequency then jumps
 back and forth with the band code. The trim procedure's binary search still
 kept a band holding 868 MHz at tt (2.58 MHz of margin, run m1 on a patched
 copy), but not at slow or fast, where a model rebuilt from run m1's block
 runs with the bits reversed gave -26.3 and -22.0 MHz. The fault is judged on
-trim_target, which fails where one corner does.
+trim_target, which fails where one corner does, and runs L2 and L3 caught
+it.
 
 The phase-noise estimate (gumtank/phase_noise.py) combines the short-circuit
 noise current across each tank from .noise at the operating point with an
@@ -2026,7 +2061,14 @@ from the MP pair (47.5%) and the coil loss (21.5%). The ISF is close to
 through it. Tail and common-mode flicker up-conversion, cyclostationary
 noise and the Q tank's own ISF (taken as the I tank's image) are outside
 the estimate. Run pn1 is ``signoff sim`` of the phase_noise bench at tt on
-the working tree over commit 2959a40, 2026-12-24.
+the working tree over commit 2959a40, 2026-12-24. The bench runs at band 8,
+bias 4, so the carrier is 860.5 MHz at tt, 826.1 MHz at slow and
+899.6 MHz at fast (run L3), not the 900 MHz that the row names, and the
+figure is not scaled to it. Scaled as the square of the carrier, the tt
+and slow figures would read 0.4 and 0.7 dB higher at 900 MHz, still more
+than 13 dB inside the row. In run L3 the estimate reads -123.95, -124.80
+and -122.34 dBc/Hz at tt, slow and fast, and Leeson's formula -123.93,
+-124.66 and -122.39 dBc/Hz.
 
 Run su1 is the ``signoff sim`` runs of the cm_startup, amp_detect_startup,
 buffer_startup and varactor benches at tt, slow and fast on the same tree.

@@ -14,8 +14,8 @@ the architecture before any circuit was drawn. A second review (S1 to S4) read
 the revised plan. A third reading (R9 to R13) followed the first whole-circuit
 run, and a review of the first cut's netlists and waveforms (F1 to F7) came
 with it. Every case is listed below with its fix and the test or run that
-covers it, and whether that run exists yet. Runs E, F, H, I, J and K are
-clean-clone runs of ``.ci/run``; the README gives run K.
+covers it, and whether that run exists yet. Runs E, F, H, I, J, K and L3
+are clean-clone runs of ``.ci/run``; the README gives run L3.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -54,8 +54,8 @@ clean-clone runs of ``.ci/run``; the README gives run K.
      - blocker
      - Oscillation frequency budgeted at 785 to 1005 MHz at typical, LSB
        67 fF differential, fine range at least 2 LSB.
-     - ``tuning_cover``; ``model_agreement`` once the model exists
-     - tuning only
+     - ``tuning_cover`` and ``model_agreement``
+     - yes (run L3): cover margin 13.38 MHz smallest, model within 0.160%
    * - R4
      - Amplitude spread across the band of 1.54 to 1.69 and 17% trim steps
        put band 0 over 600 mV, and no pin showed the amplitude.
@@ -71,8 +71,9 @@ clean-clone runs of ``.ci/run``; the README gives run K.
        neighbouring band too.
      - ``trim_target`` and ``trim_confirmed``; the band-edge case of the
        trim procedure's tests, where the neighbour band must be kept
-     - the procedure's tests only; the model and the trim benches are not
-       built
+     - yes (run L3): trim_target 15.16 MHz smallest on the model,
+       trim_confirmed 15.59 MHz smallest on transistors; the band-edge case
+       in the procedure's tests
    * - R6
      - A dead or wrong-mode oscillator could pass: a decaying kick gives a
        short t90, Q leading spaces edges 90 degrees the wrong way.
@@ -180,8 +181,9 @@ clean-clone runs of ``.ci/run``; the README gives run K.
      - Fine range of at least 2.6 LSB at every corner and band code,
        printed by the tuning bench (``fine_range_lsb`` row).
      - tuning bench at three corners
-     - yes (helper run hB1, runs F and K), met at three corners, 2.828 LSB smallest in run K
-       (design notes, section 11)
+     - yes (helper run hB1, runs F, K and L3), met at three corners, 2.851 LSB
+       smallest in run L3, where the model reads 0.160% high at most
+       (design notes, sections 11 and 12)
    * - R13
      - With DC cross-coupled MP gates the tank common mode is 0.53 V at ss,
        1.08 V, -40 C, and the stack cannot fit.

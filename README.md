@@ -45,53 +45,72 @@ The top level, gumtank, has the ports below. Note the sign of the fine tune.
 
 ## 3 Results
 
-The table lists the figures of run K, the clean-clone run of `.ci/run` at
-commit ffe3103 on 2026-12-24 (eight cores), unless another run is named.
-Every bench simulates the extracted core pair (C-only extraction of the drawn
-qvco_core); the other blocks are schematics with estimated wire loads. The
-limits are the specification's. Rows marked unmet are listed in
-signoff/pending.
+The datasheet (doc/datasheet.rst) gives the pins, the electrical
+characteristics with the source and run of each figure, the tester's trim
+procedure and the main curves. The table lists the figures of run L3, the
+clean-clone run of `.ci/run` at commit d48b03f on 2026-12-24 (eight cores).
+Every whole-circuit bench simulates the extracted core pair (C-only
+extraction of the drawn qvco_core); the other blocks are schematics with
+estimated wire loads. Model figures come from the tank model, whose
+parameters each bench takes from block runs at its own corner. The limits
+are the specification's. Rows marked unmet are listed in signoff/pending.
 
 | Figure | Condition | Limit | Value | Source, run |
 |---|---|---|---|---|
-| Frequency | tt, band 8, bias 4, VTUNE 0.6 V | 840 to 940 MHz | 871.54 MHz | extracted, K |
-| Phase error | tt, band 8, bias 4 | 2 deg | 0.66 deg | extracted, K |
-| Phase error, corners | bands 0, 8, 15, bias 4, three corners | 2 deg | 0.39 to 1.06 deg | extracted, K |
-| Sense against a start-up kick | band 0, bias 7 and band 15, bias 0, both kicks, three corners | 2 deg | 0.20 to 0.66 deg, every sense returns | extracted, K |
-| Phase error, mismatch | 20 samples, tt, band 8, bias 4 | 4 deg | 9.64 deg worst (sample 1), 10 samples outside, 2.45 deg sigma, unmet | extracted, K |
-| Core pair alone, tank quadrature | tt, slow, fast, band 8 | 2 deg | 0.16 deg worst | extracted, K (core) |
-| LO swing | bands 0, 8, 15, bias 4, three corners | 90% | 101.61% smallest | extracted, K |
-| Supply power | tt, 1.2 V, 27 C, band 8, bias 4 | 2.0 mW | 1.930 mW | extracted, K |
-| Start-up t90 | band 15, bias 0, -40 and 105 C, three corners | 1000 ns | 120 to 260 ns (tt 171 and 188 ns) | extracted, K |
-| Current with EN low | band 15, bias 0 | | 28.7 uA worst (fast, 105 C) | extracted, K |
-| Loop gain, Q lagging | ss, 1.08 V, 105 C, band 15, bias 0, VTUNE 1.0 V | 1.3 | 1.311 | extracted, K |
-| Loop gain, Q lagging | ff, 1.32 V, 105 C, band 0, bias 7 | 1.3 | 1.958 | extracted, K |
-| Loop gain, Q lagging | tt, band 8, bias 4 | 1 | 1.861 | extracted, K |
-| Tuning cover margin | trimmed, three corners | 0 MHz | 13.39 MHz smallest (fast) | extracted, K |
-| Fine range | every band, three corners | 2.6 LSB | 2.828 (slow), 3.070 (tt), 3.281 (fast) | extracted, K |
-| Tank amplitude after trim | every band, both VTUNE ends, three corners | 300 to 600 mV | 312.3 to 383.9 mV | extracted, K |
-| Amplitude spread | every band, both VTUNE ends | 1.23 | 1.126 (tt), 1.187 (slow), 1.186 (fast) | extracted, K |
-| Detector error | every trim read | 5% | 4.44% worst (fast) | extracted, K |
-| Trim reach | ss, 1.08 V, 105 C, code 7, band 15, VTUNE 1.0 V | 315 mV | 446.8 mV | extracted, K |
-| Detector loop phase margin | three corners, AMP at 200, 310, 660 mV | 45 deg | 72.5 deg smallest | schematic, K |
-| Common-mode loop phase margin | three corners, band 8, bias 0, 4, 7 | 45 deg | 88.9 deg smallest | extracted, K |
-| Stack margin above vdsat, worst | slow, 105 C, bias 7 | 50 mV | MP -135, MC -36, MN -139, sink 2 mV, unmet | extracted, K |
+| Frequency | tt, band 8, bias 4, VTUNE 0.6 V | 840 to 940 MHz | 871.22 MHz | extracted, L3 |
+| Phase error | tt, band 8, bias 4 | 2 deg | 0.66 deg | extracted, L3 |
+| Phase error, corners | bands 0, 8, 15, bias 4, three corners | 2 deg | 0.39 to 1.06 deg | extracted, L3 |
+| Sense against a start-up kick | band 0, bias 7 and band 15, bias 0, both kicks, three corners | 2 deg | 0.21 to 0.65 deg, every sense returns | extracted, L3 |
+| Phase error, mismatch | 20 samples, tt, band 8, bias 4 | 4 deg | 9.63 deg worst (sample 1), 10 samples outside, 2.45 deg sigma, unmet | extracted, L3 |
+| Core pair alone, tank quadrature | tt, slow, fast, band 8 | 2 deg | 0.16 deg worst | extracted, L3 (core) |
+| LO swing | bands 0, 8, 15, bias 4, three corners | 90% | 101.57% smallest | extracted, L3 |
+| Supply power | tt, 1.2 V, 27 C, band 8, bias 4 | 2.0 mW | 1.930 mW | extracted, L3 |
+| Start-up t90 | band 15, bias 0, -40 and 105 C, three corners | 1000 ns | 120 to 261 ns (tt 171 and 188 ns) | extracted, L3 |
+| Current with EN low | band 15, bias 0 | | 28.7 uA worst (fast, 105 C) | extracted, L3 |
+| Loop gain, Q lagging | ss, 1.08 V, 105 C, band 15, bias 0, VTUNE 1.0 V | 1.3 | 1.311 | extracted, L3 |
+| Loop gain, Q lagging | ff, 1.32 V, 105 C, band 0, bias 7 | 1.3 | 1.958 | extracted, L3 |
+| Loop gain, Q lagging | tt, band 8, bias 4 | 1 | 1.861 | extracted, L3 |
+| Tuning cover margin | trimmed, three corners | 0 MHz | 13.38 MHz smallest (fast) | extracted, L3 |
+| Fine range | every band, three corners | 2.6 LSB | 2.851 (slow), 3.069 (tt), 3.281 (fast) | extracted, L3 |
+| Tank amplitude after trim | every band, both VTUNE ends, three corners | 300 to 600 mV | 312.3 to 384.0 mV | extracted, L3 |
+| Amplitude spread | every band, both VTUNE ends | 1.23 | 1.126 (tt), 1.187 (slow), 1.186 (fast) | extracted, L3 |
+| Detector error | every trim read | 5% | 4.44% worst (fast) | extracted, L3 |
+| Trim reach | ss, 1.08 V, 105 C, code 7, band 15, VTUNE 1.0 V | 315 mV | 446.8 mV | extracted, L3 |
+| Model against transistors | every band, both VTUNE ends, trimmed code | 1% | 0.160% (tt), 0.116% (slow), 0.143% (fast) | model and extracted, L3 |
+| Trim, frequency measurements | three corners | 8 | 8 | model, L3 |
+| Trim, 868 MHz margin | three corners | 0 MHz | 15.52 (tt, band 9, bias 0), 15.16 (slow, band 6, bias 1), 18.55 MHz (fast, band 11, bias 0) | model, L3 |
+| Trim confirmed on transistors | the model's codes, slow and fast | 0 MHz | 15.59 (slow), 19.17 MHz (fast) | extracted, L3 |
+| Phase noise at 1 MHz | 900 MHz region, band 8, bias 4, three corners | -108 dBc/Hz (stretch -115) | -123.95 (tt), -124.80 (slow), -122.34 dBc/Hz (fast), Leeson -123.93, -124.66, -122.39 | model estimate, L3 |
+| Detector loop phase margin | three corners, AMP at 200, 310, 660 mV | 45 deg | 72.5 deg smallest | schematic, L3 |
+| Common-mode loop phase margin | three corners, band 8, bias 0, 4, 7 | 45 deg | 88.9 deg smallest | extracted, L3 |
+| Start-up of self-biased blocks from EN | detector, buffers; three corners, -40 and 105 C | 350 ns | 235.0 ns (detector), 80.1 ns (buffers) | schematic, L3 |
+| Start-up of the common-mode loop from EN | tanks damped, band 8, bias 0 and 7 | 350 ns | 490.6 ns at slow, -40 C, unmet | extracted, L3 |
+| Varactor read, cycle to cycle | varactor bench, 300 and 600 mV | 0.1% | 0.042% | schematic, L3 |
+| Stack margin above vdsat, worst | slow, 105 C, bias 7 | 50 mV | MP -135, MC -36, MN -139, sink 2 mV, unmet | extracted, L3 |
 
-Run K simulates with a 23 ps maximum time step, where runs up to J used
-20 ps. The frequencies read 0.03 to 0.04% lower for it (run S23, design
-notes, section 2). The other figures moved little from run J: the phase
-error at tt from 0.655 to 0.662 deg, the smallest cover margin from 13.57 to
-13.39 MHz and the fine range at fast from 3.300 to 3.281 LSB.
+The phase noise is a model estimate: the noise densities come from .noise at
+the operating point of the core pair with lumped tanks, and the
+impulse-sensitivity function from charge injected into the oscillating I
+tank; tail and common-mode flicker up-conversion is outside it. The bench
+runs at band 8, so the carrier is 861 MHz at tt (900 MHz at fast), and the
+figure is not scaled to 900 MHz, which would add about 0.4 dB at tt
+(design notes, section 12). The model's frequency reads 0.08 to 0.16% high against
+transistors; its amplitude reads about 8% high, so the model's bias trim
+may stop a code lower than a part.
+
+Run L3 simulates with a 26 ps maximum time step, where run K used 23 ps.
+The frequencies read 0.036 to 0.048% lower for it and the phase error
+moved by 0.006 degree at most (run S26, design notes, section 2).
 
 The mismatch row is set by the varactors. The kit draws one 2 nm length
 offset for each instance whatever its m, so the 200 fingers of a varactor
-share one length, and the tank quadrature alone reaches 8.13 deg in run K
+share one length, and the tank quadrature alone reached 8.13 deg in run K
 (4.35 deg rms). Twenty repeated instances cut that by four in a scratch run
 but cost 62% more CPU time (design notes, section 3).
 
 The supply current by block comes from one transient at typical, band 8,
 bias 4 (`make power`, run P2 on commit 5ac2232, the tree of run F, before
-the band bank's shunts and the faster sink gate filters; run K reads
+the band bank's shunts and the faster sink gate filters; run L3 reads
 1.930 mW at the same point). The buffer pairs take 37% of the power. The
 core pair and the bias take 1.183 mW, so the plan's 1.6 mW aim needs LO
 buffers of under 0.39 mW.
@@ -105,35 +124,42 @@ buffers of under 0.39 mW.
 | Band banks | under 0.1 uA | 0.000 mW |
 | Total | 1605.8 uA | 1.927 mW |
 
-The whole-circuit transient and CPU time of run K are given below. `.ci/run`
-printed 11386 s of user and 55 s of system time for `make test`
-(190.7 CPU minutes, 1800 s of wall time). Run K2, the same `.ci/run` on a
-clean clone of commit 3ac6d9b (the same benches, one helper of the tuning
-bench refactored), printed 11926 s user and 55 s system (199.7 CPU minutes,
-1846 s of wall time) with the same figures; the 9 minutes between the two
-runs were not traced. The tuning benches print their
-own ngspice CPU time. For the decks, the CPU column adds the wall times of
-their single-threaded runs, from the deck's writing to its post script's
-log, so it counts the netlist set-up of each run too.
+The whole-circuit transient and CPU time of run L3 are given below.
+`.ci/run` printed 13332 s of user and 79 s of system time for
+`make test` (223.5 CPU minutes, 2035 s of wall time). This is over
+the architecture's budget of 200 CPU minutes on eight cores, so the budget
+is listed in signoff/pending as unmet. The command benches print their own
+ngspice CPU time. For the decks, the CPU column adds the wall times of their
+single-threaded runs, from the deck's writing to its post script's log, so
+it counts the netlist set-up of each run too. Every model bench (tuning,
+trim, trim_confirm and the model fault's trim runs) makes its own block
+runs at its corner, about 1.5 to 2 CPU minutes each.
 
 | Runs in CI | Count | Each | Transient | CPU |
 |---|---|---|---|---|
-| quadrature, corners | 9 | 0.45 us (0.5 us at slow) | 4.2 us | 21.1 min |
-| quadrature, mismatch | 20 | 0.45 us | 9.0 us | 40.6 min |
-| quadrature, forced sense | 12 | 0.58 us (0.65 us at slow) | 7.2 us | 36.7 min |
-| startup | 6 | 0.5 us (0.6 us at slow) | 3.2 us | 14.7 min |
-| headroom | 4 | 0.45 us | 1.8 us | 8.2 min |
-| tuning, trim and both band sweeps in one run | 3 corners | 3.94 to 4.14 us | 12.0 us | 56.2 min (ngspice) |
+| quadrature, corners | 9 | 0.45 us (0.5 us at slow) | 4.2 us | 19.9 min |
+| quadrature, mismatch | 20 | 0.45 us | 9.0 us | 39.1 min |
+| quadrature, forced sense | 12 | 0.58 us (0.65 us at slow) | 7.2 us | 38.5 min |
+| startup | 6 | 0.5 us (0.6 us at slow) | 3.2 us | 17.1 min |
+| headroom | 4 | 0.45 us | 1.8 us | 9.1 min |
+| tuning, trim and both band sweeps in one run, with the model's block runs | 3 corners | 3.94 to 4.14 us | 12.0 us | 60.6 min (ngspice) |
 | tuning_reach | 1 | 0.52 us | 0.5 us | 2.4 min (ngspice) |
-| planted coupling fault | 1 | 0.45 us | 0.5 us | |
-| core pair configuration, loop gains, layout checks, tests, the fault | | | | 10.8 min |
-| whole circuit in all | | | 38.4 us | |
-| `make test` in all | | | | 190.7 min |
+| trim_confirm, the model's block runs, then its codes at both VTUNE ends | 2 corners | 0.68 us | 1.4 us | 10.1 min (ngspice) |
+| trim, the model's block runs (core pair without detector and buffers, 0.52 us, 0.65 us at slow) | 3 corners | | | 5.0 min (ngspice) |
+| phase_noise, ISF injections in one run of the core pair with lumped tanks, and .noise | 3 corners | 1.0 us (core pair only) | | 6.7 min (ngspice) |
+| self-biased start-up benches, loop gains, loop phase margins, varactor | | | | 3.6 min |
+| planted faults (coupling: one quadrature run; model fault: the trim bench at three corners), core pair configuration, layout checks, tests | | | | 11.2 min |
+| whole circuit in all | | | 39.8 us | |
+| `make test` in all | | | | 223.5 min |
 
-Run K is within the budget that the architecture first set for this tree,
-200 CPU minutes and 45 us on eight cores. The plan's revised table of
-33.3 us also holds the trim_confirm and phase_noise benches, which are not
-built yet.
+Run K took 190.7 CPU minutes for the benches of the previous release. The
+model benches, the phase-noise estimate and the start-up benches of the
+self-biased blocks added about 45 minutes. The 26 ps step and the model's
+cheaper core-pair runs were meant to pay for them, but in CI the same
+benches took 28 to 44% more CPU time than in the runs made while designing
+with fewer jobs beside them (phase noise at tt 152 against 119 s, the trim
+bench at tt 130 against 90 s, runs L2 and m2), so the saving did not show
+(design notes, section 2).
 
 ## 4 Use
 
@@ -152,7 +178,7 @@ off; `SIGNOFF OPEN` means that what failed is listed in signoff/pending.
 | `make power` | supply power by block, one transient at typical |
 | `make layout` | draws build/layout/qvco_core.gds from layout/qvco_core.py |
 | `make plot` | doc/layout.png from the drawn core |
-| `make datasheet-plots RUN=L` | the datasheet's curves (doc/*.png) from the last sign-off run's folder |
+| `make datasheet-plots RUN=L3` | the datasheet's curves (doc/*.png) from the last sign-off run's folder |
 | `make sim BENCH=trim CORNER=slow` | one bench at one corner, here the trim procedure on the model |
 
 ## 5 Files
