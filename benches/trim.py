@@ -4,7 +4,6 @@
 # =============================================================================
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -17,20 +16,14 @@ from gumtank.waves import WaveformError  # noqa: E402
 MODEL_BIAS = 4     # core-pair runs at the nominal bias code
 
 
-def cpu_note():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice CPU time {usage.ru_utime + usage.ru_stime:.0f} s")
-
-
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        tank = block_runs.calibrate(Path(os.environ["SIGNOFF_DIR"]) / "model", vdd, MODEL_BIAS,
-                                    os.environ.get("SIGNOFF_CORNER", ""), float(os.environ.get("SIGNOFF_TEMP", "nan")))
+        tank = block_runs.calibrate_here(vdd, MODEL_BIAS)
     except (block_runs.BlockError, model.ModelError, spice.SpiceError, WaveformError) as error:
-        cpu_note()
+        spice.cpu_note()
         raise SystemExit(f"trim: model: {error}")
-    cpu_note()
+    spice.cpu_note()
 
     # every figure below is a model estimate
     for band in (0, 8, 15):
@@ -44,9 +37,7 @@ def main():
             print(f"  {question}")
         raise SystemExit(f"trim: {error}")
     for question in result.log:
-        value = f"{question.answer * 1e3:8.1f} mV" if question.quantity == "amp" else f"{question.answer:8.3f} MHz"
-        print(f"{question.step:>14s}: {question.quantity:9s} band {question.band:2d}, bias {question.bias}, "
-              f"VTUNE {question.vtune:.1f} V: {value}")
+        print(question)
     print(f"trimmed codes (model estimate): band {result.band}, bias {result.bias}")
     print(f"freq_measurements = {result.frequency_measurements}")
     print(f"margin_mhz = {result.margin_mhz:.3f}")

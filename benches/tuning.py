@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -313,9 +312,7 @@ def simulate(name, text):
 def calibrate_model(vdd, beside=None):
     """The tank model from block runs at this corner; a run started beside it ends if they fail."""
     try:
-        return block_runs.calibrate(Path(os.environ["SIGNOFF_DIR"]) / "model", vdd, MODEL_BIAS,
-                                    os.environ.get("SIGNOFF_CORNER", ""),
-                                    float(os.environ.get("SIGNOFF_TEMP", "nan")))
+        return block_runs.calibrate_here(vdd, MODEL_BIAS)
     except Exception:
         if beside is not None and beside[2].poll() is None:
             beside[2].kill()
@@ -468,16 +465,11 @@ def fail(failures):
     sys.exit(1)
 
 
-def cpu_note():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice CPU time {usage.ru_utime + usage.ru_stime:.0f} s")
-
-
 def sweep(vdd):
     job = start("tuning", trim_and_sweep_deck(vdd))
     tank = calibrate_model(vdd, beside=job)
     code, errors, result, _, failures = trim_and_sweep(collect(job))
-    cpu_note()
+    spice.cpu_note()
     if result is None:
         fail(failures)
     print(f"trimmed bias code {code}")
@@ -539,16 +531,14 @@ def confirm(vdd):
     result = trim.trim(model.Part(tank))
     print("trim on the model (model estimate from block runs at this corner)")
     for question in result.log:
-        value = f"{question.answer * 1e3:8.1f} mV" if question.quantity == "amp" else f"{question.answer:8.3f} MHz"
-        print(f"  {question.step:>14s}: {question.quantity:9s} band {question.band:2d}, bias {question.bias}, "
-              f"VTUNE {question.vtune:.1f} V: {value}")
+        print(f"  {question}")
     print(f"codes from the model: band {result.band}, bias {result.bias}, model margin {result.margin_mhz:.3f} MHz")
 
     ends = [ENABLE_AT + CONFIRM_FIRST, ENABLE_AT + CONFIRM_FIRST + VTUNE_SETTLE + READ_WINDOW]
     control = {"lines": [], "save": "", "commands": [f"tran 10p {ends[-1]:.9g} 0 {MAX_STEP}"]}
     vtune = [(0.0, FINE_ENDS[0]), (ends[0], FINE_ENDS[1])]
     waves = simulate("confirm", deck(vdd, [(0.0, result.bias)], [(0.0, result.band)], vtune, control))
-    cpu_note()
+    spice.cpu_note()
     run = Run("confirm", ends, [READ_WINDOW] * len(ends))
     frequencies, failures = [], []
     for index, level in enumerate(FINE_ENDS):
@@ -573,7 +563,7 @@ def reach(vdd):
     run = Run("reach", [end], [READ_WINDOW])
     control = {"lines": [], "save": "", "commands": [f"tran 10p {end:.9g} 0 {MAX_STEP}"]}
     waves = simulate("reach", deck(vdd, [(0.0, REACH_CODE)], [(0.0, TRIM_BAND)], [(0.0, TRIM_VTUNE)], control))
-    cpu_note()
+    spice.cpu_note()
     try:
         reading, settle = read_point(waves, run, 0, gated=("AMP", "I", "Q"))
         error = measure.detector_error(reading["amp"], reading["amp_i"])

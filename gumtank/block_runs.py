@@ -277,9 +277,7 @@ def core_top_level(capacitance, conductance, ground, text=None):
     their differential loss and would leave a negative resistor between
     the nodes.
     """
-    between = capacitance - ground / 2
-    if not (between > 0 and ground >= 0 and conductance > 0):
-        raise BlockError(f"ideal load of {capacitance} F, {ground} F to ground and {conductance} S")
+    elements = load_elements(capacitance, conductance, ground)
     kept, replaced, sensed = [], [], False
     for line in spice.top_level(text).splitlines():
         name = line.split()[0].lower() if line.split() else ""
@@ -296,10 +294,9 @@ def core_top_level(capacitance, conductance, ground, text=None):
             kept += [f"vsense_{tail} {tail} {tail}_sink 0" for tail in TAILS]
             sensed = True
         kept.append(line)
-        for coil, plus, minus in (("xli", "ip", "in"), ("xlq", "qp", "qn")):
+        for coil, plus in (("xli", "ip"), ("xlq", "qp")):
             if name == coil:
-                kept += [f"cload_{plus} {plus} {minus} {between:.6e}", f"rload_{plus} {plus} {minus} {1 / conductance:.6e}",
-                         f"cground_{plus} {plus} vss {ground:.6e}", f"cground_{minus} {minus} vss {ground:.6e}"]
+                kept += [f"{element} {nodes} {value:.6e}" for element, nodes, value in elements[plus]]
     if sorted(replaced) != sorted(REPLACED) or not any(line.startswith("cload_qp") for line in kept):
         raise BlockError(f"top level: replaced {replaced}, expected {list(REPLACED)} and both tank inductors")
     if not sensed:
@@ -307,29 +304,25 @@ def core_top_level(capacitance, conductance, ground, text=None):
     return "\n".join(kept)
 
 
+def load_elements(capacitance, conductance, ground):
+    """The ideal loads of each tank, keyed by its plus node: (element, nodes, value).
+
+    The part between the nodes is cut by half the ground part, so that the
+    differential capacitance is exactly the blocks'.
+    """
+    between = capacitance - ground / 2
+    if not (between > 0 and ground >= 0 and conductance > 0):
+        raise BlockError(f"ideal load of {capacitance} F, {ground} F to ground and {conductance} S")
+    return {plus: [(f"cload_{plus}", f"{plus} {minus}", between), (f"rload_{plus}", f"{plus} {minus}", 1 / conductance),
+                   (f"cground_{plus}", f"{plus} vss", ground), (f"cground_{minus}", f"{minus} vss", ground)]
+            for plus, minus in (("ip", "in"), ("qp", "qn"))}
+
+
 def load_values(capacitance, conductance, ground):
-    """Element values of the ideal loads, as core_top_level places them on each tank."""
-    values = {}
-    for plus, minus in (("ip", "in"), ("qp", "qn")):
-        values[f"c.xdut.cload_{plus}"] = capacitance - ground / 2
-        values[f"r.xdut.rload_{plus}"] = 1 / conductance
-        values[f"c.xdut.cground_{plus}"] = ground
-        values[f"c.xdut.cground_{minus}"] = ground
-    return values
-
-
-def fixture(vdd, capacitance, conductance, ground, enable, band_source, bias_code):
-    """The top level with ideal loads, its pins driven as in the whole-circuit benches."""
-    lines = [*header(), core_top_level(capacitance, conductance, ground), f"vdd vdd 0 {vdd}",
-             "iref 0 iref dc 10u", "rref iref 0 1meg", "cref iref 0 1p", f"ven enx 0 {enable}", "ren enx en 1k"]
-    for bit in range(model.BAND_BITS):
-        lines += [f"vk{bit} k{bit} 0 {band_source(bit)}", f"rk{bit} k{bit} band{bit} 1k"]
-    for bit, level in enumerate(model.code_bits(bias_code, model.BIAS_BITS)):
-        lines += [f"vt{bit} t{bit} 0 {vdd * level}", f"rt{bit} t{bit} bias{bit} 1k"]
-    # AMP and the LO outputs are left open, since the detector and buffers are replaced too
-    lines += ["vtn vtx 0 0.6", "rtn vtx vtune 10k",
-              "xdut vdd 0 en iref vtune band3 band2 band1 band0 bias2 bias1 bias0 amp lo_ip lo_in lo_qp lo_qn gumtank"]
-    return lines
+    """The same loads as ngspice names them inside the top level, for alter."""
+    return {f"{element[0]}.xdut.{element}": value
+            for elements in load_elements(capacitance, conductance, ground).values()
+            for element, _, value in elements}
 
 
 def core_times(vdd):
@@ -353,13 +346,22 @@ def core_deck(vdd, bias_code, points):
         after = vdd * model.code_bits(band_second, model.BAND_BITS)[bit]
         return f"pwl(0 {before} {first_end + 10e-12:.9g} {before} {first_end + 10e-12 + EDGE:.9g} {after})"
 
-    lines = ["Gumtank model block run: core pair with ideal tank loads",
-             *fixture(vdd, *first, f"pulse(0 {vdd} {ENABLE_AT} {EDGE} {EDGE} 1 2)", band_source, bias_code),
-             f"vstrobe strobe 0 pwl(0 0 {first_end:.9g} 0 {first_end + STROBE:.9g} 1 {first_end + 2 * STROBE:.9g} 0)",
-             "rstrobe strobe 0 1meg"]
-    tails = " ".join(f"i(v.xdut.vsense_{tail})" for tail in TAILS)
+    lines = ["Gumtank model block run: core pair with ideal tank loads", *header(), core_top_level(*first),
+             f"vdd vdd 0 {vdd}", "iref 0 iref dc 10u", "rref iref 0 1meg", "cref iref 0 1p",
+             f"ven enx 0 pulse(0 {vdd} {ENABLE_AT} {EDGE} {EDGE} 1 2)", "ren enx en 1k"]
+    for bit in range(model.BAND_BITS):
+        lines += [f"vk{bit} k{bit} 0 {band_source(bit)}", f"rk{bit} k{bit} band{bit} 1k"]
+    for bit, level in enumerate(model.code_bits(bias_code, model.BIAS_BITS)):
+        lines += [f"vt{bit} t{bit} 0 {vdd * level}", f"rt{bit} t{bit} bias{bit} 1k"]
+
+    # AMP and the LO outputs are left open, since the detector and buffers are replaced too
+    lines += ["vtn vtx 0 0.6", "rtn vtx vtune 10k",
+              "xdut vdd 0 en iref vtune band3 band2 band1 band0 bias2 bias1 bias0 amp lo_ip lo_in lo_qp lo_qn gumtank",
+              f"vstrobe strobe 0 pwl(0 0 {first_end:.9g} 0 {first_end + STROBE:.9g} 1 {first_end + 2 * STROBE:.9g} 0)",
+              "rstrobe strobe 0 1meg"]
     lines += [".control", "set num_threads=1",
-              f"save v(strobe) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.vbv) v(xdut.itp) v(xdut.cmsi) {tails}",
+              f"save v(strobe) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.vbv) v(xdut.itp) v(xdut.cmsi) "
+              "i(v.xdut.vsense_itp) i(v.xdut.vsense_itn)",
               "stop when v(strobe) gt 0.5",
               f"tran 10p {second_end:.9g} 0 {MAX_STEP}"]
     lines += [f"alter {name} = {value:.6e}" for name, value in load_values(*second).items()]
@@ -481,6 +483,12 @@ def _wait(runs):
             if process.poll() is None:
                 process.kill()
     return logs
+
+
+def calibrate_here(vdd, bias_code):
+    """The model at the corner that signoff runs the bench at, its block runs under the bench's folder."""
+    return calibrate(Path(os.environ["SIGNOFF_DIR"]) / "model", vdd, bias_code, os.environ.get("SIGNOFF_CORNER", ""),
+                     float(os.environ.get("SIGNOFF_TEMP", "nan")))
 
 
 def calibrate(folder, vdd, bias_code, corner="", temperature=float("nan"), report=print):

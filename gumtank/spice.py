@@ -3,6 +3,7 @@
 # =============================================================================
 
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -48,3 +49,9 @@ def finish(run):
 def run(folder, name, text):
     """One ngspice run to its end; its log text."""
     return finish(start(folder, name, text))
+
+
+def cpu_note():
+    """Print the CPU time of the ngspice runs that this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU time {usage.ru_utime + usage.ru_stime:.0f} s")

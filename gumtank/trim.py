@@ -61,6 +61,11 @@ class Question:
     vtune: float
     answer: float
 
+    def __str__(self):
+        value = f"{self.answer * 1e3:8.1f} mV" if self.quantity == "amp" else f"{self.answer:8.3f} MHz"
+        return (f"{self.step:>14s}: {self.quantity:9s} band {self.band:2d}, bias {self.bias}, "
+                f"VTUNE {self.vtune:.1f} V: {value}")
+
 
 @dataclass(frozen=True)
 class Trim:
