@@ -7,10 +7,13 @@ Gumtank common-mode loop gain: MP gate bias loops of both cores by double inject
 .include circuits/tank_inductor.sp
 .param band=8 bias=4
 
-* supply and reference current: 10 uA with 1 Mohm and 1 pF
+* supply
 vdd vdd 0 {vdd}
+
+* reference current: 10 uA DC into the pin, 1 Mohm and 1 pF as its AC impedance
 iref 0 iref dc 10u
-rref iref 0 1meg
+rref iref irefac 1meg
+cblk irefac 0 1u
 cref iref 0 1p
 
 * enable held high, so the gate hold is released at the operating point

@@ -5,9 +5,10 @@
 * supply
 vdd vdd 0 {vdd}
 
-* reference current: 10 uA with 1 Mohm and 1 pF
+* reference current: 10 uA DC into the pin, 1 Mohm and 1 pF as its AC impedance
 iref 0 iref dc 10u
-rref iref 0 1meg
+rref iref irefac 1meg
+cblk irefac 0 1u
 cref iref 0 1p
 
 * enable at 20 ns, 200 ps edge through 1 kohm (held high throughout when en_static = 1)

@@ -175,7 +175,7 @@ def deck(vdd, bias_levels, band_levels, vtune_levels, control):
         f".include {os.environ['SIGNOFF_NETLIST']}",
         gumtank,
         "vdd vdd 0 {vdd}",
-        "iref 0 iref dc 10u", "rref iref 0 1meg", "cref iref 0 1p",
+        *spice.REFERENCE,
         f"ven enx 0 pulse(0 {{vdd}} {ENABLE_AT} {EDGE} {EDGE} 1 2)", "ren enx en 1k",
     ]
     for bit in range(4):

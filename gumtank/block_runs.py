@@ -347,7 +347,7 @@ def core_deck(vdd, bias_code, points):
         return f"pwl(0 {before} {first_end + 10e-12:.9g} {before} {first_end + 10e-12 + EDGE:.9g} {after})"
 
     lines = ["Gumtank model block run: core pair with ideal tank loads", *header(), core_top_level(*first),
-             f"vdd vdd 0 {vdd}", "iref 0 iref dc 10u", "rref iref 0 1meg", "cref iref 0 1p",
+             f"vdd vdd 0 {vdd}", *spice.REFERENCE,
              f"ven enx 0 pulse(0 {vdd} {ENABLE_AT} {EDGE} {EDGE} 1 2)", "ren enx en 1k"]
     for bit in range(model.BAND_BITS):
         lines += [f"vk{bit} k{bit} 0 {band_source(bit)}", f"rk{bit} k{bit} band{bit} 1k"]
@@ -395,7 +395,7 @@ def bias_instance(text=None):
 
 def tail_deck(vdd, tail_voltage, sense_voltage):
     lines = ["Gumtank model block run: tail currents against codes", *header(), bias_instance(),
-             f"vdd vdd 0 {vdd}", "vvss vss 0 0", "iref 0 iref dc 10u", "rref iref 0 1meg", "cref iref 0 1p",
+             f"vdd vdd 0 {vdd}", "vvss vss 0 0", *spice.REFERENCE,
              f"ven en 0 {vdd}"]
     lines += [f"vsense_{tail} {tail} 0 {tail_voltage:.6g}" for tail in TAILS]
     lines += [f"vsense_{sense} {sense} 0 {sense_voltage:.6g}" for sense in ("cmsi", "cmsq")]

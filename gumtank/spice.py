@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 FAILURE = re.compile(r"\s*(error|fatal)", re.I)
 
+# 10 uA DC into IREF, with 1 Mohm and 1 pF as the bias generator's AC impedance
+REFERENCE = ("iref 0 iref dc 10u", "rref iref irefac 1meg", "cblk irefac 0 1u", "cref iref 0 1p")
+
 
 class SpiceError(Exception):
     pass
