@@ -63,17 +63,19 @@ def mirror_ratio(file, output, diode):
 # -----------------------------------------------------------------------------
 IREF = 10e-6    # A, into the pin, as the port table gives it
 
-# units of BIAS bit 0's width in the pmos array
-UNITS_FROM   = "xmp0"
-BASE_UNITS   = mirror_ratio("bias.sp", "xmpb", UNITS_FROM)
-BIAS_UNITS   = [mirror_ratio("bias.sp", f"xmp{bit}", UNITS_FROM) for bit in range(model.BIAS_BITS)]
-SLICE_UNITS  = [mirror_ratio("bias.sp", f"xmpk{bit}", UNITS_FROM) for bit in range(model.BAND_BITS)]
+# units of a tenth of the pmos diode, which carries a copy of IREF
+DIODE_UNITS  = 10
+COPY         = IREF * mirror_ratio("bias.sp", "xmrp", "xmref")
+BASE_UNITS   = DIODE_UNITS * mirror_ratio("bias.sp", "xmpb", "xmpd")
+BIAS_UNITS   = [DIODE_UNITS * mirror_ratio("bias.sp", f"xmp{bit}", "xmpd") for bit in range(model.BIAS_BITS)]
+SLICE_UNITS  = [DIODE_UNITS * mirror_ratio("bias.sp", f"xmpk{bit}", "xmpd") for bit in range(model.BAND_BITS)]
 
-# the pmos diode carries a copy of IREF, and the master diode sinks every unit
-MASTER_UNIT  = IREF * mirror_ratio("bias.sp", "xmrp", "xmref") * mirror_ratio("bias.sp", UNITS_FROM, "xmpd")
+# the master diode sinks every unit
+MASTER_UNIT  = COPY / DIODE_UNITS
 SINK_RATIO   = mirror_ratio("bias.sp", "xmtip", "xmmd")
 UNIT_CURRENT = MASTER_UNIT * SINK_RATIO
-REPLICA_AMPS = MASTER_UNIT * mirror_ratio("bias.sp", "xmpn", UNITS_FROM)
+REPLICA_AMPS = COPY * mirror_ratio("bias.sp", "xmpn", "xmpd")
+REFERENCE_CM = COPY * mirror_ratio("bias.sp", "xmcs", "xmrp")
 
 INDUCTANCE, SERIES_LOSS = model.inductor()
 
@@ -88,9 +90,9 @@ HEADROOM_P    = 1.5       # uA/um at most in MP, for a lower output common mode
 SINK_DENSITY  = 1.0       # uA/um at L = 1 um: vdsat near 0.1 V
 FINGER_UM     = 10.0
 CB_FACTOR     = 1.7       # 1/(w CB) against 1/gmc
-TAIL_TARGET   = 0.17      # V, tail node set by the VBN replica, 8.5 kohm at 20 uA
-DRAIN_TARGET  = 0.45      # V, MN drain set by the VBC replica, 22.5 kohm at 20 uA
-CM_DROP       = 0.375     # V, tank common mode below VDD, held at VREF by the loop
+TAIL_TARGET   = 8.5e3 * REPLICA_AMPS     # V, tail node set by the VBN replica's 8.5 kohm
+DRAIN_TARGET  = 22.5e3 * REPLICA_AMPS    # V, MN drain set by the VBC replica's 22.5 kohm
+CM_DROP       = 37.5e3 * REFERENCE_CM    # V, tank common mode below VDD, held at VREF by the loop
 MARGIN_V      = 0.05      # above vdsat at the trough of the swing
 
 
