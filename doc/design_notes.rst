@@ -490,6 +490,32 @@ runs are schematic runs at typical unless a corner is named.
        a 3 um cross pair (attempt 2) settled in 220.7 ns but left the common
        mode 10 mV further above VREF in oscillation and the t90 at slow,
        105 C 2.7 ns longer; the tuning bench was not run on it.
+   * - 54
+     - With 10 uA DC reaching IREF, as the pin table gives it, the supply
+       power at tt, 1.2 V, 27 C, bias 4 was 1.917, 2.010 and 2.107 mW at
+       bands 0, 8 and 15 against 2.0 mW (run r1, ``signoff sim`` of the
+       quadrature bench, 2026-12-25).
+     - Every bench fed IREF from 10 uA with the 1 Mohm source resistance as
+       a shunt to ground, so the pin took 9.43 uA at tt and 9.26 uA at slow,
+       -40 C, and the bias was sized at that current. The power row was
+       judged at band 8 only, while every band bit adds a tail slice, so
+       band 15 was over the limit even at 9.43 uA (2.019 mW, run r0, the
+       same bench with the old feed).
+     - The benches put the 1 Mohm in series with 1 uF, so 10 uA reaches the
+       pin and 1 Mohm and 1 pF stay its AC impedance. The trim steps were
+       cut from 1 to 0.375 unit, so bias 4 adds 1.5 units to the base in
+       place of 4, and the reference diode and its cascode were widened to
+       10.2 um, so each copy takes 9.8 uA. Run r3 (``signoff sim`` of the
+       quadrature, loopgain and tuning_reach benches) gave 1.732, 1.826 and
+       1.922 mW, a loop gain of 1.346 at slow, 105 C, band 15, bias 0, and
+       363.2 mV of trim reach. Steps of 0.625 unit with a 10.6 um diode
+       (attempt 1, run r2) gave 1.903 mW at band 15 but a loop gain of
+       1.285, because a 10.6 um diode left its copies about 2% below the
+       9.43 uA of the old benches. The loop gain was 1.377, 1.346, 1.315
+       and 1.285 with diodes of 10.0, 10.2, 10.4 and 10.6 um, and band 15
+       took 1.992 (10.0 um, 0.5 unit), 1.980 (10.2 um, 0.625 unit), 1.951
+       (10.2 um, 0.5 unit) and 1.961 mW (10.0 um, 0.375 unit) in scratch
+       runs r2a to r2d.
 
 
 2 Simulation cost
