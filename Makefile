@@ -54,7 +54,7 @@ layout: deps
 plot: layout
 	klayout -zz -rd gds=build/layout/qvco_core.gds -rd out=doc/layout.png -r layout/plot.py
 
-# datasheet curves from the last sign-off run: make datasheet-plots RUN=L3
+# datasheet curves from the last sign-off run: make datasheet-plots RUN=Q1
 .PHONY: datasheet-plots
 datasheet-plots: deps
 	$(PYTHON) doc/plots.py build/signoff/gumtank $(if $(RUN),--run $(RUN)) $(PLOT_OPTIONS)

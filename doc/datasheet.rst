@@ -10,7 +10,7 @@ Gumtank datasheet
 
 Gumtank is a hard-macro quadrature VCO on IHP SG13G2 for the sub-GHz radio of
 a battery-powered sensor node. It delivers I and Q local-oscillator edges from
-840 to 940 MHz at 1.93 mW at typical (run L3), LO buffers included. Two
+840 to 940 MHz at 1.73 to 1.92 mW at typical (run Q1), LO buffers included. Two
 current-switching, gm-enhanced differential Colpitts cores run in anti-phase
 injection lock. The NMOS switching pair under each core takes its gates from
 the core's own tank, which raises the loop gain by (CA+CB)/CA, and the
@@ -28,8 +28,8 @@ Every figure below names its source and its run. Extracted means that the
 bench simulates the C-only extraction of the drawn core pair, with the other
 blocks as schematics carrying estimated wire loads. Schematic means a block
 bench of a schematic block, and model means the tank model, the trim procedure
-run on it or the phase-noise estimate. Run L3 is the clean-clone run of the
-project's CI (``.ci/run``) at commit d48b03f on 2026-12-24, on eight cores.
+run on it or the phase-noise estimate. Run Q1 is the clean-clone run of the
+project's CI (``.ci/run``) at commit cc0b9f9 on 2026-12-25, on eight cores.
 Its sign-off table prints every row as judged on the schematic, so the source
 given here is the netlist that each bench simulates. The limits are the
 specification's.
@@ -75,7 +75,7 @@ as VTUNE rises.
    * - BIAS[2:0]
      - input
      - CMOS, static
-     - Tail-current trim code, steps of 10% or less, 4 is nominal
+     - Tail-current trim code, steps of 3.4% of the base or less, 4 is nominal
    * - AMP
      - output
      - DC, 0 to 0.6 V
@@ -113,7 +113,8 @@ The part is specified over the conditions below.
      -
      - 10 uA
      -
-     - fed through 1 Mohm and 1 pF in the testbenches
+     - 10 uA DC into the pin in the testbenches, with 1 Mohm and 1 pF as
+       the source's AC impedance
    * - Fine tune VTUNE
      - 0.2 V
      - 0.6 V
@@ -180,108 +181,108 @@ the condition says so and set to the code given otherwise.
      - Source, run
    * - Frequency
      - band 8, bias 4, VTUNE 0.6 V
-     - 854.13 (slow)
-     - 871.22
-     - 891.95 (fast)
+     - 854.99 (slow)
+     - 871.10
+     - 891.24 (fast)
      - MHz
      - 840 to 940 at tt
-     - extracted, L3
+     - extracted, Q1
    * - Lowest frequency
      - band 15, VTUNE 1.0 V, trimmed
-     - 755.69 (slow)
-     - 781.23
-     - 810.49 (fast)
+     - 755.72 (slow)
+     - 781.42
+     - 810.58 (fast)
      - MHz
      -
-     - extracted, L3
+     - extracted, Q1
    * - Highest frequency
      - band 0, VTUNE 0.2 V, trimmed
-     - 1002.99 (slow)
-     - 1028.10
-     - 1056.04 (fast)
+     - 1002.90 (slow)
+     - 1028.41
+     - 1056.14 (fast)
      - MHz
      -
-     - extracted, L3
+     - extracted, Q1
    * - Cover margin, 840 to 940 MHz
      - every band, VTUNE 0.2 to 1.0 V, trimmed
-     - 13.38 (fast)
-     - 13.94
-     - 13.94 (tt)
+     - 13.37 (fast)
+     - 13.93
+     - 13.93 (tt)
      - MHz
      - at least 0
-     - extracted, L3
+     - extracted, Q1
    * - Fine-tune fall, smallest band
      - VTUNE 0.2 to 1.0 V, trimmed
      - 30.39 (slow)
-     - 32.96
-     - 35.09 (fast)
+     - 32.94
+     - 35.08 (fast)
      - MHz
      - at least 0
-     - extracted, L3
+     - extracted, Q1
    * - Fine range
      - every band, over the larger neighbouring band step
-     - 2.851 (slow)
-     - 3.069
+     - 2.845 (slow)
+     - 3.064
      - 3.281 (fast)
      - LSB
      - at least 2.6
-     - extracted, L3
+     - extracted, Q1
    * - Phase error
      - bands 0, 8 and 15, bias 4
-     - 0.389 (slow, band 15)
-     - 0.656 (band 8)
-     - 1.060 (tt, band 0)
+     - 0.368 (slow, band 15)
+     - 0.707 (band 8)
+     - 1.160 (tt, band 0)
      - deg
      - at most 2
-     - extracted, L3
+     - extracted, Q1
    * - Phase error after an opposing start-up kick
      - band 0, bias 7, both kicks
-     - 0.208 (slow)
-     - 0.623 (tt)
-     - 0.647 (fast)
+     - 0.576 (slow)
+     - 1.097 (tt)
+     - 1.097 (tt)
      - deg
      - at most 2
-     - extracted, L3
+     - extracted, Q1
    * - Phase error after an opposing start-up kick
      - band 15, bias 0, both kicks
-     - 0.375 (slow)
-     - 0.512 (tt)
-     - 0.512 (tt)
+     - 0.363 (slow)
+     - 0.510 (tt)
+     - 0.510 (tt)
      - deg
      - at most 2
-     - extracted, L3
+     - extracted, Q1
    * - Phase error, mismatch run
      - 20 samples, tt, band 8, bias 4, untrimmed
-     - 1.692
-     - 4.59 mean, 2.45 sigma
-     - 9.633 (sample 1)
+     - 1.659
+     - 4.62 mean, 2.45 sigma
+     - 9.664 (sample 1)
      - deg
      - at most 4 (stretch 2)
-     - extracted, L3, unmet
+     - extracted, Q1, unmet
    * - Tank quadrature, core pair alone
      - band 8
-     - 0.140
-     -
-     - 0.159
+     - 0.156 (fast)
+     - 0.185
+     - 0.186 (slow)
      - deg
      - at most 2
-     - extracted, L3 (core)
+     - extracted, Q1 (core)
    * - LO swing
      - bands 0, 8 and 15, bias 4
-     - 101.57 (fast)
-     - 102.92 (band 8)
-     - 104.36 (slow)
+     - 101.52 (fast)
+     - 102.86 (band 8)
+     - 104.24 (slow)
      - %
      - at least 90
-     - extracted, L3
+     - extracted, Q1
    * - Supply power
-     - band 8, bias 4
-     - 1.399 (slow)
-     - 1.930
-     - 2.653 (fast)
+     - bands 0, 8 and 15, bias 4, 10 uA into IREF
+     - 1.210 (slow, band 0)
+     - 1.732, 1.826, 1.922
+     - 2.637 (fast, band 15)
      - mW
      - at most 2.0 at tt
-     - extracted, L3
+     - extracted, Q1
    * - Supply current, EN low
      - band 15, bias 0
      -
@@ -289,24 +290,24 @@ the condition says so and set to the code given otherwise.
      - 28.7 (fast, 105 C)
      - uA
      -
-     - extracted, L3
+     - extracted, Q1
    * - Start-up time to 90% amplitude
      - band 15, bias 0, -40 and 105 C
-     - 120.2 (fast, -40 C)
-     - 171.1 (-40 C), 188.2 (105 C)
-     - 260.5 (slow, 105 C)
+     - 118.7 (fast, -40 C)
+     - 167.3 (-40 C), 181.9 (105 C)
+     - 246.1 (slow, 105 C)
      - ns
      - at most 1000
-     - extracted, L3
+     - extracted, Q1
    * - Common-mode start-up, settled within 1%
      - from EN, bias block and core pair with damped tanks, band 8, bias 0
        and 7, -40 and 105 C
-     - 77.5 (fast, -40 C)
-     - 139.4 to 162.3
-     - 490.6 (slow, -40 C, bias 0)
+     - 77.8 (fast, -40 C)
+     - 138.0 to 162.1
+     - 492.3 (slow, -40 C, bias 0)
      - ns
      - at most 350
-     - extracted, L3, unmet
+     - extracted, Q1, unmet
    * - Detector start-up, settled within 1%
      - from EN, tester load, -40 and 105 C
      - 137.1 (fast, 105 C)
@@ -314,7 +315,7 @@ the condition says so and set to the code given otherwise.
      - 235.0 (slow, -40 C)
      - ns
      - at most 350
-     - schematic, L3
+     - schematic, Q1
    * - Buffer start-up, settled within 1%
      - from EN, buffer pair and single buffer, mixer loads, -40 and 105 C
      - 25.9 (fast, 105 C)
@@ -322,56 +323,56 @@ the condition says so and set to the code given otherwise.
      - 80.1 (slow, -40 C)
      - ns
      - at most 350
-     - schematic, L3
+     - schematic, Q1
    * - Trimmed bias code
      - band 15, VTUNE 1.0 V
      - 0
      - 0
-     - 1 (slow)
+     - 0
      -
      -
-     - extracted, L3
+     - extracted, Q1
    * - Tank amplitude after trim
      - every band, VTUNE 0.2 and 1.0 V
-     - 312.3 (slow)
-     - 316.5 to 359.3
-     - 384.0 (fast)
+     - 309.5 (slow)
+     - 332.9 to 376.6
+     - 392.7 (fast)
      - mV
      - 300 to 600
-     - extracted, L3
+     - extracted, Q1
    * - Amplitude spread
      - every band, VTUNE 0.2 and 1.0 V
-     - 1.126 (tt)
-     - 1.126
-     - 1.187 (slow)
+     - 1.122 (tt)
+     - 1.122
+     - 1.182 (fast)
      -
      - at most 1.23
-     - extracted, L3
+     - extracted, Q1
    * - AMP error against the tank peak
      - every trim read
-     - 1.24 (slow)
-     - 1.94
-     - 4.44 (fast)
+     - 0.95 (slow)
+     - 1.92
+     - 4.52 (fast)
      - %
      - at most 5
-     - extracted, L3
+     - extracted, Q1
    * - AMP at bias 7
      - slow, 105 C, band 15, VTUNE 1.0 V
-     - 446.8
+     - 363.2
      -
      -
      - mV
      - at least 315
-     - extracted, L3
+     - extracted, Q1
    * - Loop gain, Q-lagging mode
      - weakest (slow, 105 C, band 15, bias 0, VTUNE 1.0 V); tt, band 8,
        bias 4; fast, band 0, bias 7
-     - 1.311 (slow)
-     - 1.861
-     - 1.958 (fast)
+     - 1.346 (slow)
+     - 1.731
+     - 1.670 (fast)
      -
      - at least 1.3 (1 at tt)
-     - extracted, L3
+     - extracted, Q1
    * - Detector loop phase margin
      - AMP at 200, 310 and 660 mV, tester load
      - 72.5 (slow)
@@ -379,15 +380,15 @@ the condition says so and set to the code given otherwise.
      - 80.2 (fast)
      - deg
      - at least 45
-     - schematic, L3
+     - schematic, Q1
    * - Common-mode loop phase margin
      - band 8, bias 0, 4 and 7
-     - 88.9 (fast)
+     - 89.0 (fast)
      - 90.8
-     - 106.7 (slow)
+     - 106.3 (slow)
      - deg
      - at least 45
-     - extracted, L3
+     - extracted, Q1
    * - Varactor capacitance drift, cycle by cycle
      - every VTUNE point, 300 and 600 mV drive
      - 0.031 (fast)
@@ -395,15 +396,15 @@ the condition says so and set to the code given otherwise.
      - 0.042 (tt)
      - %
      - at most 0.1
-     - schematic, L3
+     - schematic, Q1
    * - Model frequency against transistors
      - every band, VTUNE 0.2 and 1.0 V, trimmed
-     - 0.116 (slow)
-     - 0.160
-     - 0.160 (tt)
+     - 0.100 (fast)
+     - 0.110
+     - 0.110 (tt)
      - %
      - at most 1
-     - model and extracted, L3
+     - model and extracted, Q1
    * - Trim frequency measurements
      - every corner
      - 8
@@ -411,7 +412,7 @@ the condition says so and set to the code given otherwise.
      - 8
      -
      - at most 8
-     - model, L3
+     - model, Q1
    * - Trimmed band code
      - every corner
      - 6 (slow)
@@ -419,57 +420,58 @@ the condition says so and set to the code given otherwise.
      - 11 (fast)
      -
      -
-     - model, L3
+     - model, Q1
    * - Trim margin, 868 MHz inside the trimmed band
      - every corner
-     - 15.155 (slow)
-     - 15.518
-     - 18.552 (fast)
+     - 15.235 (slow)
+     - 15.300
+     - 18.833 (fast)
      - MHz
      - at least 0
-     - model, L3
+     - model, Q1
    * - Trim confirmed on transistors
      - the model's codes, slow and fast
-     - 15.594 (slow)
+     - 15.554 (slow)
      -
-     - 19.172 (fast)
+     - 19.079 (fast)
      - MHz
      - at least 0
-     - extracted, L3
+     - extracted, Q1
    * - Phase noise at 1 MHz offset
      - band 8, bias 4, ISF and .noise
-     - -124.80 (slow)
-     - -123.95
-     - -122.34 (fast)
+     - -124.09 (slow)
+     - -123.06
+     - -121.17 (fast)
      - dBc/Hz
      - at most -108 (stretch -115)
-     - model estimate, L3
+     - model estimate, Q1
    * - Phase noise at 1 MHz offset, Leeson
      - same runs, Leeson's formula
-     - -124.66 (slow)
-     - -123.93
-     - -122.39 (fast)
+     - -123.98 (slow)
+     - -123.07
+     - -121.26 (fast)
      - dBc/Hz
      -
-     - model estimate, L3
+     - model estimate, Q1
 
-Supply power is limited at typical only. At fast (1.32 V, 105 C) it reaches
-2.653 mW. The core pair's own tank quadrature row is judged in the drawn
-core's configuration, in the same run L3. The common-mode start-up, the
-mismatch run and the
-stack margins at slow are listed with the other unmet rows in section 7.
+Supply power is limited at typical only, where band 15 draws the most
+because every band bit adds a tail slice. At fast (1.32 V, 105 C) it reaches
+2.637 mW. The core pair's own tank quadrature row is judged in the drawn
+core's configuration, in the same run Q1. The common-mode start-up, the
+mismatch run and the stack margins at slow are listed with the other unmet
+rows in section 7.
 
-The model's frequency lies within -0.053 and +0.160% of the transistors' at
+The model's frequency lies within -0.044 and +0.110% of the transistors' at
 every band code and both VTUNE ends over the three corners. The tuning bench
 trims the same bias code on transistors as the model does at every corner,
-and the model's codes give 15.594 and 19.172 MHz of margin on transistors at
-slow and fast, where the model gives 15.155 and 18.552 MHz.
+and the model's codes give 15.554 and 19.079 MHz of margin on transistors at
+slow and fast, where the model gives 15.235 and 18.833 MHz.
 
 The phase-noise estimate combines the short-circuit noise current across
 each tank from .noise with an impulse-sensitivity function read by charge
 injection into the core pair with lumped tanks. It is made at the core
-pair's own frequency at band 8, bias 4 (860.5 MHz at tt, 826.1 MHz at slow
-and 899.6 MHz at fast) and is not scaled to 900 MHz. Leeson's formula on the
+pair's own frequency at band 8, bias 4 (860.0 MHz at tt, 825.9 MHz at slow
+and 899.1 MHz at fast) and is not scaled to 900 MHz. Leeson's formula on the
 same runs' swing, tank Q and noise factor agrees within 0.2 dB. Tail
 flicker up-conversion and cyclostationary noise are outside the estimate
 (Gumtank design notes, section 12).
@@ -514,13 +516,13 @@ every reading taken up to then.
 --------
 
 The curves below are drawn by ``doc/plots.py`` (``make datasheet-plots``)
-from the run folder of run L3.
+from the run folder of run Q1.
 
 .. figure:: tuning.png
    :width: 600
 
    Figure 1. Frequency against VTUNE for every band at the trimmed bias code,
-   tt, slow and fast, run L3. The points are the extracted core's
+   tt, slow and fast, run Q1. The points are the extracted core's
    frequencies at both VTUNE ends and the lines are the model's curves. The
    lines at 840 and 940 MHz mark the band and the dashed line the 868 MHz
    trim target.
@@ -530,28 +532,28 @@ from the run folder of run L3.
 
    Figure 2. Start-up envelope, the differential I tank peak of each cycle
    against time from the EN edge, band 15, bias 0, three corners at -40 and
-   105 C, extracted core, run L3.
+   105 C, extracted core, run Q1.
 
 .. figure:: mismatch.png
    :width: 600
 
    Figure 3. Phase error of each of the 20 mismatch samples at tt, band 8,
-   bias 4, untrimmed, extracted core, run L3, against the 4 degree limit. Ten
+   bias 4, untrimmed, extracted core, run Q1, against the 4 degree limit. Ten
    samples are outside it (section 7).
 
 .. figure:: phase_noise.png
    :width: 600
 
    Figure 4. Phase noise against offset from the carrier at band 8, bias 4,
-   model estimate at the three corners, run L3, with the -108 dBc/Hz limit
+   model estimate at the three corners, run Q1, with the -108 dBc/Hz limit
    and the -115 dBc/Hz stretch row marked at 1 MHz.
 
 .. figure:: layout.png
    :width: 600
 
    Figure 5. The drawn core pair qvco_core, plotted by ``make plot`` from the
-   layout of commit 8588f4d, which commit d48b03f leaves unchanged. It is
-   the layout that run L3 extracts.
+   layout of commit 8588f4d, which commit cc0b9f9 leaves unchanged. It is
+   the layout that run Q1 extracts.
 
 7 Unmet rows
 ------------
@@ -559,7 +561,7 @@ from the run folder of run L3.
 The rows below are missed by the design as built. Each stays in the pending
 list that CI prints, with the figure given here.
 
-.. list-table:: Unmet rows, run L3
+.. list-table:: Unmet rows, run Q1
    :header-rows: 1
    :widths: 16 20 10 26 28
 
@@ -571,7 +573,7 @@ list that CI prints, with the figure given here.
    * - Phase error, mismatch run
      - 20 samples, tt, band 8, bias 4, untrimmed
      - at most 4 deg (stretch 2 deg)
-     - 9.633 deg worst (sample 1), 10 of 20 samples outside 4 deg and 17
+     - 9.664 deg worst (sample 1), 10 of 20 samples outside 4 deg and 17
        outside 2 deg, 2.45 deg sigma
      - The kit draws one length offset for each varactor instance whatever
        its m, so the 200 fingers of a varactor share one draw, and twenty
@@ -580,7 +582,7 @@ list that CI prints, with the figure given here.
    * - Common-mode start-up
      - slow, -40 and 105 C, band 8, bias 0 and 7
      - at most 350 ns
-     - 490.6 ns (-40 C, bias 0), 454.9 ns at -40 C, bias 7
+     - 492.3 ns (-40 C, bias 0), 476.7 ns at -40 C, bias 7
      - The VBP diodes balance the common-mode amplifier for the oscillating
        tank, so with the tanks damped one side's diode turns off at slow,
        -40 C and the loop keeps only about 10 dB of gain (Gumtank design
@@ -588,7 +590,7 @@ list that CI prints, with the figure given here.
    * - MP margin above vdsat
      - slow, -40 and 105 C, bias 0 and 7
      - at least 50 mV
-     - -135.29 mV (105 C, bias 7), -121.86 mV at -40 C, bias 7 and 38.12 mV
+     - -36.24 mV (-40 C, bias 7), -36.03 mV at 105 C, bias 7 and 35.98 mV
        at -40 C, bias 0
      - The three NMOS devices of the stack take about 0.6 V and MP another
        0.2 V, so the 1.08 V supply leaves MP too little at the extreme of
@@ -596,20 +598,20 @@ list that CI prints, with the figure given here.
    * - MC margin above vdsat
      - slow, -40 and 105 C, bias 0 and 7
      - at least 50 mV
-     - -36.35 mV (105 C, bias 7), 22.01 mV at 105 C, bias 0
+     - -23.14 mV (105 C, bias 7), -0.46 mV at 105 C, bias 0
      - The model's vdsat of MC at ss and 105 C is about 0.15 V, where the
        headroom budget assumed about 0.11 V (Gumtank design notes, section 6).
    * - MN margin above vdsat
      - slow, -40 and 105 C, bias 0 and 7
      - at least 50 mV
-     - -138.79 mV (105 C, bias 7), -25.14 to -41.32 mV at bias 0
+     - -93.31 mV (105 C, bias 7), -34.65 to -47.42 mV at bias 0
      - The three NMOS devices of the stack need about 0.6 V with their
        margins at a vdsat near 0.15 V each, and the trough of the swing at
-       bias 7 leaves about 0.25 V too little (Gumtank design notes, section 6).
+       bias 7 leaves about 0.14 V too little (Gumtank design notes, section 6).
    * - Tail sink margin above vdsat
      - slow, -40 and 105 C, bias 0 and 7
      - at least 50 mV
-     - 1.92 mV (105 C, bias 7), 35.54 mV at 105 C, bias 0
+     - 26.50 mV (105 C, bias 7), 40.34 mV at 105 C, bias 0
      - The sink's vdsat at ss and 105 C is about 0.15 V, which the stack
        above it leaves no room for at the trough of the swing (Gumtank design
        notes, section 6).

@@ -1544,11 +1544,17 @@ vdsat at the extreme of the swing, at slow (ss, 1.08 V), -40 and 105 C, bias
      - 118, 35, -10, 47
      - -69, 87, -89, 65
      - -80, -18, -114, 15
+   * - trim steps of 0.375 unit, 10 uA into IREF (run Q1)
+     - 36, 104, -35, 87
+     - 52, 0, -47, 40
+     - -36, 74, -77, 76
+     - -36, -23, -93, 27
 
 The tank amplitude in those runs was 249 and 218 mV at bias 0 and 466 and
-477 mV at bias 7. At ss and 105 C the model's vdsat reads 0.141 to 0.161 V for
-MN, 0.141 to 0.159 V for MC and 0.152 V for the sink, even at 1.2 uA/um, near
-four thermal voltages. Three NMOS devices then need about 0.6 V with their
+477 mV at bias 7, and in run Q1, whose bias 7 adds 2.6 units where it added
+7, 340 and 318 mV at bias 0 and 439 and 432 mV at bias 7. At ss and 105 C
+the model's vdsat reads 0.141 to 0.161 V for MN, 0.141 to 0.159 V for MC
+and 0.152 V for the sink, even at 1.2 uA/um, near four thermal voltages. Three NMOS devices then need about 0.6 V with their
 margins, and MP another 0.2 V, so the trough of a 218 mV swing already leaves
 about 30 mV too little at 105 C, and bias 7 at band 0, with 477 mV, about 0.25
 V too little. The budget of the plan assumed about 0.11 V of vdsat. The rows

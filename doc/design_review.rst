@@ -14,8 +14,9 @@ the architecture before any circuit was drawn. A second review (S1 to S4) read
 the revised plan. A third reading (R9 to R13) followed the first whole-circuit
 run, and a review of the first cut's netlists and waveforms (F1 to F7) came
 with it. Every case is listed below with its fix and the test or run that
-covers it, and whether that run exists yet. Runs E, F, H, I, J, K and L3
-are clean-clone runs of ``.ci/run``; the README gives run L3.
+covers it, and whether that run exists yet. F8 was found later, in the
+reference current that the testbenches fed. Runs E, F, H, I, J, K, L3 and
+Q1 are clean-clone runs of ``.ci/run``; the README gives run Q1.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -55,13 +56,13 @@ are clean-clone runs of ``.ci/run``; the README gives run L3.
      - Oscillation frequency budgeted at 785 to 1005 MHz at typical, LSB
        67 fF differential, fine range at least 2 LSB.
      - ``tuning_cover`` and ``model_agreement``
-     - yes (run L3): cover margin 13.38 MHz smallest, model within 0.160%
+     - yes (run Q1): cover margin 13.37 MHz smallest, model within 0.110%
    * - R4
      - Amplitude spread across the band of 1.54 to 1.69 and 17% trim steps
        put band 0 over 600 mV, and no pin showed the amplitude.
      - major
      - Tail slices on every band bit, switch Q of 60 or more, trim steps
-       under 10% (a base of 10.5 units), trim target 310 mV, AMP pin.
+       under 10% (0.375 unit on a base of 11), trim target 310 mV, AMP pin.
      - ``tank_amplitude`` from the tuning bench
      - yes
    * - R5
@@ -71,8 +72,8 @@ are clean-clone runs of ``.ci/run``; the README gives run L3.
        neighbouring band too.
      - ``trim_target`` and ``trim_confirmed``; the band-edge case of the
        trim procedure's tests, where the neighbour band must be kept
-     - yes (run L3): trim_target 15.16 MHz smallest on the model,
-       trim_confirmed 15.59 MHz smallest on transistors; the band-edge case
+     - yes (run Q1): trim_target 15.24 MHz smallest on the model,
+       trim_confirmed 15.55 MHz smallest on transistors; the band-edge case
        in the procedure's tests
    * - R6
      - A dead or wrong-mode oscillator could pass: a decaying kick gives a
@@ -181,8 +182,8 @@ are clean-clone runs of ``.ci/run``; the README gives run L3.
      - Fine range of at least 2.6 LSB at every corner and band code,
        printed by the tuning bench (``fine_range_lsb`` row).
      - tuning bench at three corners
-     - yes (helper run hB1, runs F, K and L3), met at three corners, 2.851 LSB
-       smallest in run L3, where the model reads 0.160% high at most
+     - yes (helper run hB1, runs F, K, L3 and Q1), met at three corners,
+       2.845 LSB smallest in run Q1, where the model reads 0.110% high at most
        (design notes, sections 11 and 12)
    * - R13
      - With DC cross-coupled MP gates the tank common mode is 0.53 V at ss,
@@ -267,3 +268,10 @@ are clean-clone runs of ``.ci/run``; the README gives run L3.
        Earlier attempts are in the design notes, section 2.
      - CPU table of the README
      - yes (run K): 190.7 CPU minutes and 38.4 us against 200 and 45
+   * - F8
+     - The benches fed IREF 9.43 uA. At 10 uA, bias 4 drew 2.107 mW at
+       band 15.
+     - major
+     - 10 uA DC into the pin, trim steps of 0.375 unit, 9.8 uA copies.
+     - ``supply_power``, bands 0, 8 and 15
+     - yes (run Q1)

@@ -2,7 +2,7 @@
 
 Gumtank is a hard-macro quadrature VCO on IHP SG13G2 for the sub-GHz radio of
 a coin-cell sensor node. It delivers I and Q local-oscillator edges from 840 to
-940 MHz at about 1.9 mW, buffers included. Two differential Colpitts cores run
+940 MHz at 1.7 to 1.9 mW, buffers included. Two differential Colpitts cores run
 in anti-phase injection lock. Each core stacks a PMOS cross-coupled pair, the
 Colpitts devices MC and an NMOS current-switching pair MN over a split tail.
 The MN gates are driven from the core's own tank, which raises the loop gain by
@@ -36,10 +36,10 @@ The top level, gumtank, has the ports below. Note the sign of the fine tune.
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | one supply for all blocks |
 | EN | input | CMOS | high runs the oscillator; low parks every block (leakage only) |
-| IREF | input | 10 uA into the pin | reference current |
+| IREF | input | 10 uA into the pin | reference current; the testbenches feed 10 uA DC with 1 Mohm and 1 pF as its AC source impedance |
 | VTUNE | input | 0.2 to 1.0 V | fine tune; the frequency falls as VTUNE rises |
 | BAND[3:0] | input | CMOS, static | band code, 0 is the highest frequency |
-| BIAS[2:0] | input | CMOS, static | tail-current trim, steps of 10% or less, 4 is nominal |
+| BIAS[2:0] | input | CMOS, static | tail-current trim, steps of 3.4% of the base or less, 4 is nominal |
 | AMP | output | DC, 0 to 0.6 V | differential tank amplitude, read during trim |
 | LO_IP, LO_IN, LO_QP, LO_QN | output | rail to rail | LO edges, each into one mixer gate load |
 
@@ -47,8 +47,8 @@ The top level, gumtank, has the ports below. Note the sign of the fine tune.
 
 The datasheet (doc/datasheet.rst) gives the pins, the electrical
 characteristics with the source and run of each figure, the tester's trim
-procedure and the main curves. The table lists the figures of run L3, the
-clean-clone run of `.ci/run` at commit d48b03f on 2026-12-24 (eight cores).
+procedure and the main curves. The table lists the figures of run Q1, the
+clean-clone run of `.ci/run` at commit cc0b9f9 on 2026-12-25 (eight cores).
 Every whole-circuit bench simulates the extracted core pair (C-only
 extraction of the drawn qvco_core); the other blocks are schematics with
 estimated wire loads. Model figures come from the tank model, whose
@@ -57,48 +57,48 @@ are the specification's. Rows marked unmet are listed in signoff/pending.
 
 | Figure | Condition | Limit | Value | Source, run |
 |---|---|---|---|---|
-| Frequency | tt, band 8, bias 4, VTUNE 0.6 V | 840 to 940 MHz | 871.22 MHz | extracted, L3 |
-| Phase error | tt, band 8, bias 4 | 2 deg | 0.66 deg | extracted, L3 |
-| Phase error, corners | bands 0, 8, 15, bias 4, three corners | 2 deg | 0.39 to 1.06 deg | extracted, L3 |
-| Sense against a start-up kick | band 0, bias 7 and band 15, bias 0, both kicks, three corners | 2 deg | 0.21 to 0.65 deg, every sense returns | extracted, L3 |
-| Phase error, mismatch | 20 samples, tt, band 8, bias 4 | 4 deg | 9.63 deg worst (sample 1), 10 samples outside, 2.45 deg sigma, unmet | extracted, L3 |
-| Core pair alone, tank quadrature | tt, slow, fast, band 8 | 2 deg | 0.16 deg worst | extracted, L3 (core) |
-| LO swing | bands 0, 8, 15, bias 4, three corners | 90% | 101.57% smallest | extracted, L3 |
-| Supply power | tt, 1.2 V, 27 C, band 8, bias 4 | 2.0 mW | 1.930 mW | extracted, L3 |
-| Start-up t90 | band 15, bias 0, -40 and 105 C, three corners | 1000 ns | 120 to 261 ns (tt 171 and 188 ns) | extracted, L3 |
-| Current with EN low | band 15, bias 0 | | 28.7 uA worst (fast, 105 C) | extracted, L3 |
-| Loop gain, Q lagging | ss, 1.08 V, 105 C, band 15, bias 0, VTUNE 1.0 V | 1.3 | 1.311 | extracted, L3 |
-| Loop gain, Q lagging | ff, 1.32 V, 105 C, band 0, bias 7 | 1.3 | 1.958 | extracted, L3 |
-| Loop gain, Q lagging | tt, band 8, bias 4 | 1 | 1.861 | extracted, L3 |
-| Tuning cover margin | trimmed, three corners | 0 MHz | 13.38 MHz smallest (fast) | extracted, L3 |
-| Fine range | every band, three corners | 2.6 LSB | 2.851 (slow), 3.069 (tt), 3.281 (fast) | extracted, L3 |
-| Tank amplitude after trim | every band, both VTUNE ends, three corners | 300 to 600 mV | 312.3 to 384.0 mV | extracted, L3 |
-| Amplitude spread | every band, both VTUNE ends | 1.23 | 1.126 (tt), 1.187 (slow), 1.186 (fast) | extracted, L3 |
-| Detector error | every trim read | 5% | 4.44% worst (fast) | extracted, L3 |
-| Trim reach | ss, 1.08 V, 105 C, code 7, band 15, VTUNE 1.0 V | 315 mV | 446.8 mV | extracted, L3 |
-| Model against transistors | every band, both VTUNE ends, trimmed code | 1% | 0.160% (tt), 0.116% (slow), 0.143% (fast) | model and extracted, L3 |
-| Trim, frequency measurements | three corners | 8 | 8 | model, L3 |
-| Trim, 868 MHz margin | three corners | 0 MHz | 15.52 (tt, band 9, bias 0), 15.16 (slow, band 6, bias 1), 18.55 MHz (fast, band 11, bias 0) | model, L3 |
-| Trim confirmed on transistors | the model's codes, slow and fast | 0 MHz | 15.59 (slow), 19.17 MHz (fast) | extracted, L3 |
-| Phase noise at 1 MHz | 900 MHz region, band 8, bias 4, three corners | -108 dBc/Hz (stretch -115) | -123.95 (tt), -124.80 (slow), -122.34 dBc/Hz (fast), Leeson -123.93, -124.66, -122.39 | model estimate, L3 |
-| Detector loop phase margin | three corners, AMP at 200, 310, 660 mV | 45 deg | 72.5 deg smallest | schematic, L3 |
-| Common-mode loop phase margin | three corners, band 8, bias 0, 4, 7 | 45 deg | 88.9 deg smallest | extracted, L3 |
-| Start-up of self-biased blocks from EN | detector, buffers; three corners, -40 and 105 C | 350 ns | 235.0 ns (detector), 80.1 ns (buffers) | schematic, L3 |
-| Start-up of the common-mode loop from EN | tanks damped, band 8, bias 0 and 7 | 350 ns | 490.6 ns at slow, -40 C, unmet | extracted, L3 |
-| Varactor read, cycle to cycle | varactor bench, 300 and 600 mV | 0.1% | 0.042% | schematic, L3 |
-| Stack margin above vdsat, worst | slow, 105 C, bias 7 | 50 mV | MP -135, MC -36, MN -139, sink 2 mV, unmet | extracted, L3 |
+| Frequency | tt, band 8, bias 4, VTUNE 0.6 V | 840 to 940 MHz | 871.10 MHz | extracted, Q1 |
+| Phase error | tt, band 8, bias 4 | 2 deg | 0.71 deg | extracted, Q1 |
+| Phase error, corners | bands 0, 8, 15, bias 4, three corners | 2 deg | 0.37 to 1.16 deg | extracted, Q1 |
+| Sense against a start-up kick | band 0, bias 7 and band 15, bias 0, both kicks, three corners | 2 deg | 0.36 to 1.10 deg, every sense returns | extracted, Q1 |
+| Phase error, mismatch | 20 samples, tt, band 8, bias 4 | 4 deg | 9.66 deg worst (sample 1), 10 samples outside, 2.45 deg sigma, unmet | extracted, Q1 |
+| Core pair alone, tank quadrature | tt, slow, fast, band 8 | 2 deg | 0.19 deg worst | extracted, Q1 (core) |
+| LO swing | bands 0, 8, 15, bias 4, three corners | 90% | 101.52% smallest | extracted, Q1 |
+| Supply power | tt, 1.2 V, 27 C, bias 4, 10 uA into IREF, bands 0, 8, 15 | 2.0 mW | 1.732, 1.826, 1.922 mW | extracted, Q1 |
+| Start-up t90 | band 15, bias 0, -40 and 105 C, three corners | 1000 ns | 119 to 246 ns (tt 167 and 182 ns) | extracted, Q1 |
+| Current with EN low | band 15, bias 0 | | 28.7 uA worst (fast, 105 C) | extracted, Q1 |
+| Loop gain, Q lagging | ss, 1.08 V, 105 C, band 15, bias 0, VTUNE 1.0 V | 1.3 | 1.346 | extracted, Q1 |
+| Loop gain, Q lagging | ff, 1.32 V, 105 C, band 0, bias 7 | 1.3 | 1.670 | extracted, Q1 |
+| Loop gain, Q lagging | tt, band 8, bias 4 | 1 | 1.731 | extracted, Q1 |
+| Tuning cover margin | trimmed, three corners | 0 MHz | 13.37 MHz smallest (fast) | extracted, Q1 |
+| Fine range | every band, three corners | 2.6 LSB | 2.845 (slow), 3.064 (tt), 3.281 (fast) | extracted, Q1 |
+| Tank amplitude after trim | every band, both VTUNE ends, three corners | 300 to 600 mV | 309.5 to 392.7 mV | extracted, Q1 |
+| Amplitude spread | every band, both VTUNE ends | 1.23 | 1.122 (tt), 1.152 (slow), 1.182 (fast) | extracted, Q1 |
+| Detector error | every trim read | 5% | 4.52% worst (fast) | extracted, Q1 |
+| Trim reach | ss, 1.08 V, 105 C, code 7, band 15, VTUNE 1.0 V | 315 mV | 363.2 mV | extracted, Q1 |
+| Model against transistors | every band, both VTUNE ends, trimmed code | 1% | 0.110% (tt), 0.107% (slow), 0.100% (fast) | model and extracted, Q1 |
+| Trim, frequency measurements | three corners | 8 | 8 | model, Q1 |
+| Trim, 868 MHz margin | three corners | 0 MHz | 15.30 (tt, band 9, bias 0), 15.24 (slow, band 6, bias 0), 18.83 MHz (fast, band 11, bias 0) | model, Q1 |
+| Trim confirmed on transistors | the model's codes, slow and fast | 0 MHz | 15.55 (slow), 19.08 MHz (fast) | extracted, Q1 |
+| Phase noise at 1 MHz | 900 MHz region, band 8, bias 4, three corners | -108 dBc/Hz (stretch -115) | -123.06 (tt), -124.09 (slow), -121.17 dBc/Hz (fast), Leeson -123.07, -123.98, -121.26 | model estimate, Q1 |
+| Detector loop phase margin | three corners, AMP at 200, 310, 660 mV | 45 deg | 72.5 deg smallest | schematic, Q1 |
+| Common-mode loop phase margin | three corners, band 8, bias 0, 4, 7 | 45 deg | 89.0 deg smallest | extracted, Q1 |
+| Start-up of self-biased blocks from EN | detector, buffers; three corners, -40 and 105 C | 350 ns | 235.0 ns (detector), 80.1 ns (buffers) | schematic, Q1 |
+| Start-up of the common-mode loop from EN | tanks damped, band 8, bias 0 and 7 | 350 ns | 492.3 ns at slow, -40 C, unmet | extracted, Q1 |
+| Varactor read, cycle to cycle | varactor bench, 300 and 600 mV | 0.1% | 0.042% | schematic, Q1 |
+| Stack margin above vdsat, worst | slow, bias 7, -40 and 105 C | 50 mV | MP -36, MC -23, MN -93, sink 27 mV, unmet | extracted, Q1 |
 
 The phase noise is a model estimate: the noise densities come from .noise at
 the operating point of the core pair with lumped tanks, and the
 impulse-sensitivity function from charge injected into the oscillating I
 tank; tail and common-mode flicker up-conversion is outside it. The bench
-runs at band 8, so the carrier is 861 MHz at tt (900 MHz at fast), and the
+runs at band 8, so the carrier is 860 MHz at tt (899 MHz at fast), and the
 figure is not scaled to 900 MHz, which would add about 0.4 dB at tt
-(design notes, section 12). The model's frequency reads 0.08 to 0.16% high against
-transistors; its amplitude reads about 8% high, so the model's bias trim
-may stop a code lower than a part.
+(design notes, section 12). The model's frequency lies within -0.04 and
++0.11% of the transistors'. Its AMP reads up to 7% above the transistors'
+(fast), so the model's bias trim may stop a code lower than a part.
 
-Run L3 simulates with a 26 ps maximum time step, where run K used 23 ps.
+Run Q1 simulates with a 26 ps maximum time step, where run K used 23 ps.
 The frequencies read 0.036 to 0.048% lower for it and the phase error
 moved by 0.006 degree at most (run S26, design notes, section 2).
 
@@ -108,25 +108,26 @@ share one length, and the tank quadrature alone reached 8.13 deg in run K
 (4.35 deg rms). Twenty repeated instances cut that by four in a scratch run
 but cost 62% more CPU time (design notes, section 3).
 
-The supply current by block comes from one transient at typical, band 8,
-bias 4 (`make power`, run P2 on commit 5ac2232, the tree of run F, before
-the band bank's shunts and the faster sink gate filters; run L3 reads
-1.930 mW at the same point). The buffer pairs take 37% of the power. The
-core pair and the bias take 1.183 mW, so the plan's 1.6 mW aim needs LO
-buffers of under 0.39 mW.
+The supply current by block comes from one transient at typical, bias 4,
+10 uA into IREF, for each of bands 8 and 15 (`make power` and the same bench
+at band 15, run P3 on commit cc0b9f9, the commit of run Q1). At band 8 the
+buffer pairs take 39% of the power, and the core pair and the bias take
+1.080 mW, so the plan's 1.6 mW aim needs LO buffers of under 0.49 mW. Each band bit adds a tail
+slice, so band 15 draws the most, while its lower frequency lowers the
+buffers' share.
 
-| Block | Current | Power |
-|---|---|---|
-| Core pair | 835.2 uA | 1.002 mW |
-| LO buffer pairs, I and Q | 595.7 uA | 0.715 mW |
-| Bias, common-mode loops and hold | 150.8 uA | 0.181 mW |
-| Amplitude detector | 24.0 uA | 0.029 mW |
-| Band banks | under 0.1 uA | 0.000 mW |
-| Total | 1605.8 uA | 1.927 mW |
+| Block | Current, band 8 | Power, band 8 | Power, band 15 |
+|---|---|---|---|
+| Core pair | 753.8 uA | 0.905 mW | 1.036 mW |
+| LO buffer pairs, I and Q | 598.3 uA | 0.718 mW | 0.673 mW |
+| Bias, common-mode loops and hold | 145.7 uA | 0.175 mW | 0.186 mW |
+| Amplitude detector | 23.5 uA | 0.028 mW | 0.028 mW |
+| Band banks | under 0.1 uA | 0.000 mW | 0.000 mW |
+| Total | 1521.3 uA | 1.826 mW | 1.922 mW |
 
-The whole-circuit transient and CPU time of run L3 are given below.
-`.ci/run` printed 13332 s of user and 79 s of system time for
-`make test` (223.5 CPU minutes, 2035 s of wall time). This is over
+The whole-circuit transient and CPU time of run Q1 are given below.
+`.ci/run` printed 13501 s of user and 76 s of system time for
+`make test` (226.3 CPU minutes, 2047 s of wall time). This is over
 the architecture's budget of 200 CPU minutes on eight cores, so the budget
 is listed in signoff/pending as unmet. The command benches print their own
 ngspice CPU time. For the decks, the CPU column adds the wall times of their
@@ -137,20 +138,20 @@ runs at its corner, about 1.5 to 2 CPU minutes each.
 
 | Runs in CI | Count | Each | Transient | CPU |
 |---|---|---|---|---|
-| quadrature, corners | 9 | 0.45 us (0.5 us at slow) | 4.2 us | 19.9 min |
-| quadrature, mismatch | 20 | 0.45 us | 9.0 us | 39.1 min |
-| quadrature, forced sense | 12 | 0.58 us (0.65 us at slow) | 7.2 us | 38.5 min |
-| startup | 6 | 0.5 us (0.6 us at slow) | 3.2 us | 17.1 min |
-| headroom | 4 | 0.45 us | 1.8 us | 9.1 min |
-| tuning, trim and both band sweeps in one run, with the model's block runs | 3 corners | 3.94 to 4.14 us | 12.0 us | 60.6 min (ngspice) |
-| tuning_reach | 1 | 0.52 us | 0.5 us | 2.4 min (ngspice) |
-| trim_confirm, the model's block runs, then its codes at both VTUNE ends | 2 corners | 0.68 us | 1.4 us | 10.1 min (ngspice) |
+| quadrature, corners | 9 | 0.45 us (0.5 us at slow) | 4.2 us | 23.5 min |
+| quadrature, mismatch | 20 | 0.45 us | 9.0 us | 40.2 min |
+| quadrature, forced sense | 12 | 0.58 us (0.65 us at slow) | 7.2 us | 39.3 min |
+| startup | 6 | 0.5 us (0.6 us at slow) | 3.2 us | 17.7 min |
+| headroom | 4 | 0.45 us | 1.8 us | 7.6 min |
+| tuning, trim and both band sweeps in one run, with the model's block runs | 3 corners | 3.94 to 4.14 us | 12.0 us | 62.2 min (ngspice) |
+| tuning_reach | 1 | 0.52 us | 0.5 us | 1.8 min (ngspice) |
+| trim_confirm, the model's block runs, then its codes at both VTUNE ends | 2 corners | 0.68 us | 1.4 us | 8.6 min (ngspice) |
 | trim, the model's block runs (core pair without detector and buffers, 0.52 us, 0.65 us at slow) | 3 corners | | | 5.0 min (ngspice) |
-| phase_noise, ISF injections in one run of the core pair with lumped tanks, and .noise | 3 corners | 1.0 us (core pair only) | | 6.7 min (ngspice) |
-| self-biased start-up benches, loop gains, loop phase margins, varactor | | | | 3.6 min |
-| planted faults (coupling: one quadrature run; model fault: the trim bench at three corners), core pair configuration, layout checks, tests | | | | 11.2 min |
+| phase_noise, ISF injections in one run of the core pair with lumped tanks, and .noise | 3 corners | 1.0 us (core pair only) | | 7.0 min (ngspice) |
+| self-biased start-up benches, loop gains, loop phase margins, varactor | | | | 3.1 min |
+| planted faults (coupling: one quadrature run; model fault: the trim bench at three corners), core pair configuration, layout checks, tests | | | | 10.3 min |
 | whole circuit in all | | | 39.8 us | |
-| `make test` in all | | | | 223.5 min |
+| `make test` in all | | | | 226.3 min |
 
 Run K took 190.7 CPU minutes for the benches of the previous release. The
 model benches, the phase-noise estimate and the start-up benches of the
@@ -178,7 +179,7 @@ off; `SIGNOFF OPEN` means that what failed is listed in signoff/pending.
 | `make power` | supply power by block, one transient at typical |
 | `make layout` | draws build/layout/qvco_core.gds from layout/qvco_core.py |
 | `make plot` | doc/layout.png from the drawn core |
-| `make datasheet-plots RUN=L3` | the datasheet's curves (doc/*.png) from the last sign-off run's folder |
+| `make datasheet-plots RUN=Q1` | the datasheet's curves (doc/*.png) from the last sign-off run's folder |
 | `make sim BENCH=trim CORNER=slow` | one bench at one corner, here the trim procedure on the model |
 
 ## 5 Files
