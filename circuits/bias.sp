@@ -36,7 +36,7 @@ xmpk0 npk0 vgp vdd vdd sg13_lv_pmos w=0.683u l=1u ad=0.198p as=0.198p pd=1.95u p
 xmpk1 npk1 vgp vdd vdd sg13_lv_pmos w=1.367u l=1u ad=0.396p as=0.396p pd=3.31u ps=3.31u
 xmpk2 npk2 vgp vdd vdd sg13_lv_pmos w=2.733u l=1u ad=0.793p as=0.793p pd=6.05u ps=6.05u  $ spread 1.12 to 1.18 across the band, three corners
 xmpk3 npk3 vgp vdd vdd sg13_lv_pmos w=5.467u l=1u ng=3 ad=1.06p as=1.06p pd=12.09u ps=12.09u
-xms0  np0  bias0 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ 0.5 V of drive at slow for 5 uA
+xms0  np0  bias0 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ 0.5 V of drive at slow for 2.7 uA, the largest switched unit (band bit 3)
 xms1  np1  bias1 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xms2  np2  bias2 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xmsk0 npk0 band0 vgm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
