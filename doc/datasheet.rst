@@ -333,7 +333,8 @@ the condition says so and set to the code given otherwise.
      -
      - extracted, Q1
    * - Tank amplitude after trim
-     - every band, VTUNE 0.2 and 1.0 V
+     - every band, VTUNE 0.2 and 1.0 V, trimmed at the corner's supply and
+       temperature
      - 309.5 (slow)
      - 332.9 to 376.6
      - 392.7 (fast)
@@ -480,9 +481,11 @@ flicker up-conversion and cyclostationary noise are outside the estimate
 ----------------
 
 Every part is trimmed by the tester through the BIAS, BAND and VTUNE pins,
-reading AMP and the LO frequency. The procedure below is run on the model at
-every corner, and the codes that it returns are confirmed on transistors at
-slow and fast (section 4).
+reading AMP and the LO frequency. The bias code is trimmed at the supply and
+temperature at which the part runs. A slow part trimmed at 1.2 V and 27 C
+falls below 300 mV of tank amplitude at 1.08 V and 105 C. The procedure below
+is run on the model at every corner, and the codes that it returns are
+confirmed on transistors at slow and fast (section 4).
 
 1. Set band 15 and VTUNE to 1.0 V, the lowest frequency and so the weakest
    tank. Step the bias code up from 0, reading AMP at each code, and keep the

@@ -72,7 +72,7 @@ are the specification's. Rows marked unmet are listed in signoff/pending.
 | Loop gain, Q lagging | tt, band 8, bias 4 | 1 | 1.731 | extracted, Q1 |
 | Tuning cover margin | trimmed, three corners | 0 MHz | 13.37 MHz smallest (fast) | extracted, Q1 |
 | Fine range | every band, three corners | 2.6 LSB | 2.845 (slow), 3.064 (tt), 3.281 (fast) | extracted, Q1 |
-| Tank amplitude after trim | every band, both VTUNE ends, three corners | 300 to 600 mV | 309.5 to 392.7 mV | extracted, Q1 |
+| Tank amplitude after trim | every band, both VTUNE ends, three corners, trimmed at each corner | 300 to 600 mV | 309.5 to 392.7 mV | extracted, Q1 |
 | Amplitude spread | every band, both VTUNE ends | 1.23 | 1.122 (tt), 1.152 (slow), 1.182 (fast) | extracted, Q1 |
 | Detector error | every trim read | 5% | 4.52% worst (fast) | extracted, Q1 |
 | Trim reach | ss, 1.08 V, 105 C, code 7, band 15, VTUNE 1.0 V | 315 mV | 363.2 mV | extracted, Q1 |
