@@ -70,7 +70,7 @@ xrt nrt nrx vss rppd w=0.5u l=16.3u  $ 8.5 kohm: 0.17 V at 19.6 uA
 xmrx nrx en vss vss sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u  $ opens the replica while VBN is parked
 xmpc vbc vgp vdd vdd sg13_lv_pmos w=40u l=1u ng=20 ad=6.67p as=6.67p pd=86.7u ps=86.7u
 xmcr vbc vbc nrs vss sg13_lv_nmos w=6.74u l=0.13u ad=1.955p as=1.955p pd=14.06u ps=14.06u  $ MC at 20/208 of its width
-xrs nrs nsx vss rppd w=0.5u l=43.2u  $ 22.5 kohm: 0.42 V at 19.6 uA
+xrs nrs nsx vss rppd w=0.5u l=43.2u  $ 22 kohm: 0.42 V at 19.1 uA
 xmsx nsx en vss vss sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 
 * varactor gate bias
@@ -145,9 +145,9 @@ xmbny nbny en vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.48p as=3.48p pd=41.16
 * balanced, because the swing on the MP gates raises their mean current above
 * the DC one. The pair steers the diode's current to hold the tank common mode
 * at VREF, 0.39 V below VDD.
-xrcm vdd vref vss rppd w=0.5u l=63.4u  $ 0.39 V at 9.8 uA, length from simulation
+xrcm vdd vref vss rppd w=0.5u l=63.4u  $ 32 kohm: 0.39 V at 11.9 uA, length from simulation
 xmcm vref en ncm vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmcs ncm nref vss vss sg13_lv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u  $ 9.8 uA from the reference
+xmcs ncm nref vss vss sg13_lv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u  $ 11.9 uA: uncascoded, its drain 0.33 V above the diode's
 
 * I core loop
 xmoti oti vgm vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=40.58u ps=40.58u  $ 19 uA at bias 4, band 8, tracks the tails

@@ -75,7 +75,6 @@ MASTER_UNIT  = COPY / DIODE_UNITS
 SINK_RATIO   = mirror_ratio("bias.sp", "xmtip", "xmmd")
 UNIT_CURRENT = MASTER_UNIT * SINK_RATIO
 REPLICA_AMPS = COPY * mirror_ratio("bias.sp", "xmpn", "xmpd")
-REFERENCE_CM = COPY * mirror_ratio("bias.sp", "xmcs", "xmrp")
 
 INDUCTANCE, SERIES_LOSS = model.inductor()
 
@@ -90,9 +89,9 @@ HEADROOM_P    = 1.5       # uA/um at most in MP, for a lower output common mode
 SINK_DENSITY  = 1.0       # uA/um at L = 1 um: vdsat near 0.1 V
 FINGER_UM     = 10.0
 CB_FACTOR     = 1.7       # 1/(w CB) against 1/gmc
-TAIL_TARGET   = 8.5e3 * REPLICA_AMPS     # V, tail node set by the VBN replica's 8.5 kohm
-DRAIN_TARGET  = 22.5e3 * REPLICA_AMPS    # V, MN drain set by the VBC replica's 22.5 kohm
-CM_DROP       = 37.5e3 * REFERENCE_CM    # V, tank common mode below VDD, held at VREF by the loop
+TAIL_TARGET   = 0.17      # V, tail node set by the VBN replica, at typical
+DRAIN_TARGET  = 0.42      # V, MN drain set by the VBC replica, at typical
+CM_DROP       = 0.39      # V, VREF below VDD at typical, held at the tank common mode by the loop
 MARGIN_V      = 0.05      # above vdsat at the trough of the swing
 
 

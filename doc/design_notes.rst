@@ -1780,16 +1780,16 @@ procedure of the next issue.
 10 Common-mode loop stability
 -----------------------------
 
-Each core holds its tank common mode at the reference, 0.375 V below VDD, with
-its own loop. The OTA in the bias block compares the common-mode sense node
-with the reference and drives the MP gates through their 20 kohm feeds. The
-loop gain is found by Middlebrook's double injection at the 0 V source
-between the OTA output and the core's VBP port (``cm_loop`` bench, core pair
-with its bias block and lumped tanks at band 8). AC analysis linearises the
-loop at the DC operating point with EN high and the gate hold released,
-where the core pair does not oscillate. In oscillation the large signal on
-the MP gates sets the tank common mode, so the figures describe the loop
-about that point and not the settled oscillator.
+Each core holds its tank common mode at the reference, 0.386 V below VDD at
+typical (``cm_loop`` bench, run V1), with its own loop. The OTA in the bias
+block compares the common-mode sense node with the reference and drives the MP
+gates through their 20 kohm feeds. The loop gain is found by Middlebrook's
+double injection at the 0 V source between the OTA output and the core's VBP
+port (``cm_loop`` bench, core pair with its bias block and lumped tanks at
+band 8). AC analysis linearises the loop at the DC operating point with EN
+high and the gate hold released, where the core pair does not oscillate. In
+oscillation the large signal on the MP gates sets the tank common mode, so the
+figures describe the loop about that point and not the settled oscillator.
 
 The table gives the loop with the smaller phase margin of the two cores
 (the I and Q loops differ by under 0.2 degree). The figures come from

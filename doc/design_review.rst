@@ -190,9 +190,10 @@ Q1 are clean-clone runs of ``.ci/run``; the README gives run Q1.
        1.08 V, -40 C, and the stack cannot fit.
      - blocker
      - AC-coupled MP gates under one common-mode loop per core, holding
-       the tank 0.375 V below VDD. The loop's gain is that of the core's own
-       plant. Its phase margin by double injection is 89 to 106 degrees
-       at three corners (``cm_loop_pm``, design notes, section 10).
+       the tank 0.386 V below VDD at typical (run V1). The loop's gain is
+       that of the core's own plant. Its phase margin by double injection
+       is 89 to 106 degrees at three corners (``cm_loop_pm``, design
+       notes, section 10).
      - ``headroom`` rows at slow, both temperature ends, bias 0 and 7
      - yes (runs E, F and K), unmet: analysis and three attempts in the design
        notes, section 6
