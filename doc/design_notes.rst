@@ -903,17 +903,19 @@ and at fast, band 0, bias 7 the tanks were still moving over the gated
 9.4% with kick -1, so the runs end 400 ns after the release again.
 
 Run L2 took 238.7 CPU minutes (14239 s user, 83 s system, 2169 s of wall
-time), and run L3 223.5 (13332 s user, 79 s system, 2035 s of wall time). The same benches cost more in CI than while
-designing, where fewer jobs ran beside them: the phase-noise bench at tt
-took 152 CPU seconds in run L2 against 119 in run pn1, and the trim bench
-at tt 130 against 90 in run m2. Run K's quadrature decks added up to 98.4
-CPU minutes at 23 ps and run L2's to 101.4 at 26 ps, so the step's saving
-is smaller than the run-to-run spread of CI. The budget stays open
-(ci_cpu_budget in signoff/pending). The model's block runs cost 1.5 to 2
-CPU minutes a bench and corner, eleven times a CI run (tuning, trim and the
-model fault's trim runs at three corners, trim_confirm at two). The larger
-levers left are fewer core fingers and cheaper LO buffers, whose
-rail-to-rail edges cost 40% of a core-pair run (section 12).
+time), run L3 223.5 (13332 s user, 79 s system, 2035 s of wall time), run Q1
+226.3 (13501 s user, 76 s system, 2047 s of wall time) and run T1, the same
+circuit as run Q1, 195.0 (11636 s user, 66 s system, 1767 s of wall time). The
+same benches cost more in CI than while designing, where fewer jobs ran beside
+them: the phase-noise bench at tt took 152 CPU seconds in run L2 against 119
+in run pn1, and the trim bench at tt 130 against 90 in run m2. Run K's
+quadrature decks added up to 98.4 CPU minutes at 23 ps and run L2's to 101.4
+at 26 ps, so the step's saving is smaller than the run-to-run spread of CI.
+The budget stays open (ci_cpu_budget in signoff/pending). The model's block
+runs cost 1.5 to 2 CPU minutes a bench and corner, eleven times a CI run
+(tuning, trim and the model fault's trim runs at three corners, trim_confirm
+at two). The larger levers left are fewer core fingers and cheaper LO buffers,
+whose rail-to-rail edges cost 40% of a core-pair run (section 12).
 
 The tuning bench went through three schedules. Its runs at tt (run k0) gave
 the settling of every band step in binary order: within 1 to 3 ns for the

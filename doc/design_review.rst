@@ -15,8 +15,8 @@ the revised plan. A third reading (R9 to R13) followed the first whole-circuit
 run, and a review of the first cut's netlists and waveforms (F1 to F7) came
 with it. Every case is listed below with its fix and the test or run that
 covers it, and whether that run exists yet. F8 was found later, in the
-reference current that the testbenches fed. Runs E, F, H, I, J, K, L3 and
-Q1 are clean-clone runs of ``.ci/run``; the README gives run Q1.
+reference current that the testbenches fed. Runs E, F, H, I, J, K, L3, Q1
+and T1 are clean-clone runs of ``.ci/run``; the README gives run Q1.
 
 .. list-table:: Review findings
    :header-rows: 1

@@ -128,8 +128,11 @@ buffers' share.
 The whole-circuit transient and CPU time of run Q1 are given below.
 `.ci/run` printed 13501 s of user and 76 s of system time for
 `make test` (226.3 CPU minutes, 2047 s of wall time). This is over
-the architecture's budget of 200 CPU minutes on eight cores, so the budget
-is listed in signoff/pending as unmet. The command benches print their own
+the architecture's budget of 200 CPU minutes on eight cores. Run T1, a
+clean-clone CI of the same circuit, took 195.0 CPU minutes (11636 s user,
+66 s system, 1767 s of wall time). The spread between the two runs is
+larger than the margin, so the budget stays listed in signoff/pending as
+unmet. The command benches print their own
 ngspice CPU time. For the decks, the CPU column adds the wall times of their
 single-threaded runs, from the deck's writing to its post script's log, so
 it counts the netlist set-up of each run too. Every model bench (tuning,
